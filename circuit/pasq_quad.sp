@@ -1,0 +1,77 @@
+* pasq_quad: inverted diode pair and cross-coupled quad of PASQ (Gilbert 1968, Fig. 8).
+* Diodes D1 (dp) and D2 (dn): collector and base at vcc, emitter at the X pair's collectors,
+* so V(dp) - V(dn) = VT ln(I_D2 / I_D1) and the quad copies the ratio of the X currents.
+* Quad: Q1 b dp, Q2 b dn on qa; Q3 b dn, Q4 b dp on qb; Q1 and Q3 collect at cp, Q2 and Q4
+* at cn, so I(cp) - I(cn) = -2 I_E x y and the loads of pasq_out turn it into +X*Y.
+.subckt pasq_quad dp dn qa qb cp cn vcc gnd
+* Kd = 8 units a diode: 125 uA a unit at X = 0 (I_B = 1.0 mA). Kq/Kd = 12/8 = I_E/I_B, so
+* diode and active quad units run at one current density and phi_E = phi_B by geometry
+* (Gilbert, section IV, eq. 28: no ohmic distortion when phi_E = phi_B).
+xd1a vcc vcc dp gnd npn13G2 Nx=1
+xd1b vcc vcc dp gnd npn13G2 Nx=1
+xd1c vcc vcc dp gnd npn13G2 Nx=1
+xd1d vcc vcc dp gnd npn13G2 Nx=1
+xd1e vcc vcc dp gnd npn13G2 Nx=1
+xd1f vcc vcc dp gnd npn13G2 Nx=1
+xd1g vcc vcc dp gnd npn13G2 Nx=1
+xd1h vcc vcc dp gnd npn13G2 Nx=1
+xd2a vcc vcc dn gnd npn13G2 Nx=1
+xd2b vcc vcc dn gnd npn13G2 Nx=1
+xd2c vcc vcc dn gnd npn13G2 Nx=1
+xd2d vcc vcc dn gnd npn13G2 Nx=1
+xd2e vcc vcc dn gnd npn13G2 Nx=1
+xd2f vcc vcc dn gnd npn13G2 Nx=1
+xd2g vcc vcc dn gnd npn13G2 Nx=1
+xd2h vcc vcc dn gnd npn13G2 Nx=1
+* Kq = 12 units a quad device: the quad's area offset, 0.05 Z / sqrt(12) = 2.9 mV at the
+* output, fits the 3 % FS offset row; 48 units keep the collector node at ~80 fF of device
+* capacitance, for a ~14 GHz pole with the 67 Ohm loads at the slow, hot corner.
+xq1a cp dp qa gnd npn13G2 Nx=1
+xq1b cp dp qa gnd npn13G2 Nx=1
+xq1c cp dp qa gnd npn13G2 Nx=1
+xq1d cp dp qa gnd npn13G2 Nx=1
+xq1e cp dp qa gnd npn13G2 Nx=1
+xq1f cp dp qa gnd npn13G2 Nx=1
+xq1g cp dp qa gnd npn13G2 Nx=1
+xq1h cp dp qa gnd npn13G2 Nx=1
+xq1i cp dp qa gnd npn13G2 Nx=1
+xq1j cp dp qa gnd npn13G2 Nx=1
+xq1k cp dp qa gnd npn13G2 Nx=1
+xq1l cp dp qa gnd npn13G2 Nx=1
+xq2a cn dn qa gnd npn13G2 Nx=1
+xq2b cn dn qa gnd npn13G2 Nx=1
+xq2c cn dn qa gnd npn13G2 Nx=1
+xq2d cn dn qa gnd npn13G2 Nx=1
+xq2e cn dn qa gnd npn13G2 Nx=1
+xq2f cn dn qa gnd npn13G2 Nx=1
+xq2g cn dn qa gnd npn13G2 Nx=1
+xq2h cn dn qa gnd npn13G2 Nx=1
+xq2i cn dn qa gnd npn13G2 Nx=1
+xq2j cn dn qa gnd npn13G2 Nx=1
+xq2k cn dn qa gnd npn13G2 Nx=1
+xq2l cn dn qa gnd npn13G2 Nx=1
+xq3a cp dn qb gnd npn13G2 Nx=1
+xq3b cp dn qb gnd npn13G2 Nx=1
+xq3c cp dn qb gnd npn13G2 Nx=1
+xq3d cp dn qb gnd npn13G2 Nx=1
+xq3e cp dn qb gnd npn13G2 Nx=1
+xq3f cp dn qb gnd npn13G2 Nx=1
+xq3g cp dn qb gnd npn13G2 Nx=1
+xq3h cp dn qb gnd npn13G2 Nx=1
+xq3i cp dn qb gnd npn13G2 Nx=1
+xq3j cp dn qb gnd npn13G2 Nx=1
+xq3k cp dn qb gnd npn13G2 Nx=1
+xq3l cp dn qb gnd npn13G2 Nx=1
+xq4a cn dp qb gnd npn13G2 Nx=1
+xq4b cn dp qb gnd npn13G2 Nx=1
+xq4c cn dp qb gnd npn13G2 Nx=1
+xq4d cn dp qb gnd npn13G2 Nx=1
+xq4e cn dp qb gnd npn13G2 Nx=1
+xq4f cn dp qb gnd npn13G2 Nx=1
+xq4g cn dp qb gnd npn13G2 Nx=1
+xq4h cn dp qb gnd npn13G2 Nx=1
+xq4i cn dp qb gnd npn13G2 Nx=1
+xq4j cn dp qb gnd npn13G2 Nx=1
+xq4k cn dp qb gnd npn13G2 Nx=1
+xq4l cn dp qb gnd npn13G2 Nx=1
+.ends pasq_quad
