@@ -13,6 +13,8 @@ SCRIPT = ROOT / "measure" / "phasor.py"
 sys.path.insert(0, str(ROOT / "measure"))
 import phasor  # noqa: E402
 
+from figures import parse_figures
+
 F = 1e9
 T = 1 / F
 W = 2 * np.pi * F
@@ -85,12 +87,7 @@ def run(*args):
 def figures(*args):
     p = run(*args)
     assert p.returncode == 0, p.stderr
-    out = {}
-    for line in p.stdout.splitlines():
-        name, eq, value = line.split()
-        assert eq == "="
-        out[name] = float(value)
-    return out
+    return parse_figures(p.stdout)
 
 
 def fails(*args):

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import parse_figures
+
 SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "transfer.py"
 COLS = ["v-sweep", "kind", "xin", "yin", "vod", "ix1", "ix2",
         "vce_qa", "vce_qb", "vce_qx", "itail", "drop_p", "drop_n"]
@@ -57,12 +59,7 @@ def run(path=None, env=None):
 def figures(path):
     p = run(path)
     assert p.returncode == 0, p.stderr
-    out = {}
-    for line in p.stdout.splitlines():
-        name, eq, value = line.split()
-        assert eq == "="
-        out[name] = float(value)
-    return out
+    return parse_figures(p.stdout)
 
 
 def fails(path, env=None):
