@@ -25,7 +25,8 @@ xd2g vcc vcc dn gnd npn13G2 Nx=1
 xd2h vcc vcc dn gnd npn13G2 Nx=1
 * Kq = 12 units a quad device: the quad's area offset, 0.05 Z / sqrt(12) = 2.9 mV at the
 * output, fits the 3 % FS offset row; 48 units keep the collector node at ~80 fF of device
-* capacitance, for a ~14 GHz pole with the 67 Ohm loads at the slow, hot corner.
+* capacitance, for a ~14 GHz pole with the 67 Ohm loads at the slow, hot corner (plan budget;
+* the ac bench's cnode_ghz, schematic, gives 12.5 GHz there).
 xq1a cp dp qa gnd npn13G2 Nx=1
 xq1b cp dp qa gnd npn13G2 Nx=1
 xq1c cp dp qa gnd npn13G2 Nx=1

@@ -21,7 +21,8 @@ xq2e qb yn ey2 gnd npn13G2 Nx=1
 xq2f qb yn ey2 gnd npn13G2 Nx=1
 xq2g qb yn ey2 gnd npn13G2 Nx=1
 xq2h qb yn ey2 gnd npn13G2 Nx=1
-* R_Y ~290 Ohm: I_E R_Y = 0.43 V, u ~ 17; Y full scale ~0.5 V differential keeps the
-* off-side emitter, and so the Y-tail drain, above ~0.55 V at the slow, cold corner.
+* R_Y ~290 Ohm: I_E R_Y = 0.43 V, u ~ 17; with Y full scale ~0.5 V differential the off-side
+* emitter, and so the Y-tail drain, sits near Vy_cm - Vbe - 0.18 V at full scale, ~0.56 V at
+* the slow, cold corner (plan estimate), where the tails still hold their current.
 xry ey1 ey2 gnd rppd w=4u l=4.3u b=0
 .ends pasq_yvi
