@@ -17,6 +17,7 @@ xq2c dn xn ex2 gnd npn13G2 Nx=1
 xq2d dn xn ex2 gnd npn13G2 Nx=1
 * R_X ~615 Ohm: I_B R_X = 0.62 V, u = I_B R_X / VT ~ 24, so the converter's compression
 * (~0.2/u of full scale) stays near 0.4 % FS (the dc bench's cx_pct, schematic: 0.37 % FS at
-* tt); w 2 um keeps the emitter net short and the resistor's own capacitance small. R = 260 l/w + 35/w (rppd, ohm, um).
+* tt); w 2 um keeps the emitter net short and the resistor's own capacitance small.
+* R = 260 l/w + 35/w (rppd, ohm, um).
 xrx ex1 ex2 gnd rppd w=2u l=4.6u b=0
 .ends pasq_xvi
