@@ -5,18 +5,18 @@ PASQ tails block bench: pasq_tails DC compliance, currents, reference pin, outpu
 * over iref_in, the mirror ratios alone.
 *
 * Printed, as name = number:
-*   ity1 ity2 itx1 itx2 ito1 ito2  output currents at ty, tx 1.2 V and to 1.9 V   [A]
-*   kty1 ktx1 kto1                 the same over iref_in (15, 10, 2.5 nominal)    [-]
+*   ity1 ity2 itx ito1 ito2        output currents at ty, tx 1.2 V and to 1.9 V   [A]
+*   kty1 ktx kto1                  the same over iref_in (15, 20, 2.5 nominal)    [-]
 *   ry1_055 ry2_055                Y-tail current at 0.55 V over that at 1.2 V    [-]
 *   ry1_250                        Y-tail current at 2.5 V over that at 1.2 V     [-]
-*   rx1_090 ro1_150                X tail at 0.9 V, follower sink at 1.5 V, over nominal
+*   rx_080 ro1_150                 X tail at 0.8 V, follower sink at 1.5 V, over nominal
 *   ivcc_tails                     supply current of the block's own vcc pin      [A]
 *   iref_in viref                  current into and voltage at the iref pin       [A] [V]
-*   cty1 ctx1                      Im(Y)/omega at 1 GHz at ty1 and tx1 (1.2 V)    [F]
+*   cty1 ctx                       Im(Y)/omega at 1 GHz at ty1 and tx (1.2 V)     [F]
 
 .include ../circuit/pasq_tails.sp
 
-xdut iref tx1 tx2 ty1 ty2 to1 to2 vcc 0 pasq_tails
+xdut iref tx ty1 ty2 to1 to2 vcc 0 pasq_tails
 
 vvcc  vcc 0 {vdd}
 * reference source as in the whole-circuit fixture: 100 uA at the pin at tt (V(iref) ~1.33 V)
@@ -27,8 +27,7 @@ iref  vccr iref dc {100u - 1.97/1meg}
 rref  vccr iref 1meg
 
 * outputs held at their nominal drain voltages
-vtx1 tx1 0 dc 1.2 ac 0
-vtx2 tx2 0 dc 1.2
+vtx tx 0 dc 1.2 ac 0
 vty1 ty1 0 dc 1.2 ac 0
 vty2 ty2 0 dc 1.2
 vto1 to1 0 dc 1.9
@@ -39,18 +38,17 @@ set num_threads=1
 op
 let ity1 = -i(vty1)
 let ity2 = -i(vty2)
-let itx1 = -i(vtx1)
-let itx2 = -i(vtx2)
+let itx = -i(vtx)
 let ito1 = -i(vto1)
 let ito2 = -i(vto2)
 let iref_in = i(vmref)
 let ivcc_tails = -i(vvcc) - i(vmref)
 let viref = v(iref)
 let kty1 = ity1/iref_in
-let ktx1 = itx1/iref_in
+let ktx = itx/iref_in
 let kto1 = ito1/iref_in
-print ity1 ity2 itx1 itx2 ito1 ito2
-print kty1 ktx1 kto1
+print ity1 ity2 itx ito1 ito2
+print kty1 ktx kto1
 print ivcc_tails iref_in viref
 
 * Y-tail compliance: sweep each Y drain 0.3..2.5 V, the other held at 1.2 V
@@ -69,12 +67,12 @@ meas dc iy2b find iy at=1.2
 let ry2_055 = iy2a/iy2b
 print ry2_055
 * X tail and follower sink at their lowest drain voltages
-dc vtx1 0.3 2.5 0.01
-let ix = -i(vtx1)
-meas dc ix1a find ix at=0.9
-meas dc ix1b find ix at=1.2
-let rx1_090 = ix1a/ix1b
-print rx1_090
+dc vtx 0.3 2.5 0.01
+let ix = -i(vtx)
+meas dc ixa find ix at=0.8
+meas dc ixb find ix at=1.2
+let rx_080 = ixa/ixb
+print rx_080
 dc vto1 0.3 2.5 0.01
 let io = -i(vto1)
 meas dc io1a find io at=1.5
@@ -88,9 +86,9 @@ ac lin 1 1e9 1e9
 let cty1 = -imag(i(vty1))/(2*pi*1e9)
 print cty1
 alter vty1 ac=0
-alter vtx1 ac=1
+alter vtx ac=1
 ac lin 1 1e9 1e9
-let ctx1 = -imag(i(vtx1))/(2*pi*1e9)
-print ctx1
+let ctx = -imag(i(vtx))/(2*pi*1e9)
+print ctx
 .endc
 .end

@@ -5,17 +5,15 @@
 *   iref    100 uA reference current into the pin
 * The blocks' subcircuits (pasq_core, pasq_tails, pasq_out) come from their own files.
 .subckt pasq xp xn yp yn outp outn iref vcc gnd
-xcore xp xn yp yn ex1 ex2 ey1 ey2 cp cn vcc gnd pasq_core
-xtails iref ex1 ex2 ey1 ey2 eo1 eo2 vcc gnd pasq_tails
+xcore xp xn yp yn ex ey1 ey2 cp cn vcc gnd pasq_core
+xtails iref ex ey1 ey2 eo1 eo2 vcc gnd pasq_tails
 xout cp cn outp outn eo1 eo2 vcc gnd pasq_out
 * wire estimate: cp, core edge to the follower bases (~60 um of Metal2)
 xwcp cp gnd cparasitic c=8f
 * wire estimate: cn, as cp
 xwcn cn gnd cparasitic c=8f
-* wire estimate: ex1, tail drain to the X emitters (~100 um)
-xwex1 ex1 gnd cparasitic c=10f
-* wire estimate: ex2, as ex1
-xwex2 ex2 gnd cparasitic c=10f
+* wire estimate: ex, tail drain to the centre of R_X (~100 um)
+xwex ex gnd cparasitic c=10f
 * wire estimate: ey1, tail drain to the Y emitters (~100 um)
 xwey1 ey1 gnd cparasitic c=10f
 * wire estimate: ey2, as ey1

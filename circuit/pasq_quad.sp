@@ -4,7 +4,7 @@
 * Quad: Q1 b dp, Q2 b dn on qa; Q3 b dn, Q4 b dp on qb; Q1 and Q3 collect at cp, Q2 and Q4
 * at cn, so I(cp) - I(cn) = -2 I_E x y and the loads of pasq_out turn it into +X*Y.
 .subckt pasq_quad dp dn qa qb cp cn vcc gnd
-* Kd = 8 units a diode: 125 uA a unit at X = 0 (I_B = 1.0 mA). Kq/Kd = 12/8 = I_E/I_B, so
+* Kd = 12 units a diode: 100 uA a unit at X = 0 (I_B = 1.2 mA). Kq/Kd = 18/12 = I_E/I_B, so
 * diode and active quad units run at one current density and phi_E = phi_B by geometry
 * (Gilbert, section IV, eq. 28: no ohmic distortion when phi_E = phi_B).
 xd1a vcc vcc dp gnd npn13G2 Nx=1
@@ -15,6 +15,10 @@ xd1e vcc vcc dp gnd npn13G2 Nx=1
 xd1f vcc vcc dp gnd npn13G2 Nx=1
 xd1g vcc vcc dp gnd npn13G2 Nx=1
 xd1h vcc vcc dp gnd npn13G2 Nx=1
+xd1i vcc vcc dp gnd npn13G2 Nx=1
+xd1j vcc vcc dp gnd npn13G2 Nx=1
+xd1k vcc vcc dp gnd npn13G2 Nx=1
+xd1l vcc vcc dp gnd npn13G2 Nx=1
 xd2a vcc vcc dn gnd npn13G2 Nx=1
 xd2b vcc vcc dn gnd npn13G2 Nx=1
 xd2c vcc vcc dn gnd npn13G2 Nx=1
@@ -23,10 +27,14 @@ xd2e vcc vcc dn gnd npn13G2 Nx=1
 xd2f vcc vcc dn gnd npn13G2 Nx=1
 xd2g vcc vcc dn gnd npn13G2 Nx=1
 xd2h vcc vcc dn gnd npn13G2 Nx=1
-* Kq = 12 units a quad device: the quad's area offset, 0.05 Z / sqrt(12) = 2.9 mV at the
-* output, fits the 3 % FS offset row; 48 units keep the collector node at ~80 fF of device
-* capacitance, for a ~14 GHz pole with the 67 Ohm loads at the slow, hot corner (plan budget;
-* the ac bench's cnode_ghz, schematic, gives 12.5 GHz there).
+xd2i vcc vcc dn gnd npn13G2 Nx=1
+xd2j vcc vcc dn gnd npn13G2 Nx=1
+xd2k vcc vcc dn gnd npn13G2 Nx=1
+xd2l vcc vcc dn gnd npn13G2 Nx=1
+* Kq = 18 units a quad device, 100 uA a unit at Y = 0 (I_E = 1.8 mA): the quad's area offset,
+* 0.05 Z / sqrt(Kq) of the signal current, is the largest part of the output offset, and with
+* the converters kept to ~0.85 of their range at full scale (for linearity to +-1 FS) the
+* offset row needs 18 units; 72 units put ~110 fF of device capacitance on each collector node.
 xq1a cp dp qa gnd npn13G2 Nx=1
 xq1b cp dp qa gnd npn13G2 Nx=1
 xq1c cp dp qa gnd npn13G2 Nx=1
@@ -39,6 +47,12 @@ xq1i cp dp qa gnd npn13G2 Nx=1
 xq1j cp dp qa gnd npn13G2 Nx=1
 xq1k cp dp qa gnd npn13G2 Nx=1
 xq1l cp dp qa gnd npn13G2 Nx=1
+xq1m cp dp qa gnd npn13G2 Nx=1
+xq1n cp dp qa gnd npn13G2 Nx=1
+xq1o cp dp qa gnd npn13G2 Nx=1
+xq1p cp dp qa gnd npn13G2 Nx=1
+xq1q cp dp qa gnd npn13G2 Nx=1
+xq1r cp dp qa gnd npn13G2 Nx=1
 xq2a cn dn qa gnd npn13G2 Nx=1
 xq2b cn dn qa gnd npn13G2 Nx=1
 xq2c cn dn qa gnd npn13G2 Nx=1
@@ -51,6 +65,12 @@ xq2i cn dn qa gnd npn13G2 Nx=1
 xq2j cn dn qa gnd npn13G2 Nx=1
 xq2k cn dn qa gnd npn13G2 Nx=1
 xq2l cn dn qa gnd npn13G2 Nx=1
+xq2m cn dn qa gnd npn13G2 Nx=1
+xq2n cn dn qa gnd npn13G2 Nx=1
+xq2o cn dn qa gnd npn13G2 Nx=1
+xq2p cn dn qa gnd npn13G2 Nx=1
+xq2q cn dn qa gnd npn13G2 Nx=1
+xq2r cn dn qa gnd npn13G2 Nx=1
 xq3a cp dn qb gnd npn13G2 Nx=1
 xq3b cp dn qb gnd npn13G2 Nx=1
 xq3c cp dn qb gnd npn13G2 Nx=1
@@ -63,6 +83,12 @@ xq3i cp dn qb gnd npn13G2 Nx=1
 xq3j cp dn qb gnd npn13G2 Nx=1
 xq3k cp dn qb gnd npn13G2 Nx=1
 xq3l cp dn qb gnd npn13G2 Nx=1
+xq3m cp dn qb gnd npn13G2 Nx=1
+xq3n cp dn qb gnd npn13G2 Nx=1
+xq3o cp dn qb gnd npn13G2 Nx=1
+xq3p cp dn qb gnd npn13G2 Nx=1
+xq3q cp dn qb gnd npn13G2 Nx=1
+xq3r cp dn qb gnd npn13G2 Nx=1
 xq4a cn dp qb gnd npn13G2 Nx=1
 xq4b cn dp qb gnd npn13G2 Nx=1
 xq4c cn dp qb gnd npn13G2 Nx=1
@@ -75,4 +101,10 @@ xq4i cn dp qb gnd npn13G2 Nx=1
 xq4j cn dp qb gnd npn13G2 Nx=1
 xq4k cn dp qb gnd npn13G2 Nx=1
 xq4l cn dp qb gnd npn13G2 Nx=1
+xq4m cn dp qb gnd npn13G2 Nx=1
+xq4n cn dp qb gnd npn13G2 Nx=1
+xq4o cn dp qb gnd npn13G2 Nx=1
+xq4p cn dp qb gnd npn13G2 Nx=1
+xq4q cn dp qb gnd npn13G2 Nx=1
+xq4r cn dp qb gnd npn13G2 Nx=1
 .ends pasq_quad
