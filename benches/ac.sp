@@ -1,16 +1,24 @@
-PASQ ac bench: X small-signal bandwidth at Y = +1 and Y = -1, and the poles of the core's nodes
-* Whole circuit in the fixture of fixture.sp; AC from the X source (1 V differential) to the
-* loaded differential output, with Y held at +1 and then -1 FS (Vy_FS = 0.52 V).
-* bw_ghz: the lower of the two -3 dB frequencies, relative to the gain at 10 MHz;
-* peak_db: the larger of the two peaks above the 10 MHz gain (0 where the gain only falls).
-* The core's node poles, in the same deck at the same operating points (the lower over
-* Y = +-1): a probe current of 0 A DC and 1 A AC, differential, into the diode nodes (dp, dn)
-* and then into the quad collectors (cp, cn), with the X source's AC off; each node's pole is
-* where its driving-point impedance falls 3 dB below its 10 MHz value.
-*   dnode_ghz: the diode node, 1/gm of the diodes against their own, the quad bases' and
-*              the X collectors' capacitance (budget ~18 GHz at the slow, hot corner);
-*   cnode_ghz: the collector node, R_L against the quad collectors, followers and wiring
-*              (budget ~14 GHz at the slow, hot corner).
+PASQ ac bench: X response at four Y values, the X port's input impedance, the core's node poles
+* Whole circuit in the fixture of fixture.sp. Y is held at +1, -1, +0.27 and -0.27 FS, as
+* multiples of the fixture's Y full scale vyfs (a constant vector here, by .csparam); at each:
+*   1. AC 1 V differential from the X source vxd (the common mode's AC off): the loaded
+*      differential output, and the X port's differential impedance at the pins xp, xn;
+*   2. AC 1 V from the X common-mode source vxcm (vxd's AC off): the common-mode impedance
+*      per pin;
+*   and at Y = +-1 only, with both X sources' AC off, a probe current of 0 A DC and 1 A AC,
+*   differential,
+*   3. into the diode nodes (dp, dn): their driving-point impedance;
+*   4. into the quad collectors (cp, cn): the same there.
+* The pin currents are the drops across the fixture's source resistors rxp, rxn, whose values
+* are read from the devices. Sweeps 10 MHz .. 100 GHz (1, 2) and .. 300 GHz (3, 4), 50 points
+* a decade. Each sweep is one block of its file (wrdata, a header of names, a column y holding
+* the Y value in FS):
+*   xgain.dat  frequency y g_re g_im zdm_re zdm_im   gain vod / vxd; Zdm = Vd / Id in Ohm
+*   xcm.dat    frequency y zcm_re zcm_im             per pin: (vp + vn) / (ip + in), Ohm
+*   dnode.dat  frequency y zd_re zd_im               V(dp) - V(dn) for 1 A, Ohm
+*   cnode.dat  frequency y zc_re zc_im               V(cp) - V(cn) for 1 A, Ohm
+* measure/response.py turns them into bw, peak, flat, bw_small, peak_small, zin_dm, zin_cm,
+* dnode and cnode.
 .include fixture.sp
 vxd xd 0 dc 0 ac 1
 vyd yd 0 dc 0
@@ -19,64 +27,68 @@ iprd xdut.xcore.dp xdut.xcore.dn dc 0 ac 0
 iprc xdut.cp xdut.cn dc 0 ac 0
 
 .control
-save outp outn xdut.cp xdut.cn xdut.xcore.dp xdut.xcore.dn
-let bw = 1e15
-let pk = 0
-let fd = 1e15
-let fc = 1e15
-let fod1 = 0
-let p1 = 0
-let fd1 = 0
-let fc1 = 0
-foreach yv 1 -1
-  let vyv = $yv * 0.52
+save outp outn xp xn xsp xsn xdut.cp xdut.cn xdut.xcore.dp xdut.xcore.dn
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+set numdgt=15
+let rsp = @rxp[resistance]
+let rsn = @rxn[resistance]
+foreach yv 1 -1 0.27 -0.27
+  let yfs = $yv
+  let vyv = yfs * vyfs
   alter vyd dc = $&vyv
-  * X source to the loaded output
-  alter @vxd[acmag] = 1
   alter @iprd[acmag] = 0
   alter @iprc[acmag] = 0
-  ac dec 50 10meg 300g
-  let god = mag(v(outp) - v(outn)) / mag(v(outp)[0] - v(outn)[0])
-  meas ac f_od when god = 0.70711 fall = last
-  let fod1 = f_od
-  let p1 = vecmax(god)
-  * diode-node impedance
+  * 1. X source to the loaded output; differential impedance at the X pins
+  alter @vxd[acmag] = 1
+  alter @vxcm[acmag] = 0
+  ac dec 50 10meg 100g
+  let y = 0 * real(frequency) + yfs
+  let g = v(outp) - v(outn)
+  let g_re = real(g)
+  let g_im = imag(g)
+  let ixp = (v(xsp) - v(xp)) / rsp
+  let ixn = (v(xsn) - v(xn)) / rsn
+  let zdm = (v(xp) - v(xn)) / ((ixp - ixn) / 2)
+  let zdm_re = real(zdm)
+  let zdm_im = imag(zdm)
+  wrdata xgain.dat y g_re g_im zdm_re zdm_im
+  destroy $curplot
+  * 2. common-mode impedance per pin
   alter @vxd[acmag] = 0
-  alter @iprd[acmag] = 1
-  ac dec 50 10meg 300g
-  let zd = mag(v(xdut.xcore.dp) - v(xdut.xcore.dn))
-  let gd = zd / zd[0]
-  meas ac f_d when gd = 0.70711 fall = 1
-  let fd1 = f_d
-  * collector-node impedance
-  alter @iprd[acmag] = 0
-  alter @iprc[acmag] = 1
-  ac dec 50 10meg 300g
-  let zc = mag(v(xdut.cp) - v(xdut.cn))
-  let gc = zc / zc[0]
-  meas ac f_c when gc = 0.70711 fall = 1
-  let fc1 = f_c
-  echo "At Y $yv: bw $&fod1 Hz, peak x $&p1, diode node $&fd1 Hz, collector node $&fc1 Hz"
-  if fod1 < bw
-    let bw = fod1
-  end
-  if p1 > pk
-    let pk = p1
-  end
-  if fd1 < fd
-    let fd = fd1
-  end
-  if fc1 < fc
-    let fc = fc1
+  alter @vxcm[acmag] = 1
+  ac dec 50 10meg 100g
+  let y = 0 * real(frequency) + yfs
+  let ixp = (v(xsp) - v(xp)) / rsp
+  let ixn = (v(xsn) - v(xn)) / rsn
+  let zcm = (v(xp) + v(xn)) / (ixp + ixn)
+  let zcm_re = real(zcm)
+  let zcm_im = imag(zcm)
+  wrdata xcm.dat y zcm_re zcm_im
+  destroy $curplot
+  alter @vxcm[acmag] = 0
+  if abs(yfs) = 1
+    * 3. diode-node impedance
+    alter @iprd[acmag] = 1
+    ac dec 50 10meg 300g
+    let y = 0 * real(frequency) + yfs
+    let zd = v(xdut.xcore.dp) - v(xdut.xcore.dn)
+    let zd_re = real(zd)
+    let zd_im = imag(zd)
+    wrdata dnode.dat y zd_re zd_im
+    destroy $curplot
+    * 4. collector-node impedance
+    alter @iprd[acmag] = 0
+    alter @iprc[acmag] = 1
+    ac dec 50 10meg 300g
+    let y = 0 * real(frequency) + yfs
+    let zc = v(xdut.cp) - v(xdut.cn)
+    let zc_re = real(zc)
+    let zc_im = imag(zc)
+    wrdata cnode.dat y zc_re zc_im
+    destroy $curplot
   end
 end
-let bw_ghz = bw / 1e9
-let peak_db = 20 * log10(pk)
-let dnode_ghz = fd / 1e9
-let cnode_ghz = fc / 1e9
-echo "bw_ghz = $&bw_ghz"
-echo "peak_db = $&peak_db"
-echo "dnode_ghz = $&dnode_ghz"
-echo "cnode_ghz = $&cnode_ghz"
 .endc
 .end

@@ -8,11 +8,21 @@ numbers) and prints one figure a line, `name = number`:
   nl_pct, nl_x_pct, nl_y_pct  peak |residual| of vod from each curve's own
                               best straight line against its swept input,
                               over |swept| <= 0.8, in % FS
+  nl_fs_pct                   the same over |swept| <= 1.0, each of the
+                              fourteen curves with its own line, in % FS
+  fs_mv                       the output at X = Y = +-1: the least of
+                              vod * sign(X Y) over the four kind-2 points
+                              (X, Y) = (+-1, +-1), in mV (ideal 200)
   offset_pct                  vod at X = Y = 0, in % FS
   scale                       least-squares k in vod = k * 0.2 V * X * Y
   da_pct, dr_pct, cx_pct      Gilbert's error split of each X curve against
                               the core's own input ratio xc, in % FS
   vce_max_v, drop_min_v       largest vce_* and smallest drop_* over all rows
+
+nl_fs_pct and fs_mv answer the design review "Review of the first circuit",
+R2; the others are the specification's (section "Figures and how they are
+measured"). The least device currents at overdrive (the review's R5) are not
+measured here but by benches/alive.sp, on the schematic only.
 
 The split follows B. Gilbert, "A Precise Four-Quadrant Multiplier with
 Subnanosecond Response", IEEE JSSC 1968: section III, emitter-area mismatch,
@@ -24,9 +34,22 @@ error is c2*xc^2, the ohmic error c3*Delta(xc), each measured as its largest
 deviation from its own best straight line in xc. The input converter's error
 is the residue of xc against the applied X after a straight line, times c1.
 
+The core's own input ratio is x_c = (Ic1 - Ic2)/(Ic1 + Ic2) of the X pair.
+The bench reads it from nets, not devices (the drawn core's extraction
+renumbers its devices): each side's emitter current flows through its half
+of R_X from e1 (e2) to the centre ex, so with vrx1 = V(e1) - V(ex) and
+vrx2 = V(e2) - V(ex),
+    x_c = (vrx1 - vrx2) / (vrx1 + vrx2).
+The halves' resistance cancels (equal by design; their mismatch touches only
+da, dr and cx), and so does alpha as far as both sides share it (beta falls
+a little on the side that carries more current). On the schematic at tt the
+two readings of x_c differ by under 1e-4 at the fit points, and dr read from
+the emitters is 0.040 % FS against 0.038 % FS from the collectors.
+
 Any input it cannot measure (missing file, garbled line, unequal headers,
-missing column, wrong grid, non-positive X-pair current) ends the script with
-a one-line message on stderr, exit status 1, and nothing on stdout.
+missing column, wrong grid, a curve short of +-1, a missing (+-1, +-1) point,
+non-positive vrx1 + vrx2 at a fit point) ends the script with a one-line
+message on stderr, exit status 1, and nothing on stdout.
 """
 import argparse
 import os
@@ -38,10 +61,13 @@ FS_V = 0.4                       # full scale: 400 mV differential peak to peak
 Z1_V = 0.2                       # output at Z = +-1
 HELD = np.linspace(-0.8, 0.8, 7)  # held values of the other input: -0.8 .. 0.8 in 0.26667 steps
 HELD_TOL = 1e-4                  # a held value matches its grid value to this
-FIT_MAX = 0.8 + 1e-9             # points with |swept| up to this enter the fits
+FIT_MAX = 0.8                    # |swept| window of the nl fits
+FS_FIT_MAX = 1.0                 # |swept| window of the nl_fs fits
+FIT_TOL = 1e-6                   # a point this close outside a window's edge is in it
 ZERO_TOL = 1e-6                  # a swept value this close to 0 is the point at 0
 MIN_FIT_POINTS = 9
-REQUIRED = ("kind", "xin", "yin", "vod", "ix1", "ix2")
+# vrx1, vrx2: drops on the two halves of R_X, V(e1) - V(ex) and V(e2) - V(ex), in volts
+REQUIRED = ("kind", "xin", "yin", "vod", "vrx1", "vrx2")
 
 
 class Fail(ValueError):
@@ -100,7 +126,7 @@ def read_blocks(path):
 
 
 def columns(header, data):
-    """Required columns by name, and the vce_ and drop_ columns as 2-D arrays."""
+    """Required columns by name; the vce_ and drop_ columns as 2-D arrays."""
     names = header[1:]  # the first column is the sweep scale, not used
     col = {}
     for name in REQUIRED:
@@ -116,11 +142,12 @@ def columns(header, data):
     return col, data[:, vce], data[:, drop]
 
 
-def curves(col, kind):
+def curves(col, kind, limit=FIT_MAX):
     """Fit points of the seven curves of one kind (0: X swept, 1: Y swept).
 
     Returns a list, in order of the held value, of index arrays into the rows,
-    each sorted by the swept input and holding only |swept| <= 0.8.
+    each sorted by the swept input and holding only |swept| <= limit; each
+    curve must reach -limit and +limit and hold the point at 0.
     """
     swept, held = (col["xin"], col["yin"]) if kind == 0 else (col["yin"], col["xin"])
     label = "X" if kind == 0 else "Y"
@@ -138,17 +165,35 @@ def curves(col, kind):
         idx = rows[slot == i]
         if idx.size == 0:
             raise Fail(f"{label} sweeps: no curve held at {h:+.4f}")
-        idx = idx[np.abs(swept[idx]) <= FIT_MAX]
+        idx = idx[np.abs(swept[idx]) <= limit + FIT_TOL]
         idx = idx[np.argsort(swept[idx], kind="stable")]
         s = swept[idx]
         if idx.size < MIN_FIT_POINTS:
-            raise Fail(f"{label} sweep at {h:+.4f}: {idx.size} points within +-0.8, need {MIN_FIT_POINTS}")
+            raise Fail(f"{label} sweep at {h:+.4f}: {idx.size} points within +-{limit:g}, need {MIN_FIT_POINTS}")
         if np.min(np.abs(s)) > ZERO_TOL:
             raise Fail(f"{label} sweep at {h:+.4f}: no point at 0")
-        if s[0] > -0.8 + HELD_TOL or s[-1] < 0.8 - HELD_TOL:
-            raise Fail(f"{label} sweep at {h:+.4f}: does not span -0.8 .. 0.8")
+        if s[0] > -limit + FIT_TOL or s[-1] < limit - FIT_TOL:
+            raise Fail(f"{label} sweep at {h:+.4f}: does not span -{limit:g} .. {limit:g}")
         out.append(idx)
     return out
+
+
+def peak_nl(curves_, swept, vod):
+    """Largest |residual| from its own best straight line over a list of curves, in volts."""
+    return max(np.max(np.abs(line_residual(swept[i], vod[i]))) for i in curves_)
+
+
+def full_scale_output(col):
+    """Least vod * sign(X Y) over the kind-2 points (X, Y) = (+-1, +-1), in volts."""
+    k, xin, yin, vod = col["kind"], col["xin"], col["yin"], col["vod"]
+    worst = np.inf
+    for sx in (-1, 1):
+        for sy in (-1, 1):
+            at = (k == 2) & (np.abs(xin - sx) <= HELD_TOL) & (np.abs(yin - sy) <= HELD_TOL)
+            if not np.any(at):
+                raise Fail(f"no kind-2 point at (X, Y) = ({sx:+d}, {sy:+d}) for fs_mv")
+            worst = min(worst, np.min(vod[at] * sx * sy))
+    return worst
 
 
 def line_residual(x, y):
@@ -188,8 +233,11 @@ def measure(path):
     xcurves, ycurves = curves(col, 0), curves(col, 1)
     xin, yin, vod = col["xin"], col["yin"], col["vod"]
 
-    nl_x = max(np.max(np.abs(line_residual(xin[i], vod[i]))) for i in xcurves)
-    nl_y = max(np.max(np.abs(line_residual(yin[i], vod[i]))) for i in ycurves)
+    nl_x = peak_nl(xcurves, xin, vod)
+    nl_y = peak_nl(ycurves, yin, vod)
+    nl_fs = max(peak_nl(curves(col, 0, FS_FIT_MAX), xin, vod),
+                peak_nl(curves(col, 1, FS_FIT_MAX), yin, vod))
+    fs = full_scale_output(col)
 
     zero = xcurves[3]  # held Y = 0
     offset = vod[zero[np.argmin(np.abs(xin[zero]))]]
@@ -202,10 +250,10 @@ def measure(path):
 
     area = ohmic = conv = 0.0
     for i in xcurves:
-        tail = col["ix1"][i] + col["ix2"][i]
-        if np.any(tail <= 0):
-            raise Fail("X pair current ix1 + ix2 zero or negative at a fit point")
-        xc = (col["ix1"][i] - col["ix2"][i]) / tail
+        total = col["vrx1"][i] + col["vrx2"][i]  # (R_X / 2) (Ie1 + Ie2)
+        if np.any(total <= 0):
+            raise Fail("R_X drops vrx1 + vrx2 zero or negative at a fit point")
+        xc = (col["vrx1"][i] - col["vrx2"][i]) / total
         a, r, c = split(xin[i], xc, vod[i])
         area, ohmic, conv = max(area, a), max(ohmic, r), max(conv, c)
 
@@ -220,6 +268,8 @@ def measure(path):
         ("cx_pct", pct(conv)),
         ("vce_max_v", np.max(vce)),
         ("drop_min_v", np.min(drop)),
+        ("nl_fs_pct", pct(nl_fs)),
+        ("fs_mv", 1e3 * fs),
     ]
     for name, value in figures:
         if not np.isfinite(value):

@@ -10,19 +10,28 @@ import pytest
 from figures import parse_figures
 
 SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "transfer.py"
-COLS = ["v-sweep", "kind", "xin", "yin", "vod", "ix1", "ix2",
+COLS = ["v-sweep", "kind", "xin", "yin", "vod", "vrx1", "vrx2",
         "vce_qa", "vce_qb", "vce_qx", "itail", "drop_p", "drop_n"]
 HELD = np.linspace(-0.8, 0.8, 7)
 SWEPT = np.round(np.linspace(-1.25, 1.25, 51), 12)  # 0.05 steps; 33 points within +-0.8
 FIT = SWEPT[np.abs(SWEPT) <= 0.8 + 1e-9]
+FIT_FS = SWEPT[np.abs(SWEPT) <= 1.0 + 1e-9]         # 41 points within +-1
 I_TAIL = 1e-3
+V_RX = 0.614                                        # vrx1 + vrx2: 2 mA through 307 Ohm a half
+CORNERS = (-1.25, -1.0, 1.0, 1.25)                  # the kind-2 grid of X and Y
 
 
-def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT):
+def ideal_fs(x, y):
+    return 0.2 * x * y
+
+
+def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT, fs=ideal_fs, vrx=V_RX):
     """One block per curve (7 X sweeps, 7 Y sweeps) and one kind-2 block, as arrays in COLS order.
 
     vod(kind, i, x, y, xc) gives the output of curve i; xc(i, x) the X pair's
-    current ratio on X curve i (the Y curves use xc = x).
+    current ratio on X curve i (the Y curves use xc = x), written as the drops
+    on the halves of R_X, vrx1 = vrx * (1 + xc) / 2 and vrx2 = vrx * (1 - xc) / 2;
+    fs(x, y) the output at the kind-2 points, X and Y each at +-1 and +-1.25.
     """
     out = []
     for kind, held in ((0, held_y), (1, held_x)):
@@ -32,11 +41,11 @@ def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT):
                 x, y = (s, h) if kind == 0 else (h, s)
                 r = xc(i, x) if kind == 0 else x
                 rows.append([s, kind, x, y, vod(kind, i, x, y, r),
-                             I_TAIL * (1 + r) / 2, I_TAIL * (1 - r) / 2,
+                             vrx * (1 + r) / 2, vrx * (1 - r) / 2,
                              1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45])
             out.append(np.array(rows))
-    extra = [[0, 2, x, y, 0.2 * x * y, I_TAIL / 2, I_TAIL / 2, 1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45]
-             for x in (-1.25, 1.25) for y in (-1.25, 1.25)]
+    extra = [[0, 2, x, y, fs(x, y), vrx / 2, vrx / 2, 1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45]
+             for y in CORNERS for x in CORNERS]
     out.append(np.array(extra, dtype=float))
     return out
 
@@ -89,7 +98,8 @@ def test_nl_offset_scale(tmp_path):
 
     got = figures(write(tmp_path / "t.dat", blocks(vod)))
     assert list(got) == ["nl_pct", "nl_x_pct", "nl_y_pct", "offset_pct", "scale",
-                         "da_pct", "dr_pct", "cx_pct", "vce_max_v", "drop_min_v"]
+                         "da_pct", "dr_pct", "cx_pct", "vce_max_v", "drop_min_v",
+                         "nl_fs_pct", "fs_mv"]
     # a parabola c s^2 over 33 points in -0.8 .. 0.8 leaves 0.64 - mean(s^2) at the ends
     end = 0.64 - np.mean(FIT ** 2)
     assert got["nl_x_pct"] == pytest.approx(pct(cx * end), rel=1e-5)
@@ -103,9 +113,11 @@ def test_nl_offset_scale(tmp_path):
 
 def test_ideal_surface_is_clean(tmp_path):
     got = figures(write(tmp_path / "t.dat", blocks(lambda kind, i, x, y, r: 0.2 * x * y)))
-    for name in ("nl_pct", "nl_x_pct", "nl_y_pct", "offset_pct", "da_pct", "dr_pct", "cx_pct"):
+    for name in ("nl_pct", "nl_x_pct", "nl_y_pct", "offset_pct", "da_pct", "dr_pct", "cx_pct",
+                 "nl_fs_pct"):
         assert abs(got[name]) < 1e-5, name
     assert got["scale"] == pytest.approx(1.0, rel=1e-7)
+    assert got["fs_mv"] == pytest.approx(200.0, rel=1e-9)
 
 
 def gilbert_surface(a, r, g):
@@ -150,11 +162,148 @@ def test_gilbert_split_keeps_terms_apart(tmp_path, a, r, g, alone):
             assert abs(got[name]) < 1e-3 * known[alone], name
 
 
+@pytest.mark.parametrize("vrx", [0.3, 1.2])
+def test_split_is_independent_of_the_rx_drop(tmp_path, vrx):
+    # x_c is a ratio of the two drops: R_X's value (its corner, its temperature) cancels,
+    # so drops 2x lower or 2x higher than V_RX give the same split
+    a, r, g = 0.08, 0.3, 0.05
+
+    def xc(i, x):
+        return x - g * x ** 3
+
+    def vod(kind, i, x, y, c):
+        return 0.2 * (y * c + a * (1 - c ** 2) / 4 + r * y * c * (c ** 2 - 1) / 4)
+
+    got = figures(write(tmp_path / "t.dat", blocks(vod, xc, vrx=vrx)))
+    for name, value in zip(("da_pct", "dr_pct", "cx_pct"), known_split(a, r, g)):
+        assert got[name] == pytest.approx(value, rel=0.1), name
+
+
 def test_ohmic_term_peaks_where_gilbert_says():
     x = np.linspace(-1, 1, 200001)
     delta = x * (x ** 2 - 1) / 4
     assert np.max(delta) == pytest.approx(0.0962, abs=1e-4)
     assert x[np.argmax(delta)] == pytest.approx(-1 / np.sqrt(3), abs=1e-4)
+
+
+# ---- nl_fs_pct, fs_mv ------------------------------------------------------------
+
+def bend(s, knee):
+    """Zero for |s| <= knee, then (|s| - knee)^2 with the sign of s: a soft clip past the knee."""
+    return np.sign(s) * np.clip(np.abs(s) - knee, 0, None) ** 2
+
+
+def test_nl_fs_window_is_one_fs(tmp_path):
+    # X curves bend past 0.8 FS: nl (window 0.8) sees nothing, nl_fs sees the bend to 1.0,
+    # and a bend past 1.0 alone is seen by neither
+    c = 0.05
+
+    def vod(kind, i, x, y, r):
+        return 0.2 * x * y - (c * bend(x, 0.8) if kind == 0 else 0)
+
+    got = figures(write(tmp_path / "t.dat", blocks(vod)))
+    assert got["nl_pct"] < 1e-6
+    assert got["nl_fs_pct"] == pytest.approx(pct(peak_from_line(FIT_FS, c * bend(FIT_FS, 0.8))), rel=1e-5)
+    assert got["nl_fs_pct"] > 0.3  # the bend leaves 0.37 % FS
+
+    def beyond(kind, i, x, y, r):
+        return 0.2 * x * y - (c * bend(x, 1.0) if kind == 0 else 0)
+
+    got = figures(write(tmp_path / "u.dat", blocks(beyond)))
+    assert got["nl_fs_pct"] < 1e-6
+
+
+def test_nl_fs_parabola_known_answer(tmp_path):
+    # c s^2 over 41 points in -1 .. 1 leaves c (1 - mean(s^2)) at the ends
+    cx, cy = 0.004, 0.01
+
+    def vod(kind, i, x, y, r):
+        return 0.2 * x * y + (cx * x ** 2 if kind == 0 else cy * y ** 2)
+
+    got = figures(write(tmp_path / "t.dat", blocks(vod)))
+    assert got["nl_fs_pct"] == pytest.approx(pct(cy * (1 - np.mean(FIT_FS ** 2))), rel=1e-5)
+    assert got["nl_pct"] == pytest.approx(pct(cy * (0.64 - np.mean(FIT ** 2))), rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [[1, 2, 3, 4, 5, 6, 7], [7, 6, 5, 4, 3, 2, 1], [2, 5, 1, 7, 3, 6, 4]])
+@pytest.mark.parametrize("swept_kind", [0, 1])
+def test_nl_fs_takes_the_worst_curve(tmp_path, order, swept_kind):
+    c = 0.01 * np.array(order, dtype=float)
+
+    def vod(kind, i, x, y, r):
+        s = x if kind == 0 else y
+        return 0.2 * x * y - (c[i] * bend(s, 0.8) if kind == swept_kind else 0)
+
+    got = figures(write(tmp_path / "t.dat", blocks(vod)))
+    assert got["nl_fs_pct"] == pytest.approx(pct(peak_from_line(FIT_FS, c.max() * bend(FIT_FS, 0.8))), rel=1e-5)
+
+
+@pytest.mark.parametrize("swept", [
+    np.round(np.linspace(-0.95, 0.95, 39), 12),         # reaches +-0.95 only
+    np.round(np.linspace(-1.25, 0.95, 45), 12),         # short of +1
+    np.round(np.linspace(-0.95, 1.25, 45), 12),         # short of -1
+])
+def test_nl_fs_sweep_short_of_one_fs_fails(tmp_path, swept):
+    assert "does not span -1 .. 1" in fails(write(tmp_path / "t.dat", blocks(ideal, swept=swept)))
+
+
+@pytest.mark.parametrize("kind, curve", [(0, 0), (0, 6), (1, 3)])
+def test_one_curve_short_of_one_fs_fails(tmp_path, kind, curve):
+    b = blocks(ideal)
+    blk = b[7 * kind + curve]
+    swept = blk[:, COLS.index("xin" if kind == 0 else "yin")]
+    b[7 * kind + curve] = blk[swept < 0.99]  # drops +1 and beyond
+    assert "does not span -1 .. 1" in fails(write(tmp_path / "t.dat", b))
+
+
+def test_sweep_to_one_fs_is_enough(tmp_path):
+    got = figures(write(tmp_path / "t.dat", blocks(ideal, swept=np.round(np.linspace(-1, 1, 41), 12))))
+    assert got["nl_fs_pct"] < 1e-6
+
+
+FS_POINTS = [(1, 1), (-1, 1), (1, -1), (-1, -1)]
+
+
+@pytest.mark.parametrize("low", range(4))
+def test_fs_mv_takes_the_least_of_the_four(tmp_path, low):
+    # |vod| of 190, 185, 180 mV at three points, 170 mV at the point `low`, each with the
+    # sign of X*Y; the points at 1.25 FS are lower still and must not count
+    mags = dict(zip(FS_POINTS, np.roll([0.190, 0.185, 0.180, 0.170], low - 3)))
+
+    def fs(x, y):
+        return mags[(x, y)] * np.sign(x * y) if (x, y) in mags else 0.1 * np.sign(x * y)
+
+    got = figures(write(tmp_path / "t.dat", blocks(ideal, fs=fs)))
+    assert got["fs_mv"] == pytest.approx(170.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("wrong", FS_POINTS)
+def test_fs_mv_sees_a_wrong_sign(tmp_path, wrong):
+    def fs(x, y):
+        return -0.2 * x * y if (x, y) == wrong else 0.2 * x * y
+
+    got = figures(write(tmp_path / "t.dat", blocks(ideal, fs=fs)))
+    assert got["fs_mv"] == pytest.approx(-200.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", FS_POINTS)
+def test_fs_mv_missing_point_fails(tmp_path, missing):
+    b = blocks(ideal)
+    x, y = b[-1][:, COLS.index("xin")], b[-1][:, COLS.index("yin")]
+    b[-1] = b[-1][~((x == missing[0]) & (y == missing[1]))]
+    assert "fs_mv" in fails(write(tmp_path / "t.dat", b))
+
+
+@pytest.mark.parametrize("off, counts", [(5e-5, True), (2e-4, False)])
+def test_fs_mv_point_matches_to_1e_4(tmp_path, off, counts):
+    b = blocks(ideal)
+    x, y = b[-1][:, COLS.index("xin")], b[-1][:, COLS.index("yin")]
+    b[-1][(x == 1) & (y == 1), COLS.index("yin")] = 1 + off
+    path = write(tmp_path / "t.dat", b)
+    if counts:
+        assert figures(path)["fs_mv"] == pytest.approx(200.0, rel=1e-9)
+    else:
+        assert "fs_mv" in fails(path)
 
 
 # ---- every worst pick, with unequal values in several orders ---------------------
@@ -328,7 +477,7 @@ def test_mismatched_headers_fail(tmp_path):
     fails(path)
 
 
-@pytest.mark.parametrize("name", ["kind", "xin", "yin", "vod", "ix1", "ix2"])
+@pytest.mark.parametrize("name", ["kind", "xin", "yin", "vod", "vrx1", "vrx2"])
 def test_missing_column_fails(tmp_path, name):
     fails(write(tmp_path / "t.dat", blocks(ideal), [c if c != name else "other" for c in COLS]))
 
@@ -339,13 +488,14 @@ def test_no_vce_or_drop_column_fails(tmp_path, prefix):
     fails(write(tmp_path / "t.dat", blocks(ideal), cols))
 
 
-@pytest.mark.parametrize("total", [0.0, -1e-3])
-def test_nonpositive_pair_current_fails(tmp_path, total):
+@pytest.mark.parametrize("drop1, drop2", [(0.0, 0.0), (-0.3, -0.3), (0.2, -0.5), (-0.5, 0.2)])
+def test_nonpositive_rx_drop_fails(tmp_path, drop1, drop2):
+    # vrx1 + vrx2 zero or negative at a fit point (X = 0.5 on the X curve held at -0.27)
     b = blocks(ideal)
     row = np.flatnonzero(SWEPT == 0.5)[0]
-    b[2][row, COLS.index("ix1")] = total / 2
-    b[2][row, COLS.index("ix2")] = total / 2
-    fails(write(tmp_path / "t.dat", b))
+    b[2][row, COLS.index("vrx1")] = drop1
+    b[2][row, COLS.index("vrx2")] = drop2
+    assert "vrx1 + vrx2" in fails(write(tmp_path / "t.dat", b))
 
 
 def test_unknown_kind_fails(tmp_path):

@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Post script of the ac bench: X response, X port impedance and the core's node poles.
+
+Reads four ngspice wrdata files (wr_singlescale, wr_vecnames, appendwrite),
+each a block a sweep: a header line of column names, then rows of numbers;
+the first column is the frequency in Hz, the column y the Y value in FS:
+
+  xgain.dat  frequency y g_re g_im zdm_re zdm_im   Y = +1, -1, +0.27, -0.27
+  xcm.dat    frequency y zcm_re zcm_im             Y = +1, -1, +0.27, -0.27
+  dnode.dat  frequency y zd_re zd_im               Y = +1, -1
+  cnode.dat  frequency y zc_re zc_im               Y = +1, -1
+
+and prints one figure a line, `name = number`:
+
+  bw_ghz         the lower over Y = +1 and -1 of the first frequency at which
+                 |g| falls 3 dB (a factor 1/sqrt 2) below |g| at 10 MHz
+  peak_db        the larger over Y = +-1 of the highest |g| over the sweep
+                 relative to |g| at 10 MHz, in dB; 0 where it only falls
+  flat_db        the largest | |g| in dB - |g(10 MHz)| in dB | over
+                 10 MHz .. 8 GHz, at Y = +1 and -1
+  bw_small_ghz,  bw_ghz and peak_db at Y = +0.27 and -0.27
+  peak_small_db
+  zin_dm_ohm     the least Re(Zdm) over 10 MHz .. 100 GHz and all four Y
+  zin_cm_ohm     the least Re(Zcm) (per pin) over 10 MHz .. 100 GHz and all four Y
+  dnode_ghz,     the first frequency at which |Z| of the diode nodes, then of
+  cnode_ghz      the collector nodes, falls 3 dB below its 10 MHz value; the
+                 lower over Y = +-1
+
+bw_ghz and peak_db are the specification's (section "Figures and how they
+are measured"); flat_db, zin_dm_ohm, zin_cm_ohm and the small-Y pair answer
+the design review "Review of the first circuit", R1, R3 and R5.
+
+A crossing lies between two grid points and is interpolated linearly in
+log frequency against magnitude in dB; the value at 10 MHz (or 8 GHz) is
+interpolated the same way where the grid has no point there. Points below
+10 MHz do not count.
+
+Any input it cannot measure (missing file, garbled line, header other than
+the file's, a Y value missing, repeated or not one of the file's, a block
+whose y is not constant, a frequency grid not increasing, starting above
+10 MHz, short of 8 GHz for the gain or of 100 GHz for the impedances, a
+response that never falls 3 dB, no gain at 10 MHz) ends the script with a
+one-line message on stderr, exit status 1, and nothing on stdout.
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+F_REF = 10e6                    # reference frequency of every relative figure
+F_FLAT = 8e9                    # flat_db window: F_REF .. F_FLAT
+F_ZIN = 100e9                   # impedance window: F_REF .. F_ZIN
+F_TOL = 1e-6                    # relative tolerance on the grid's ends
+Y_TOL = 1e-6                    # a block's y matches its Y value to this
+DROP_DB = -20 * math.log10(math.sqrt(2))   # -3.0103 dB, a factor 1/sqrt 2
+Y_LARGE = (1.0, -1.0)
+Y_SMALL = (0.27, -0.27)
+FILES = {  # name: (columns after the frequency, Y values, the highest frequency it must reach)
+    "xgain.dat": (("y", "g_re", "g_im", "zdm_re", "zdm_im"), Y_LARGE + Y_SMALL, F_ZIN),
+    "xcm.dat": (("y", "zcm_re", "zcm_im"), Y_LARGE + Y_SMALL, F_ZIN),
+    "dnode.dat": (("y", "zd_re", "zd_im"), Y_LARGE, None),
+    "cnode.dat": (("y", "zc_re", "zc_im"), Y_LARGE, None),
+}
+
+
+class Fail(ValueError):
+    """An input the script cannot measure."""
+
+
+def number(token):
+    """The finite float a token spells, or None."""
+    try:
+        v = float(token)
+    except ValueError:
+        return None
+    return v if math.isfinite(v) else None
+
+
+def read_sweeps(path, names, yvalues, f_top):
+    """The blocks of one wrdata file, as {Y value: {column name: array}}.
+
+    Every header must name the frequency and then exactly `names`; each block
+    must hold one y, one of `yvalues`, and every Y value exactly one block; the
+    frequency must increase, start at or below 10 MHz and reach f_top (or at
+    least 8 GHz where f_top is None).
+    """
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise Fail(f"cannot read {path}: {e.strerror}")
+    blocks = []
+    for n, line in enumerate(lines, 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        values = [number(t) for t in tokens]
+        if all(v is None for v in values):
+            if tokens[1:] != list(names) or tokens[0] != "frequency":
+                raise Fail(f"{path}:{n}: header is not 'frequency {' '.join(names)}': {line.strip()[:60]}")
+            blocks.append([])
+            continue
+        if not blocks:
+            raise Fail(f"{path}:{n}: data before the first header")
+        if None in values or len(values) != len(names) + 1:
+            raise Fail(f"{path}:{n}: garbled row, need {len(names) + 1} finite numbers: {line.strip()[:60]}")
+        blocks[-1].append(values)
+    if not blocks:
+        raise Fail(f"{path}: no header")
+    out = {}
+    for rows in blocks:
+        if len(rows) < 2:
+            raise Fail(f"{path}: a block with fewer than 2 rows")
+        data = np.array(rows)
+        col = {"f": data[:, 0]}
+        col.update({name: data[:, 1 + i] for i, name in enumerate(names)})
+        y = col["y"]
+        if np.ptp(y) > Y_TOL:
+            raise Fail(f"{path}: a block whose y is not constant")
+        match = [v for v in yvalues if abs(y[0] - v) <= Y_TOL]
+        if not match:
+            raise Fail(f"{path}: a block at Y = {y[0]:g}, not one of {', '.join(f'{v:+g}' for v in yvalues)}")
+        if match[0] in out:
+            raise Fail(f"{path}: two blocks at Y = {match[0]:+g}")
+        f = col["f"]
+        if np.any(np.diff(f) <= 0) or f[0] <= 0:
+            raise Fail(f"{path}: Y = {match[0]:+g}: frequency not positive and increasing")
+        if f[0] > F_REF * (1 + F_TOL):
+            raise Fail(f"{path}: Y = {match[0]:+g}: sweep starts at {f[0]:.4g} Hz, above 10 MHz")
+        need = F_FLAT if f_top is None else f_top
+        if f[-1] < need * (1 - F_TOL):
+            raise Fail(f"{path}: Y = {match[0]:+g}: sweep stops at {f[-1]:.4g} Hz, short of {need:.4g} Hz")
+        out[match[0]] = col
+    for v in yvalues:
+        if v not in out:
+            raise Fail(f"{path}: no block at Y = {v:+g}")
+    return out
+
+
+def db(mag):
+    return 20 * np.log10(mag)
+
+
+def from_ref(f, mag, what):
+    """(log10 f, dB relative to 10 MHz) from 10 MHz up, the 10 MHz point interpolated if needed."""
+    lf = np.log10(f)
+    ref = math.log10(F_REF)
+    if np.any(mag <= 0):
+        raise Fail(f"{what}: a magnitude of zero in the sweep")
+    level = db(mag)
+    above = lf > ref + math.log10(1 + F_TOL)
+    level0 = np.interp(ref, lf, level) if lf[0] < ref else level[0]
+    x = np.concatenate([[ref], lf[above]])
+    return x, np.concatenate([[level0], level[above]]) - level0
+
+
+def first_fall(f, mag, what):
+    """The first frequency at which mag falls 3 dB below its 10 MHz value, interpolated."""
+    x, rel = from_ref(f, mag, what)
+    below = np.flatnonzero(rel <= DROP_DB)
+    if below.size == 0:
+        raise Fail(f"{what}: never falls 3 dB below its 10 MHz value up to {f[-1]:.4g} Hz")
+    i = below[0]  # >= 1, since rel[0] = 0
+    t = (DROP_DB - rel[i - 1]) / (rel[i] - rel[i - 1])
+    return 10 ** (x[i - 1] + t * (x[i] - x[i - 1]))
+
+
+def peak(f, mag, what):
+    """Highest level above the 10 MHz value over the sweep, in dB; 0 where it only falls."""
+    _, rel = from_ref(f, mag, what)
+    return max(0.0, float(np.max(rel)))
+
+
+def flatness(f, mag, what):
+    """Largest |level - level at 10 MHz| over 10 MHz .. 8 GHz, in dB, 8 GHz interpolated."""
+    x, rel = from_ref(f, mag, what)
+    top = math.log10(F_FLAT)
+    inside = rel[x <= top + math.log10(1 + F_TOL)]
+    return float(max(np.max(np.abs(inside)), abs(np.interp(top, x, rel))))
+
+
+def least_re(col, name):
+    """Least real part of column name_re over 10 MHz .. 100 GHz."""
+    f = col["f"]
+    inside = (f >= F_REF * (1 - F_TOL)) & (f <= F_ZIN * (1 + F_TOL))
+    return float(np.min(col[name + "_re"][inside]))
+
+
+def gain_mag(col, yv):
+    """|g| of one block; fails where the gain at 10 MHz is under 1e-9."""
+    mag = np.hypot(col["g_re"], col["g_im"])
+    if np.interp(math.log10(F_REF), np.log10(col["f"]), mag) < 1e-9:
+        raise Fail(f"xgain.dat: Y = {yv:+g}: no gain at 10 MHz")
+    return mag
+
+
+def measure(directory):
+    """All figures of the ac bench from the four files in directory, as (name, value) pairs."""
+    s = {name: read_sweeps(os.path.join(directory, name), *spec) for name, spec in FILES.items()}
+    gain = s["xgain.dat"]
+    mags = {yv: gain_mag(gain[yv], yv) for yv in gain}
+
+    def what(v):
+        return f"xgain.dat: Y = {v:+g}: gain"
+
+    def bw_and_peak(yvalues):
+        bw = min(first_fall(gain[v]["f"], mags[v], what(v)) for v in yvalues)
+        pk = max(peak(gain[v]["f"], mags[v], what(v)) for v in yvalues)
+        return bw, pk
+
+    bw, pk = bw_and_peak(Y_LARGE)
+    bw_small, pk_small = bw_and_peak(Y_SMALL)
+    flat = max(flatness(gain[v]["f"], mags[v], what(v)) for v in Y_LARGE)
+    zdm = min(least_re(gain[v], "zdm") for v in gain)
+    zcm = min(least_re(col, "zcm") for col in s["xcm.dat"].values())
+    pole = {}
+    for name, z in (("dnode.dat", "zd"), ("cnode.dat", "zc")):
+        pole[name] = min(first_fall(col["f"], np.hypot(col[z + "_re"], col[z + "_im"]),
+                                    f"{name}: Y = {v:+g}: |Z|")
+                         for v, col in s[name].items())
+    figures = [
+        ("bw_ghz", bw / 1e9),
+        ("peak_db", pk),
+        ("flat_db", flat),
+        ("bw_small_ghz", bw_small / 1e9),
+        ("peak_small_db", pk_small),
+        ("zin_dm_ohm", zdm),
+        ("zin_cm_ohm", zcm),
+        ("dnode_ghz", pole["dnode.dat"] / 1e9),
+        ("cnode_ghz", pole["cnode.dat"] / 1e9),
+    ]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise Fail(f"{name} is not a finite number")
+    return figures
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error and exit status 1."""
+
+    def error(self, message):
+        raise Fail(message)
+
+
+def main(argv=None):
+    parser = Parser(description="X response, X port impedance and node poles from the ac bench.")
+    parser.add_argument("--dir", help="folder of the data files (default: $SIGNOFF_DIR)")
+    try:
+        args = parser.parse_args(argv)
+        directory = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise Fail("SIGNOFF_DIR is not set and no --dir given")
+        figures = measure(directory)
+    except Fail as e:
+        print(f"response.py: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
