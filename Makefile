@@ -3,6 +3,10 @@
 #   make signoff                       every configuration in signoff/, whole (the sign-off)
 #   make sim BENCH=dc CORNER=tt        one bench at one corner, while designing
 #   make tails CORNER=tt               the tail mirrors' block deck, one corner (outside CI)
+#   make gds                           build/gds/pasq_core.gds from layout/core.py (never committed)
+#   make core-png                      docs/core-layout.png, the drawn core
+#   make crossings                     each block's shortest bench at the range crossings, outside
+#                                      CI (crossings/crossings.toml; logs in build/crossings/)
 PYTHON ?= python3
 BENCH ?= dc
 CORNER ?= tt
@@ -13,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 sim:
@@ -21,6 +25,35 @@ sim:
 
 tails:
 	signoff sim signoff/pasq.toml tails --corner $(CORNER) --samples 0
+
+.PHONY: gds core-png
+
+gds:
+	$(PYTHON_EXE) layout/core.py
+
+core-png: gds
+	$(PYTHON_EXE) layout/core_png.py build/gds/pasq_core.gds docs/core-layout.png
+
+# The crossings of the specification's ranges (docs/crossings.md records the figures): the dc
+# bench with no samples (core and output stage), the tails' block deck and the ac bench at each
+# crossing, the open-output case (bench open) at the locked slow_cold and fast_cold corners, and
+# the X port with 1 nH a side (bench ring) at tt and fast_cold.
+XCORNERS := ss_hivdd_cold ff_lovdd_hot ss_rcbcs_cold ss_rcbcs_hot ff_rcwcs_cold ff_rcwcs_hot
+.PHONY: crossings
+crossings: gds
+	@mkdir -p build/crossings
+	@set -e; for c in $(XCORNERS); do for b in dc tails ac; do \
+	  echo "== signoff sim crossings/crossings.toml $$b --corner $$c --samples 0"; \
+	  signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 | tee build/crossings/$$b.$$c.log; \
+	done; done
+	@set -e; for c in slow_cold fast_cold; do \
+	  echo "== signoff sim crossings/crossings.toml open --corner $$c --samples 0"; \
+	  signoff sim crossings/crossings.toml open --corner $$c --samples 0 | tee build/crossings/open.$$c.log; \
+	done
+	@set -e; for c in tt fast_cold; do \
+	  echo "== signoff sim crossings/crossings.toml ring --corner $$c --samples 0"; \
+	  signoff sim crossings/crossings.toml ring --corner $$c --samples 0 | tee build/crossings/ring.$$c.log; \
+	done
 
 clean:
 	rm -rf build .pytest_cache
