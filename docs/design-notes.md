@@ -1,7 +1,11 @@
 # PASQ design notes
 
-Each design failure met while building PASQ, with its cause and its fix. Figures name the run
-that made them; all are schematic (transistors with the estimated wire loads), none extracted.
+Each design failure met while building PASQ, with its cause and its fix, and each trade made
+for an aim beyond the rows, with its best figure. Figures name the run that made them and say
+whether they are schematic (transistors with estimated wire loads) or extracted (the drawn
+core's extraction, capacitance only, in the whole circuit). Runs "on a copy" were made on a
+copy of the design with the one change named, by `signoff sim CONFIG BENCH --corner CORNER
+--samples 0`; the copies are not kept.
 
 ## Tail mirrors: the first cascode lost saturation at the fast, hot corner
 - Seen: with 4 um cascode fingers in pasq_tails, the Y-tail current at a 0.55 V drain fell to
@@ -13,16 +17,144 @@ that made them; all are schematic (transistors with the estimated wire loads), n
   corners checked with benches/tails.sp. Cost: 94 fF at each Y-tail drain, 60 fF at each X
   tail. R_b sits where the 0.55 V ratio peaks at ss, -40 C (flat from 26 to 38 um).
 
-## The X-emitter zero peaks the X response
-- Seen: the ac bench (`signoff sim signoff/pasq.toml ac --corner CORNER --samples 0`,
-  schematic) gives bw 19.9 GHz with 1.9 dB of peaking at slow_hot and 35 GHz with 3.2 dB at
-  fast_cold; the 8 GHz row is met with room, but the response is not flat.
-- Cause: each X emitter carries ~70 fF to ground (the X tail's cascode drain, 60 fF, and wiring)
-  across R_X / 2 ~ 310 Ohm: the converter's transconductance rises from ~7 GHz, a zero that the
-  architecture wanted placed on purpose or kept out of band.
-- Fix: open. Either narrower X-tail cascodes (the X tails have ~0.5 V of spare compliance, so
-  they can run at a larger Vov than the Y tails) or a resistor between tail and emitter, then the
-  zero placed against the collector pole on purpose; judged at fast_cold, where peaking is worst.
+## The X-emitter zero peaks the X response, and the X port's resistance is negative
+- Seen (design review R1, R3; reproduced on the first circuit, schematic, at tt): the X gain
+  relative to 10 MHz is +2.25 dB at 8 GHz, and the least Re(Zin) of the X port is -689 Ohm
+  differential (near 5 GHz) and -1087 Ohm a pin in common mode (near 1.1 GHz).
+- Cause: each X emitter carried its tail's cascode drain (60 fF) and wiring across R_X / 2: a
+  zero near 7 GHz, and the X pair is then an emitter follower into a capacitive load, whose
+  input resistance is negative between f_beta and f_T.
+- Fix: the X tail moved to the centre of R_X (two halves, one 2.4 mA tail at ex). Differentially
+  ex is a virtual ground, so the tail's capacitance leaves the emitters: on a copy with only
+  this change the differential Re(Zin) became +48 Ohm at its least and the response fell
+  monotonically (-1.1 dB at 8 GHz, bw 12.3 GHz at tt; 9.7 GHz at slow_hot). The zero was then
+  placed on purpose with a MIM C_Z across the emitters, and base stoppers R_B keep the
+  differential port positive: C_Z 31 fF and R_B 300 Ohm were chosen on the extracted core
+  (next notes).
+- A common-mode snubber at ex (25 Ohm and 5 pF, ideal parts, on a copy) made the common mode
+  positive at tt (least +25 Ohm a pin) but moved the negative region lower, to -5.8 kOhm near
+  0.1 GHz at fast_cold, where the pin is a few fF; not kept.
+
+## C_Z and R_B: flat response against the port's common mode
+- C_Z sets the zero 1/(2 pi R_X C_Z) against the collector-node pole. Extracted core, ac bench
+  at slow_hot / tt / fast_cold: C_Z 28 fF gives flat_db 0.89 / 0.30 / 0.11 and bw 12.7 /
+  16.4 / 21.9 GHz; 31 fF gives 0.41 / 0.22 / 0.37 and 13.7 / 17.7 / 23.6 GHz; 34 fF gives 0.35
+  / 0.52 / 0.67 (peaking 0.72 dB at fast_cold). 31 fF is kept: every corner within 0.5 dB.
+- R_B: on copies (schematic, core wire estimates, Kq 18, C_Z 28 fF), 164 Ohm left the
+  differential Re(Zin) at -194 Ohm (tt); 300 Ohm made it positive at every corner (+36 to
+  +146 Ohm) with bw 14.3 GHz at slow_hot; 800 Ohm made the common mode positive too (least
+  +181 Ohm a pin at slow_hot) but cut bw at slow_hot to 10.6 GHz (-1.5 dB at 8 GHz) and adds
+  2.4 nV/rtHz of thermal noise a side. 300 Ohm is kept. Trade recorded: the common-mode aim
+  (Re(Zin) + 100 Ohm > 0 a pin) is met on the extracted core at tt, slow_hot and fast_cold
+  (zin_cm_ohm -73 / -40 / -57 Ohm) but missed at the ff_lovdd_hot crossing (-141 Ohm, docs/
+  crossings.md). Where it is negative the pin is a ~9 fF capacitance (-j18 kOhm at 1 GHz);
+  with 1 nH a side the port settles (ring bench, below).
+- The ring bench (benches/ring.sp: 1 nH in series with each X source side, a 35 ps edge) at tt
+  and fast_cold: the output's peak-to-peak 1-2 ns after the edge is RING_OD; before the repair
+  (first circuit, same bench) the port also settled, 0.21 mV peak-to-peak at fast_cold,
+  decaying to 0.05 mV.
+
+## Full scale sat on the converters' cut-off (R2): currents for linearity, Kq for offset
+- Seen (design review R2; reproduced, schematic): nl over +-1 FS 1.67 % FS at tt and 3.80 % FS
+  at fast_cold, output at X = Y = 1 183 mV at tt (dc bench, nl_fs_pct and fs_mv).
+- Cause: Vx_FS 0.70 V against I_B R_X 0.63 V and Vy_FS 0.52 V against I_E R_Y 0.43 V, with the
+  rppd at -10 % at res bcs.
+- Fix: the output is 2 R_L I_E x y = 2 R_L x Vy / R_Y, so I_E moves the Y pair away from its
+  cut-off without changing the gain: I_E 1.5 -> 1.8 mA a side, and I_B 1.0 -> 1.2 mA to keep
+  Kq/Kd = I_E/I_B (phi_E = phi_B), R_X 629 -> 562 Ohm (I_B R_X 0.63 -> 0.67 V), R_L 72 -> 75 Ohm
+  (eight strips), R_CM for a 0.75 V drop (the lower output common mode takes back 0.3 mA from
+  the 1 kOhm loads). On a copy at Kq 12: nl_fs_pct 0.86 / 0.52 / 1.65 % FS at tt / slow_hot /
+  fast_cold, fs_mv 194 / 177 / 209 mV, power 33.1 mW (30.6 before).
+- Failure met: with Kq 12 the offset row missed: offset_mismatch -2.88 / +3.10 % FS (3 sigma
+  of 30, on a copy, schematic). The quad's area offset scales with I_E R_L, and for linearity
+  to full scale the converters now reach only ~0.85 of their range at X = Y = 1, so I_E R_L
+  is larger against the full-scale output. Fix: Kq 12 -> 18 and Kd 8 -> 12 (the architecture's
+  fallback): -2.43 / +2.66 % FS on a copy. Cost: 36 quad collectors on each of cp, cn, so the
+  collector-node pole fell from 12.3 to 9.5 GHz at slow_hot, and C_Z was grown to place the
+  zero on it.
+- Trade recorded: power 33.3 mW at tt (fn bench, extracted), 7.5 % under the 36 mW row where
+  the margin aim asks 20 %; the full-scale aim is met at every corner (README).
+
+## An unloaded output broke the 1.5 V limit (R4)
+- Seen (design review R4): the followers reached Vce 1.57 V at slow_cold with the outputs open.
+- Cause: the followers' collector level shift was a resistor, whose drop only the load's
+  current set.
+- Fix: one diode-connected npn13G2 level shift of 8 units shared by both followers (their signal
+  currents cancel at fc), with a 0.5 pF MIM across it: the followers' Vce is the load drop plus
+  the difference of two Vbe at comparable current densities, whatever the load. Open-output
+  bench (benches/open.sp, 1 MOhm loads) on a copy at slow_cold: the followers' largest Vce
+  0.93 V, every HBT's 1.37 V (schematic); the extracted figures are in docs/crossings.md.
+
+## Bleeds: a current common to both sides, not across the devices
+- A first bleed, rhigh across each X and Y device's collector and emitter, keeps the diode and
+  the quad emitter nodes alive but takes its current from the off device itself, so the pair
+  cuts off earlier: nl_fs_pct 0.86 against 0.81 % FS without bleeds (on copies, tt). Bleeds
+  from dp, dn, qa, qb to gnd keep the same nodes alive and leave the converters alone (a
+  current common to both diodes only scales x): nl_fs_pct 0.80 % FS. Kept.
+- The doubly overdriven quad unit (X and Y both at 1.25 FS) still falls to ~30 nA: its current
+  is the product of two off-side ratios, 18 uA / 2.4 mA of each. At X, Y within +-1 FS every
+  unit carries 0.86 uA or more (alive bench, schematic, tt). Bleeds ten times larger would
+  cost ~8 % of the gain and 1.5 mW; not taken.
+- The gmin stepping and the 'temperature limiting function received NaN' message that the
+  review linked to near-zero currents did not move with the bleeds: the dc bench at tt with
+  its four supply-temperature ends (copies with no bleed, the first bleed and the kept one,
+  schematic) stepped gmin 71-88 times in each -40 C run and 36 times in each 85 C run, and
+  printed NaN once in each; none at 27 C. Their cause is in the next note.
+
+## Operating points: dummies at zero current, and starting guesses at the temperature ends
+- Seen: once the core was drawn, every operating point of the dc bench (the start of each of
+  its 36 sweeps) failed Newton, failed dynamic gmin stepping and needed true gmin stepping,
+  even at 27 C and 3.465 V; a dc run at -40 C took 3-5 minutes, and the mismatch set at tt
+  about 9 minutes (extracted, on copies).
+- Cause 1: the first layout drew its 68 dummy units as whole kit npn13G2 cells with every
+  terminal on gnd; the extraction keeps them as HBTs, and a self-heating HBT at exactly zero
+  current gives the model's temperature limiting function a NaN. Shown on the schematic: 68
+  such devices added to pasq_core gave the same NaN and gmin stepping at 27 C (an op deck at tt,
+  3.465 V), none without them. Fix: the dummies are the kit cell without its emitter window
+  (layout/core.py), so the extraction holds no device there (120 HBTs, not 188); DRC and LVS
+  pass. The same op deck on the extracted core: no gmin stepping, no NaN; the dc bench at tt
+  with its mismatch set 4.6 minutes (on a copy, beside another run).
+- Cause 2: the starting guesses (.nodeset) are typical-temperature values; at -40 C and 85 C
+  the stack sits 50-140 mV from them (qa 1.69 V below vcc at -40 C against 1.58 V guessed),
+  and each sweep's first operating point steps gmin. ngspice has no temperature in a .nodeset
+  expression. Without any starting guesses the temperature ends converge faster, but 11 to 15
+  of the 30 mismatch samples of the dc and ft benches found no operating point (on copies): the
+  guesses are kept, and the temperature ends pay a few minutes.
+
+## The extraction renumbers devices
+- Seen: with the drawn core in the dc bench (extracted), the X pair's current probes
+  (@q.xdut.xcore.xx.xq1a...[ic]) and the net xx.e1 no longer existed, and the bench stopped.
+- Cause: the extraction is flat: devices are renumbered and a sub-instance's net x/n becomes
+  x_n.
+- Fix: e1 and e2 are nets of pasq_core (ports of pasq_xvi), and the dc bench forms the core's
+  input ratio x_c from the drops across the two equal halves of R_X, (V(e1) - V(e2)) /
+  (V(e1) + V(e2) - 2 V(ex)); against the device currents it agrees to 1e-4 at every fit point
+  (schematic, tt). Device currents (the bleeds' check) moved to the alive bench, run on the
+  schematic.
+
+## rppd: the head resistance is 70/w, not 35/w
+- Seen: R_X halves drawn w 1u l 1.05u for 307 Ohm gave 340 Ohm (an ngspice run of the kit's
+  rppd at res_typ), and the gain fell 5 %.
+- Cause: the model's head resistance rzspec/w applies at each end: R = 260 l/(w + 0.006) + 70/w.
+- Fix: every rppd size is now taken from a kit run (values in the block files' comments).
+
+## Layout: what the drawn core needed
+- First DRC: an emitter via centred 7.5 nm off the grid, and vias with no pad on their top metal
+  (M2.c1, M3.c1, M4.c1): coordinates snapped to 5 nm and every metal of a via stack padded.
+- Base tracks moved to Metal3 left the total capacitance unchanged and raised cp-cn coupling
+  from 2.1 to 3.9 fF: reverted.
+- A small C_Z broke TM1.b (TopMetal1 spacing): the kit's top plate is a fixed 2.52 um; the
+  script reads the plate's box from the PCell.
+- Current density: the first tracks were 0.4 um wide and a quad column carries up to 1.8 mA
+  (the kit's technology LEF: 2 mA/um on Metal2-5, 1 mA/um on Metal1, 0.4 mA a via cut).
+  Every track, bus and via stack is now sized for its largest DC current (table in
+  layout/core.py); cp and cn rose from 43 to 48 fF (extracted). R_X, which carries 2.4 mA of
+  one half when the pair is overdriven, went from 1 to 4 um wide for the same resistance.
+- Extracted wiring against the schematic's estimates (budget 40 fF on dp, dn, cp, cn and 25 fF
+  on qa, qb, made for a 64-unit array): extracted totals dp 57.5, dn 56.2, qa 58.3, qb 54.8,
+  cp 47.7, cn 47.7, e1 10.6, e2 10.6 fF (96-unit array; about 23 fF of qa's is the kit cells'
+  own emitter metal). The rows that the extraction moved: bw at slow_hot 14.3 GHz (schematic
+  with estimates, C_Z 28 fF) -> 12.7 GHz (extracted, same C_Z), mended by C_Z 31 fF.
 
 ## Some mismatch samples and corners found no operating point
 - Seen: in the first whole runs (`signoff run signoff/pasq.toml`, schematic) mismatch sample 19
