@@ -46,13 +46,14 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   +181 Ohm a pin at slow_hot) but cut bw at slow_hot to 10.6 GHz (-1.5 dB at 8 GHz) and adds
   2.4 nV/rtHz of thermal noise a side. 300 Ohm is kept. Trade recorded: the common-mode aim
   (Re(Zin) + 100 Ohm > 0 a pin) is met on the extracted core at tt, slow_hot and fast_cold
-  (zin_cm_ohm -73 / -40 / -57 Ohm) but missed at the ff_lovdd_hot crossing (-141 Ohm, docs/
-  crossings.md). Where it is negative the pin is a ~9 fF capacitance (-j18 kOhm at 1 GHz);
+  (zin_cm_ohm -72 / -39 / -56 Ohm, the CI run) but missed at the ff_lovdd_hot crossing (-140
+  Ohm, docs/crossings.md). Where it is negative the pin is a ~9 fF capacitance (-j18 kOhm at 1 GHz);
   with 1 nH a side the port settles (ring bench, below).
 - The ring bench (benches/ring.sp: 1 nH in series with each X source side, a 35 ps edge) at tt
-  and fast_cold: the output's peak-to-peak 1-2 ns after the edge is RING_OD; before the repair
-  (first circuit, same bench) the port also settled, 0.21 mV peak-to-peak at fast_cold,
-  decaying to 0.05 mV.
+  and fast_cold, extracted (`make crossings`): the output's peak-to-peak 1-2 ns after the edge
+  is 2.3 uV and 47 uV, decaying; the common mode does not ring. The first circuit, on a copy
+  with the same bench, also settled (0.21 mV peak-to-peak at fast_cold, decaying to 0.05 mV):
+  1 nH did not find its negative resistance, but a longer line or a different source could.
 
 ## Full scale sat on the converters' cut-off (R2): currents for linearity, Kq for offset
 - Seen (design review R2; reproduced, schematic): nl over +-1 FS 1.67 % FS at tt and 3.80 % FS
@@ -72,8 +73,10 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   fallback): -2.43 / +2.66 % FS on a copy. Cost: 36 quad collectors on each of cp, cn, so the
   collector-node pole fell from 12.3 to 9.5 GHz at slow_hot, and C_Z was grown to place the
   zero on it.
-- Trade recorded: power 33.3 mW at tt (fn bench, extracted), 7.5 % under the 36 mW row where
-  the margin aim asks 20 %; the full-scale aim is met at every corner (README).
+- Trade recorded: power 33.3 mW at tt (fn bench, extracted, the CI run), 7.5 % under the 36 mW
+  row where the margin aim asks 20 %. The full-scale aim is met at every corner, at fast_cold
+  with no room: nl_fs_pct 1.99 % FS (the CI run; 1.65 % FS on the Kq-12 copy); offset
+  -2.18 / +2.24 % FS in the CI run.
 
 ## An unloaded output broke the 1.5 V limit (R4)
 - Seen (design review R4): the followers reached Vce 1.57 V at slow_cold with the outputs open.
@@ -82,8 +85,8 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
 - Fix: one diode-connected npn13G2 level shift of 8 units shared by both followers (their signal
   currents cancel at fc), with a 0.5 pF MIM across it: the followers' Vce is the load drop plus
   the difference of two Vbe at comparable current densities, whatever the load. Open-output
-  bench (benches/open.sp, 1 MOhm loads) on a copy at slow_cold: the followers' largest Vce
-  0.93 V, every HBT's 1.37 V (schematic); the extracted figures are in docs/crossings.md.
+  bench (benches/open.sp, 1 MOhm loads), extracted, `make crossings`: the followers' largest
+  Vce 0.94 V at slow_cold and 0.79 V at fast_cold; every HBT's 1.38 V (the X pair's).
 
 ## Bleeds: a current common to both sides, not across the devices
 - A first bleed, rhigh across each X and Y device's collector and emitter, keeps the diode and
@@ -176,7 +179,9 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
 
 ## The scale factor moves with the corners
 - Seen: `scale` from the dc bench is 0.88 at slow_hot and 1.18 at fast_cold (1.015 at tt), and
-  the fn bench's error is 4.8 % FS at fast_cold (limit 20 % FS), schematic.
+  the fn bench's error is 4.8 % FS at fast_cold (limit 20 % FS), schematic, first circuit. The
+  repaired design, extracted, the CI run: scale 0.888 / 1.015 / 0.992 / 1.163 at slow_hot / tt
+  / slow_cold / fast_cold, function error 4.5 % FS worst (fast_cold).
 - Cause: the gain is 2 R_L / (I_TX R_X R_Y) with the converters' 2 r_e added to R_X and R_Y:
   the reference current is external and fixed, so the gain follows the rppd sheet resistance
   (-10/+10 % at bcs/wcs) and, through r_e = VT / I, temperature.
