@@ -20,12 +20,13 @@ Any input it cannot measure (missing file, garbled line, wrong header, record
 under 4 periods, no X drive) ends the script with a one-line message on
 stderr, exit status 1, and nothing on stdout.
 """
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
+
+from post import Fail, Parser, report
 
 FS_V = 0.4                 # full scale: 400 mV differential peak to peak
 Z1_V = 0.2                 # output at Z = +-1
@@ -36,10 +37,6 @@ MIN_PERIODS = 4            # the record must be at least this long
 MIN_POINTS_PER_PERIOD = 64
 ZERO_V = 1e-9              # a phasor below 1 nV counts as no signal
 HEADER = ["time", "vx", "vod"]
-
-
-class Fail(ValueError):
-    """An input the script cannot measure."""
 
 
 def phasor(t, v, f, t0, t1):
@@ -139,35 +136,22 @@ def product(directory, f):
     return [("err_pct", max(errs)), ("gain_yp", gains[0]), ("gain_yn", gains[1])]
 
 
-class Parser(argparse.ArgumentParser):
-    """argparse with a one-line error and exit status 1."""
-
-    def error(self, message):
-        raise Fail(message)
-
-
 def main(argv=None):
     parser = Parser(description="Feedthrough (ft) and function (fn) figures from transients.")
     parser.add_argument("bench", choices=["ft", "fn"])
     parser.add_argument("--dir", help="directory of the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--freq", type=float, default=1e9, help="frequency, Hz (default 1e9)")
-    try:
+
+    def run():
         args = parser.parse_args(argv)
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise Fail("SIGNOFF_DIR is not set and no --dir given")
         if not args.freq > 0 or not math.isfinite(args.freq):
             raise Fail("--freq must be a positive number")
-        figures = (feedthrough if args.bench == "ft" else product)(directory, args.freq)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise Fail(f"{name} is not a finite number")
-    except Fail as e:
-        print(f"phasor.py: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return (feedthrough if args.bench == "ft" else product)(directory, args.freq)
+
+    return report("phasor.py", run)
 
 
 if __name__ == "__main__":

@@ -42,12 +42,13 @@ whose y is not constant, a frequency grid not increasing, starting above
 response that never falls 3 dB, no gain at 10 MHz) ends the script with a
 one-line message on stderr, exit status 1, and nothing on stdout.
 """
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
+
+from post import Fail, Parser, number, report
 
 F_REF = 10e6                    # reference frequency of every relative figure
 F_FLAT = 8e9                    # flat_db window: F_REF .. F_FLAT
@@ -63,19 +64,6 @@ FILES = {  # name: (columns after the frequency, Y values, the highest frequency
     "dnode.dat": (("y", "zd_re", "zd_im"), Y_LARGE, None),
     "cnode.dat": (("y", "zc_re", "zc_im"), Y_LARGE, None),
 }
-
-
-class Fail(ValueError):
-    """An input the script cannot measure."""
-
-
-def number(token):
-    """The finite float a token spells, or None."""
-    try:
-        v = float(token)
-    except ValueError:
-        return None
-    return v if math.isfinite(v) else None
 
 
 def read_sweeps(path, names, yvalues, f_top):
@@ -231,34 +219,21 @@ def measure(directory):
         ("dnode_ghz", pole["dnode.dat"] / 1e9),
         ("cnode_ghz", pole["cnode.dat"] / 1e9),
     ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise Fail(f"{name} is not a finite number")
     return figures
-
-
-class Parser(argparse.ArgumentParser):
-    """argparse with a one-line error and exit status 1."""
-
-    def error(self, message):
-        raise Fail(message)
 
 
 def main(argv=None):
     parser = Parser(description="X response, X port impedance and node poles from the ac bench.")
     parser.add_argument("--dir", help="folder of the data files (default: $SIGNOFF_DIR)")
-    try:
+
+    def run():
         args = parser.parse_args(argv)
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise Fail("SIGNOFF_DIR is not set and no --dir given")
-        figures = measure(directory)
-    except Fail as e:
-        print(f"response.py: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return measure(directory)
+
+    return report("response.py", run)
 
 
 if __name__ == "__main__":

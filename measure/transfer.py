@@ -51,11 +51,12 @@ missing column, wrong grid, a curve short of +-1, a missing (+-1, +-1) point,
 non-positive vrx1 + vrx2 at a fit point) ends the script with a one-line
 message on stderr, exit status 1, and nothing on stdout.
 """
-import argparse
 import os
 import sys
 
 import numpy as np
+
+from post import Fail, Parser, number, report
 
 FS_V = 0.4                       # full scale: 400 mV differential peak to peak
 Z1_V = 0.2                       # output at Z = +-1
@@ -70,22 +71,9 @@ MIN_FIT_POINTS = 9
 REQUIRED = ("kind", "xin", "yin", "vod", "vrx1", "vrx2")
 
 
-class Fail(ValueError):
-    """An input the script cannot measure."""
-
-
 def pct(v):
     """Differential output in volts to % FS."""
     return 100.0 * v / FS_V
-
-
-def number(token):
-    """The finite float a token spells, or None."""
-    try:
-        v = float(token)
-    except ValueError:
-        return None
-    return v if np.isfinite(v) else None
 
 
 def read_blocks(path):
@@ -271,23 +259,14 @@ def measure(path):
         ("nl_fs_pct", pct(nl_fs)),
         ("fs_mv", 1e3 * fs),
     ]
-    for name, value in figures:
-        if not np.isfinite(value):
-            raise Fail(f"{name} is not a finite number")
     return figures
-
-
-class Parser(argparse.ArgumentParser):
-    """argparse with a one-line error and exit status 1."""
-
-    def error(self, message):
-        raise Fail(message)
 
 
 def main(argv=None):
     parser = Parser(description="Transfer accuracy figures from the dc bench.")
     parser.add_argument("--file", help="data file (default: $SIGNOFF_DIR/transfer.dat)")
-    try:
+
+    def run():
         args = parser.parse_args(argv)
         if args.file:
             path = args.file
@@ -295,13 +274,9 @@ def main(argv=None):
             path = os.path.join(os.environ["SIGNOFF_DIR"], "transfer.dat")
         else:
             raise Fail("SIGNOFF_DIR is not set and no --file given")
-        figures = measure(path)
-    except Fail as e:
-        print(f"transfer.py: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return measure(path)
+
+    return report("transfer.py", run)
 
 
 if __name__ == "__main__":

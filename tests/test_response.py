@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from figures import parse_figures
+from figures import parse_figures, run_script, script_fails, script_figures
 
 SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "response.py"
 Y4 = (1.0, -1.0, 0.27, -0.27)
@@ -73,22 +73,15 @@ def split(h):
 
 
 def run(d=None, env=None):
-    args = [sys.executable, str(SCRIPT)] + (["--dir", str(d)] if d else [])
-    return subprocess.run(args, capture_output=True, text=True, env=env)
+    return run_script(SCRIPT, ["--dir", str(d)] if d else [], env)
 
 
 def figures(d):
-    p = run(d)
-    assert p.returncode == 0, p.stderr
-    return parse_figures(p.stdout)
+    return script_figures(SCRIPT, ["--dir", str(d)])
 
 
 def fails(d, env=None):
-    p = run(d, env)
-    assert p.returncode != 0
-    assert p.stdout == ""
-    assert len(p.stderr.strip().splitlines()) == 1, p.stderr
-    return p.stderr
+    return script_fails(SCRIPT, ["--dir", str(d)] if d else [], env)
 
 
 def rel_db(h, f):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from figures import parse_figures
+from figures import run_script, script_fails, script_figures
 
 SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "transfer.py"
 COLS = ["v-sweep", "kind", "xin", "yin", "vod", "vrx1", "vrx2",
@@ -61,22 +61,15 @@ def write(path, blks, cols=COLS):
 
 
 def run(path=None, env=None):
-    args = [sys.executable, str(SCRIPT)] + (["--file", str(path)] if path else [])
-    return subprocess.run(args, capture_output=True, text=True, env=env)
+    return run_script(SCRIPT, ["--file", str(path)] if path else [], env)
 
 
 def figures(path):
-    p = run(path)
-    assert p.returncode == 0, p.stderr
-    return parse_figures(p.stdout)
+    return script_figures(SCRIPT, ["--file", str(path)])
 
 
 def fails(path, env=None):
-    p = run(path, env)
-    assert p.returncode != 0
-    assert p.stdout == ""
-    assert len(p.stderr.strip().splitlines()) == 1, p.stderr
-    return p.stderr
+    return script_fails(SCRIPT, ["--file", str(path)] if path else [], env)
 
 
 def peak_from_line(x, y):

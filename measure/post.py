@@ -1,0 +1,47 @@
+"""Shared by the post scripts (transfer.py, response.py, phasor.py): how they fail and report.
+
+A post script measures what a bench wrote and prints one figure a line, `name = number`. Any
+input it cannot measure ends it with a one-line message on stderr, exit status 1 and nothing
+on stdout; so does a figure that is not a finite number.
+"""
+import argparse
+import math
+import sys
+
+
+class Fail(ValueError):
+    """An input the script cannot measure."""
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error and exit status 1."""
+
+    def error(self, message):
+        raise Fail(message)
+
+
+def number(token):
+    """The finite float a token spells, or None."""
+    try:
+        v = float(token)
+    except ValueError:
+        return None
+    return v if math.isfinite(v) else None
+
+
+def report(script, measure):
+    """Run measure(), a list of (name, value); print the figures, or fail in one line.
+
+    Returns the exit status: 0 with every figure printed, 1 with nothing on stdout.
+    """
+    try:
+        figures = measure()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise Fail(f"{name} is not a finite number")
+    except Fail as e:
+        print(f"{script}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
