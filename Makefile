@@ -8,6 +8,8 @@
 #   make crossings                     each block's shortest bench at the range crossings, outside
 #                                      CI (crossings/crossings.toml; logs in build/crossings/)
 PYTHON ?= python3
+# a Python with the klayout module, for make gds
+PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dc
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -39,20 +41,15 @@ core-png: gds
 # crossing, the open-output case (bench open) at the locked slow_cold and fast_cold corners, and
 # the X port with 1 nH a side (bench ring) at tt and fast_cold.
 XCORNERS := ss_hivdd_cold ff_lovdd_hot ss_rcbcs_cold ss_rcbcs_hot ff_rcwcs_cold ff_rcwcs_hot
+XRUNS := $(foreach c,$(XCORNERS),dc:$(c) tails:$(c) ac:$(c)) open:slow_cold open:fast_cold \
+         ring:tt ring:fast_cold
 .PHONY: crossings
 crossings: gds
 	@mkdir -p build/crossings
-	@set -e; for c in $(XCORNERS); do for b in dc tails ac; do \
+	@set -e; for r in $(XRUNS); do b=$${r%%:*}; c=$${r#*:}; log=build/crossings/$$b.$$c.log; \
 	  echo "== signoff sim crossings/crossings.toml $$b --corner $$c --samples 0"; \
-	  signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 | tee build/crossings/$$b.$$c.log; \
-	done; done
-	@set -e; for c in slow_cold fast_cold; do \
-	  echo "== signoff sim crossings/crossings.toml open --corner $$c --samples 0"; \
-	  signoff sim crossings/crossings.toml open --corner $$c --samples 0 | tee build/crossings/open.$$c.log; \
-	done
-	@set -e; for c in tt fast_cold; do \
-	  echo "== signoff sim crossings/crossings.toml ring --corner $$c --samples 0"; \
-	  signoff sim crossings/crossings.toml ring --corner $$c --samples 0 | tee build/crossings/ring.$$c.log; \
+	  if signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 > $$log 2>&1; \
+	  then cat $$log; else cat $$log; echo "crossings: $$b at $$c failed" >&2; exit 1; fi; \
 	done
 
 clean:

@@ -5,10 +5,10 @@
 * ports so that they are nets of the drawn core, which a bench can probe after extraction.
 * Side 1 (base xp) collects at dp: with pasq_quad's wiring the product is +X*Y.
 * The tail sits at the centre of R_X, not on the emitters: differentially ex is a virtual
-* ground, so the tail's drain capacitance (~120 fF) no longer loads the emitters. On the
-* emitters, it had put a zero near 7 GHz (X gain +2.3 dB at 8 GHz) and made the X port's
-* differential input resistance negative (-690 Ohm at 4.7 GHz), since the pair is an emitter
-* follower into a capacitive emitter load. The zero is now placed on purpose by C_Z.
+* ground, so the tail's drain capacitance (160 fF, benches/tails.sp) no longer loads the
+* emitters. On the emitters, it had put a zero near 7 GHz (X gain +2.3 dB at 8 GHz) and made
+* the X port's differential input resistance negative (-690 Ohm at 4.7 GHz), since the pair is
+* an emitter follower into a capacitive emitter load. The zero is now placed on purpose by C_Z.
 .subckt pasq_xvi xp xn dp dn e1 e2 ex gnd
 * R_B base stoppers, 300 Ohm a side (rppd, 1 square): they add to the port's input resistance
 * where C_Z makes the pair's own part negative, so that the differential Re(Zin) stays
