@@ -47,10 +47,10 @@ sized for its largest DC current (the kit's technology LEF). 67.0 x 181.8 um.
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 58261e8 (later commits change only documents), 2026-12-24, 295 s for test and sign-off
+commit 4db3fdf (later commits change only documents), 2026-12-24, 231 s for test and sign-off
 on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs there. An
-earlier CI run of the same design (commit bc9a565, before the post scripts shared their
-reporting code) gave every row the same figure. The core in every run is its extracted
+earlier CI runs of the same design (commits bc9a565 and 58261e8, before the post scripts
+shared their reporting code and the crossings target was tidied) gave every row the same figure. The core in every run is its extracted
 netlist (build/signoff/pasq/netlists/pasq_core.spice, capacitance only: the kit's extraction
 gives no wire resistance); pasq_tails and pasq_out, which are not drawn, are their schematics
 with the top's wire estimates. (signoff's own table writes "met on the schematic" for these

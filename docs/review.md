@@ -4,8 +4,8 @@ One line for each finding of the design review (PASQ plan review, ids B, O and L
 first circuit, ids R), the test or run that covers it, and its status now. "Extracted" means
 the drawn core's extracted netlist (capacitance only) in the whole circuit, with pasq_tails and
 pasq_out as schematics and the top's wire estimates; "the CI run" is `bash .ci/run` on a clean
-clone of commit 58261e8, 2026-12-24 (figures read from build/signoff/pasq/spec/ and the benches'
-logs; the run on commit bc9a565, the same design, gave the same figures). Crossing figures are
+clone of commit 4db3fdf, 2026-12-24 (figures read from build/signoff/pasq/spec/ and the benches'
+logs; the runs on commits bc9a565 and 58261e8, the same design, gave the same figures). Crossing figures are
 in docs/crossings.md.
 
 | id | finding | covered by | status |
