@@ -5,8 +5,8 @@ first circuit, ids R), the test or run that covers it, and its status now. "Extr
 the drawn core's extracted netlist (capacitance only) in the whole circuit, with pasq_tails and
 pasq_out as schematics and the top's wire estimates; "the CI run" is `bash .ci/run` on a clean
 clone of commit 4db3fdf, 2026-12-24 (figures read from build/signoff/pasq/spec/ and the benches'
-logs; the runs on commits bc9a565 and 58261e8, the same design, gave the same figures). Crossing figures are
-in docs/crossings.md.
+logs; the runs on commits bc9a565 and 58261e8, the same design, gave the same figures).
+Crossing figures are in docs/crossings.md.
 
 | id | finding | covered by | status |
 |---|---|---|---|
