@@ -5,6 +5,10 @@
 #   make tails CORNER=tt               the tail mirrors' block deck, one corner (outside CI)
 #   make gds                           build/gds/pasq_core.gds from layout/core.py (never committed)
 #   make core-png                      docs/core-layout.png, the drawn core
+#   make model-records                 the model's records outside CI (fine-grid linearity to
+#                                      +-1.25 FS, the error surface): docs/model-records.md
+#   make plots                         the datasheet's plots, docs/plots/*.png, from the last
+#                                      sign-off run of signoff/pasq.toml, and the drawn core
 #   make crossings                     each block's shortest bench at the range crossings, outside
 #                                      CI (crossings/crossings.toml; logs in build/crossings/)
 PYTHON ?= python3
@@ -36,6 +40,12 @@ gds:
 core-png: gds
 	$(PYTHON_EXE) layout/core_png.py build/gds/pasq_core.gds docs/core-layout.png
 
+# The datasheet's plots (docs/plots.py, python3 with numpy and matplotlib) from the files the
+# benches wrote in build/signoff/pasq/spec/ (make signoff first), and the drawn core.
+.PHONY: plots
+plots: core-png
+	$(PYTHON) docs/plots.py --spec build/signoff/pasq/spec --out docs/plots
+
 # The crossings of the specification's ranges (docs/crossings.md records the figures): the dc
 # bench with no samples (core and output stage), the tails' block deck and the ac bench at each
 # crossing, the open-output case (bench open) at the locked slow_cold and fast_cold corners, and
@@ -54,3 +64,12 @@ crossings: gds
 
 clean:
 	rm -rf build .pytest_cache
+
+# Records too long for CI, from the model: its bench at one corner (parameters from block runs),
+# then model/records.py on the parameter file it wrote.
+MODEL_RUN := build/signoff/pasq.sim.model/spec/model/$(CORNER)
+.PHONY: model-records
+model-records: gds
+	signoff sim signoff/pasq.toml model --corner $(CORNER) --samples 0
+	$(PYTHON) model/records.py $(MODEL_RUN)/params.json --out docs/model-records.md \
+	  --run "signoff sim signoff/pasq.toml model --corner $(CORNER) --samples 0"

@@ -1,0 +1,267 @@
+"""Gilbert's error terms of the diode-linearized multiplier, and PASQ's transfer built from them.
+
+B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968:
+  section II   Z = XY from the four collector currents (eqs. 3-7), X = 2x - 1, Y = 2y - 1;
+  section III  area mismatch: a = gamma x / (1 + x (gamma - 1)) (eq. 9), D_A (eqs. 10-11),
+               two loops gamma1, gamma2 (eqs. 13-15), the common point P (eq. 18);
+  section IV   ohmic resistances: the loop equation (eq. 20), D_R = (q/kT)(y phi_E - phi_B)
+               Delta(X) (eq. 23), Delta(X) = X (X^2 - 1) / 4 (eq. 25);
+  section VII  the poles that set the X bandwidth.
+
+Gilbert's frame (this module's `quad_*`, `z_gilbert`): x is the fraction of the X current in
+the diode whose quad devices Q2 and Q5 carry the fraction a of their pair's current; loop 1 is
+Q1-Q2-Q3-Q4 (the pair fed with y I_E), loop 2 is Q1-Q5-Q6-Q4 (fed with (1 - y) I_E).
+
+PASQ's frame (`Cell`): the diodes are inverted (anodes at vcc), so the quad device whose base
+is at dp carries the share of the diode at dn. With x_c the share of the X current in the dp
+diode and a the share of a pair in its dp-based device,
+    a / (1 - a) = gamma (1 - x_c) / x_c,   gamma = IS_P IS_D1 / (IS_N IS_D2)
+(P, N: the pair's dp- and dn-based devices; D1, D2: the diodes at dp and dn), which is eq. 9
+with Gilbert's x = 1 - x_c. Pair A (emitters at qa, fed by the Y side at yp) has q1 (dp, to
+cp) and q2 (dn, to cn); pair B (qb, fed from yn) has q4 (dp, to cn) and q3 (dn, to cp).
+"""
+import json
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+Z1_V = 0.2  # differential output at Z = +-1, volts
+
+
+def thermal_voltage(temp_c):
+    """kT/q at temp_c, in volts."""
+    return K_B * (temp_c + 273.15) / Q_E
+
+
+# ---- section IV: the ohmic term ---------------------------------------------------------
+
+def delta(X):
+    """Delta(X) = X (X^2 - 1) / 4 (eq. 25): peaks of +-0.096 at X = -+0.577, zeros at 0, +-1."""
+    X = np.asarray(X, dtype=float)
+    return X * (X * X - 1.0) / 4.0
+
+
+def d_r(X, y, phi_e, phi_b, vt):
+    """Ohmic distortion of one loop, eq. 23: D_R = (y phi_E - phi_B) / (kT/q) * Delta(X)."""
+    return (y * phi_e - phi_b) / vt * delta(X)
+
+
+# ---- section III: area mismatch ---------------------------------------------------------
+
+def quad_fraction(x, gamma):
+    """Eq. 9: a = gamma x / (1 + x (gamma - 1)), the share of a pair in its first device."""
+    x = np.asarray(x, dtype=float)
+    return gamma * x / (1.0 + x * (gamma - 1.0))
+
+
+def d_a(x, gamma):
+    """The area error a - x of eq. 9, x (1 - x)(gamma - 1) / (1 + x (gamma - 1)) (eqs. 10-11;
+    the paper prints it with (1 - gamma), the share taken on the pair's other device)."""
+    x = np.asarray(x, dtype=float)
+    return x * (1.0 - x) * (gamma - 1.0) / (1.0 + x * (gamma - 1.0))
+
+
+def z_gilbert(X, Y, gamma1=1.0, gamma2=1.0):
+    """Normalized output of the area-mismatched quad, eqs. 3-5 with a1, a2 from eq. 9.
+
+    Z = I_C2 + I_C6 - I_C3 - I_C5 = y (2 a1 - 1) - (1 - y)(2 a2 - 1); Z = XY when gamma = 1.
+    """
+    x = (1.0 + np.asarray(X, dtype=float)) / 2.0
+    y = (1.0 + np.asarray(Y, dtype=float)) / 2.0
+    a1, a2 = quad_fraction(x, gamma1), quad_fraction(x, gamma2)
+    return y * (2.0 * a1 - 1.0) - (1.0 - y) * (2.0 * a2 - 1.0)
+
+
+def common_point(gamma1, gamma2):
+    """Eq. 18: the point P(X, Z) through which every transfer curve passes. Its Z is the
+    paper's sign, whose output is taken the other way round from z_gilbert's:
+    z_gilbert(P_X, Y) = -P_Z for every Y."""
+    g = math.sqrt(gamma1 * gamma2)
+    return (1.0 - g) / (1.0 + g), (gamma2 - g) / (gamma2 + g)
+
+
+# ---- the loop equation with ohmic terms (eq. 20, each device its own resistance) --------
+
+def loop_share(xc, i_b, i_pair, gamma, nvt, r_d1, r_d2, r_p, r_n):
+    """Share a of a quad pair in its dp-based device, PASQ's frame, with ohmic resistances.
+
+    The loop dp - diodes - pair: with the diode currents x_c i_b (dp) and (1 - x_c) i_b (dn),
+        nVT ln(a/(1-a)) + r_p a i - r_n (1-a) i
+            = nVT ln((1-x_c)/x_c) + nVT ln(gamma) + r_d2 (1-x_c) i_b - r_d1 x_c i_b,
+    Gilbert's eq. 20 with his x = 1 - x_c and R_B, R_E split by device (emitter-referred
+    resistances: r_e + r_b / (beta + 1) of each device). Solved exactly for a in (0, 1).
+    """
+    rhs = nvt * (math.log((1.0 - xc) / xc) + math.log(gamma)) + (r_d2 * (1.0 - xc) - r_d1 * xc) * i_b
+    if i_pair <= 0.0:
+        return 1.0 / (1.0 + math.exp(-rhs / nvt))
+
+    def f(a):
+        return nvt * math.log(a / (1.0 - a)) + (r_p * a - r_n * (1.0 - a)) * i_pair - rhs
+
+    lo, hi = 1e-15, 1.0 - 1e-15
+    return brentq(f, lo, hi, xtol=1e-15, rtol=1e-13, maxiter=200)
+
+
+# ---- the converters: emitter-degenerated pairs -------------------------------------------
+
+def converter_volts(u, p0, p1, p2):
+    """Input voltage of a degenerated pair at the emitter-current split u = (I1 - I2)/(I1 + I2):
+        V = p0 + p1 * 2 atanh(u) + p2 * u,
+    p1 = n kT/q, p2 = I_T (R + r_e + R_s / (beta + 1)) (R the degeneration a side, I_T the
+    pair's total current, R_s the source and stopper resistance in the base), p0 the offset.
+    """
+    return p0 + p1 * 2.0 * np.arctanh(u) + p2 * u
+
+
+def converter_split(v, p0, p1, p2):
+    """u for an input voltage v: the inverse of converter_volts (monotonic in u)."""
+    def f(u):
+        return converter_volts(u, p0, p1, p2) - v
+    lim = 1.0 - 1e-15
+    return brentq(f, -lim, lim, xtol=1e-16, rtol=1e-14, maxiter=300)
+
+
+# ---- the whole cell ----------------------------------------------------------------------
+
+PARAMS = {
+    # name: what it is (units); every one must be in the parameter file, finite
+    "temp_c": "temperature (C)",
+    "vdd": "supply (V)",
+    "vxfs": "X input full scale (V)",
+    "vyfs": "Y input full scale (V)",
+    "nvt": "n kT/q of a unit (V), from the unit's Gummel run",
+    "beta": "beta of a unit at 100 uA",
+    "r_unit": "emitter-referred ohmic resistance of a unit, r_e + r_b/(beta+1) (Ohm)",
+    "is_unit": "saturation current of a unit (A)",
+    "x_p0": "X converter offset (V)", "x_p1": "X converter nkT/q (V)", "x_p2": "X converter I_T R (V)",
+    "y_p0": "Y converter offset (V)", "y_p1": "Y converter nkT/q (V)", "y_p2": "Y converter I_T R (V)",
+    "i_tx": "X tail (A)", "i_ty": "each Y tail (A)", "i_to": "each follower keep-alive (A)",
+    "i_blx": "bleed of dp and dn at their operating voltage (A)",
+    "i_bly": "bleed of qa and qb at their operating voltage (A)",
+    "gamma1": "area ratio of pair A's loop, measured", "gamma2": "area ratio of pair B's loop, measured",
+    "n_d1": "units of the dp diode", "n_d2": "units of the dn diode",
+    "n_q1": "units of q1", "n_q2": "units of q2", "n_q3": "units of q3", "n_q4": "units of q4",
+    "n_f": "units of a follower",
+    "r_cm": "R_CM (Ohm)", "r_l": "R_L a side (Ohm)", "r_o": "R_O a side (Ohm)", "r_load": "output load (Ohm)",
+}
+
+
+def load_params(path):
+    """The parameter file the block runs wrote (JSON); refuses a missing, garbled or short one."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise ValueError(f"cannot read parameter file {path}: {e.strerror}")
+    try:
+        p = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise ValueError(f"garbled parameter file {path}: {e}")
+    if not isinstance(p, dict):
+        raise ValueError(f"garbled parameter file {path}: not a table of parameters")
+    for name in PARAMS:
+        v = p.get(name)
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            raise ValueError(f"parameter file {path}: {name} ({PARAMS[name]}) missing or not a number")
+    return p
+
+
+class Cell:
+    """PASQ's DC transfer from its parameters: converters, diodes and quad, loads, followers."""
+
+    def __init__(self, p):
+        self.p = p
+        alpha = p["beta"] / (p["beta"] + 1.0)
+        self.alpha = alpha
+        ru = p["r_unit"]
+        self.r = {k: ru / p["n_" + k] for k in ("d1", "d2", "q1", "q2", "q3", "q4", "f")}
+
+    def currents(self, vx, vy):
+        """Collector currents into cp and cn at the differential inputs vx, vy (volts)."""
+        p, a = self.p, self.alpha
+        ux = converter_split(vx, p["x_p0"], p["x_p1"], p["x_p2"])
+        uy = converter_split(vy, p["y_p0"], p["y_p1"], p["y_p2"])
+        ie1, ie2 = p["i_tx"] * (1 + ux) / 2, p["i_tx"] * (1 - ux) / 2
+        # The quad's emitters feed the Y collectors and the bleeds of qa and qb; the diodes
+        # feed the X collectors, the bleeds of dp and dn and the quad's bases (dp: q1 and q4,
+        # dn: q2 and q3). Three passes settle the base currents.
+        i_qa = a * p["i_ty"] * (1 + uy) + p["i_bly"]
+        i_qb = a * p["i_ty"] * (1 - uy) + p["i_bly"]
+        ia = ib = 0.5
+        for _ in range(3):
+            base_p = (ia * i_qa + ib * i_qb) / (p["beta"] + 1)
+            base_n = ((1 - ia) * i_qa + (1 - ib) * i_qb) / (p["beta"] + 1)
+            i_d1 = a * ie1 + p["i_blx"] + base_p
+            i_d2 = a * ie2 + p["i_blx"] + base_n
+            i_b = i_d1 + i_d2
+            xc = i_d1 / i_b
+            r = self.r
+            ia = loop_share(xc, i_b, i_qa, p["gamma1"], p["nvt"], r["d1"], r["d2"], r["q1"], r["q2"])
+            ib = loop_share(xc, i_b, i_qb, p["gamma2"], p["nvt"], r["d1"], r["d2"], r["q4"], r["q3"])
+        i_cp = a * (ia * i_qa + (1 - ib) * i_qb)
+        i_cn = a * ((1 - ia) * i_qa + ib * i_qb)
+        return i_cp, i_cn
+
+    def follower(self, vc):
+        """Output pin voltage of a follower whose base is at vc (into R_O and the load)."""
+        p = self.p
+        is_f = p["is_unit"] * p["n_f"]
+
+        def f(vout):
+            i_load = vout / p["r_load"]
+            ie = p["i_to"] + i_load
+            vbe = p["nvt"] * math.log(self.alpha * ie / is_f) + self.r["f"] * ie
+            return vc - vbe - p["r_o"] * i_load - vout
+        return brentq(f, 1e-3, vc, xtol=1e-12)
+
+    def vod(self, vx, vy):
+        """Differential output V(outp) - V(outn) in volts (outp follows cp)."""
+        p = self.p
+        i_cp, i_cn = self.currents(vx, vy)
+        # follower base currents load cp and cn as well: one pass with the first estimate
+        vc = [p["vdd"] - p["r_cm"] * (i_cp + i_cn) - p["r_l"] * i for i in (i_cp, i_cn)]
+        for _ in range(2):
+            vo = [self.follower(v) for v in vc]
+            ibf = [(p["i_to"] + v / p["r_load"]) / (p["beta"] + 1) for v in vo]
+            tot = i_cp + i_cn + ibf[0] + ibf[1]
+            vc = [p["vdd"] - p["r_cm"] * tot - p["r_l"] * (i_cp + ibf[0]),
+                  p["vdd"] - p["r_cm"] * tot - p["r_l"] * (i_cn + ibf[1])]
+        vo = [self.follower(v) for v in vc]
+        return vo[0] - vo[1]
+
+    def z(self, X, Y):
+        """Z = vod / 0.2 V at normalized inputs X, Y."""
+        return self.vod(X * self.p["vxfs"], Y * self.p["vyfs"]) / Z1_V
+
+
+# ---- section VII: the poles and the bandwidth they give ---------------------------------
+
+def pole_response(f_hz, poles_hz, zeros_hz=()):
+    """|H(j 2 pi f)| of real poles and zeros, 1 at DC."""
+    s = 1j * np.asarray(f_hz, dtype=float)
+    h = np.ones_like(s)
+    for fz in zeros_hz:
+        h = h * (1 + s / fz)
+    for fp in poles_hz:
+        h = h / (1 + s / fp)
+    return np.abs(h)
+
+
+def first_crossing(h, f_lo=1e7, f_hi=2e11):
+    """First frequency at which |h(f)| falls 3 dB below |h(f_lo)|: a fine log grid, then brentq."""
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), 4000)
+    g = np.asarray(h(f)) / np.asarray(h([f_lo]))[0]
+    below = np.flatnonzero(g < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("no -3 dB crossing below %.3g Hz" % f_hi)
+    i = below[0]
+    ref = np.asarray(h([f_lo]))[0]
+    return brentq(lambda x: np.asarray(h([x]))[0] / ref - 1 / math.sqrt(2), f[i - 1], f[i])
+
+
+def bandwidth(poles_hz, zeros_hz=()):
+    """-3 dB frequency of real poles and zeros."""
+    return first_crossing(lambda f: pole_response(f, poles_hz, zeros_hz))

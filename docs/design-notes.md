@@ -189,6 +189,40 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   tracks rppd would make the scale factor a ratio of resistors. Written down as a choice for the
   datasheet, not a fault.
 
+## Noise estimate: the diode pair and the quad set the noise floor
+- Checked first (benches/rnoise.sp, `signoff sim signoff/pasq.toml rnoise --corner tt
+  --samples 0`): one rppd of R_L's size, fed by a noiseless AC current source, gives in .noise
+  3.146 nV/sqrt(Hz) against sqrt(4kTR) = 3.146 with R = 597.1 Ohm (Re(Z) in the same deck) and
+  T = 300.15 K (rppd_noise_ratio 1.000, 1 MHz to 10 GHz); at slow_hot 658.3 Ohm, 358.15 K, ratio
+  1.000. The r3_cmc device makes its thermal noise. ngspice 45 refuses .noise under KLU ("Noise
+  simulation is not (yet) supported with 'option KLU'", on a copy of the deck with `option
+  klu`); both noise decks set `.option sparse`, and their logs read "Using SPARSE 1.3".
+- Seen: the per-source output integrals of the noise2 plot (`noise ... 1`, `print all`) add up
+  to more than the total for the OSDI devices (r3_cmc rppd, rhigh, rsil; psp103): at tt, Y = +1,
+  the built-in devices (HBTs, the fixture's resistors) give 387 uV of the 425 uV total, and the
+  OSDI devices' own entries 604 uV; at Y = 0 the R_L strips read 4.7 V each. Their entries are
+  close to their X-referred integrals instead (a ratio 0.87-1.04 over the devices). The
+  X-referred list does add up (1.4698 mV, every part included, against inoise_total 1.4698 mV)
+  and the total output spectrum is right (its trapezoid integral over the sweep is within
+  1e-4 of onoise_total). Cause: ngspice 45's OSDI noise summary, not the circuit.
+- Fix in measure/noise.py: a built-in device's share is its own output integral; the OSDI
+  devices share what the built-in ones leave, in proportion to their X-referred integrals; the
+  script refuses a listing whose X-referred parts miss inoise_total by 0.1 %, or whose built-in
+  parts exceed the total. Checked on a copy of the extracted tt run in which one block's
+  resistors at a time became ideal noiseless resistors of the same value (the drop in output
+  noise power over 10 MHz-10 GHz is that block's share): R_B 3.87 %, R_X 2.81 %, R_L 8.15 %,
+  R_O 1.66 % at Y = +1 (the script: 3.88, 2.74, 8.83, 1.74), R_L 17.9 % and R_O 3.6 % at Y = 0
+  (19.1, 3.1). With all six resistor groups ideal but noisy, the total moved by 0.3 %.
+- Seen (noise bench, extracted core, tt): X-referred 17.9 nV/sqrt(Hz) at 1 GHz at Y = +-1, and
+  of the output noise 38.7 % the diode pair's, 37.3 % the quad's, 8.8 % R_L, 4.1 % the
+  followers, 3.9 % R_B, 2.7 % R_X, 1.3 % the X source's 100 Ohm. Cause: Gilbert's linearization
+  itself. The X voltage reaches the diode nodes divided by u = I_B R_X / VT ~ 26, so any noise
+  voltage at the diode nodes (the diodes' and the quad's base resistance and shot noise) counts
+  at X multiplied by u; the converters' own noise (R_B, R_X, the X pair) counts 1 : 1. The
+  quad's collector shot noise is the floor at Y = 0 (68.8 %, with R_L 19.1 %). A lower noise
+  would take a smaller u (less X linearity to full scale, nl_fs_pct) or more diode and quad
+  units (more collector-node capacitance, bandwidth): no row holds noise, so neither is traded.
+
 ## Bench slips met on the way (not circuit faults)
 - ngspice's `compose ... values -0.8 -0.53 ...` read the list as one expression and gave 11
   values for 18: the dc bench now computes its held values as (n - 3) * 0.8 / 3, which also
