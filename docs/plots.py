@@ -27,7 +27,6 @@ or the sign-off.
 """
 import argparse
 import datetime
-import os
 import subprocess
 import sys
 from pathlib import Path

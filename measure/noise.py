@@ -72,7 +72,7 @@ import sys
 
 import numpy as np
 
-from post import Fail, Parser, number, report
+from post import Fail, folder_main, number, text_rows
 
 F_LO = 10e6                 # band: F_LO .. F_HI
 F_HI = 8e9
@@ -102,17 +102,8 @@ CORE_NAMES = {"xx": [("xrb", "r_b"), ("xrx", "r_x"), ("xq", "x_pair"), ("xbl", "
 
 def read_spectra(path):
     """noise.dat as {tag: (f, onoise, inoise)}, one block for each of Y = +1, -1, 0."""
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as e:
-        raise Fail(f"cannot read {path}: {e.strerror}")
     blocks = []
-    for n, line in enumerate(lines, 1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        values = [number(t) for t in tokens]
+    for n, line, tokens, values in text_rows(path):
         if all(v is None for v in values):
             if tokens != HEADER:
                 raise Fail(f"{path}:{n}: header is not '{' '.join(HEADER)}': {line.strip()[:60]}")
@@ -355,17 +346,7 @@ def measure(directory):
 
 
 def main(argv=None):
-    parser = Parser(description="Output and X-referred noise of the noise bench (estimates from .noise).")
-    parser.add_argument("--dir", help="folder of the bench's files (default: $SIGNOFF_DIR)")
-
-    def run():
-        args = parser.parse_args(argv)
-        directory = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise Fail("SIGNOFF_DIR is not set and no --dir given")
-        return measure(directory)
-
-    return report("noise.py", run)
+    return folder_main("noise.py", "Output and X-referred noise of the noise bench (estimates from .noise).", measure, argv)
 
 
 if __name__ == "__main__":

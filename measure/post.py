@@ -1,4 +1,4 @@
-"""Shared by the post scripts (transfer.py, response.py, phasor.py): how they fail and report.
+"""Shared by the post scripts (transfer.py, response.py, phasor.py, noise.py): how they fail and report.
 
 A post script measures what a bench wrote and prints one figure a line, `name = number`. Any
 input it cannot measure ends it with a one-line message on stderr, exit status 1 and nothing
@@ -6,6 +6,7 @@ on stdout; so does a figure that is not a finite number.
 """
 import argparse
 import math
+import os
 import sys
 
 
@@ -29,6 +30,21 @@ def number(token):
     return v if math.isfinite(v) else None
 
 
+def text_rows(path):
+    """The non-blank lines of a text file as (line number, line, tokens, numbers or None)."""
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise Fail(f"cannot read {path}: {e.strerror}")
+    out = []
+    for n, line in enumerate(lines, 1):
+        tokens = line.split()
+        if tokens:
+            out.append((n, line, tokens, [number(t) for t in tokens]))
+    return out
+
+
 def report(script, measure):
     """Run measure(), a list of (name, value); print the figures, or fail in one line.
 
@@ -45,3 +61,18 @@ def report(script, measure):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def folder_main(script, description, measure, argv=None):
+    """Main of a post script that reads a folder of the bench's files: --dir, or $SIGNOFF_DIR."""
+    parser = Parser(description=description)
+    parser.add_argument("--dir", help="folder of the bench's files (default: $SIGNOFF_DIR)")
+
+    def run():
+        args = parser.parse_args(argv)
+        directory = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise Fail("SIGNOFF_DIR is not set and no --dir given")
+        return measure(directory)
+
+    return report(script, run)

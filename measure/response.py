@@ -48,7 +48,7 @@ import sys
 
 import numpy as np
 
-from post import Fail, Parser, number, report
+from post import Fail, folder_main, text_rows
 
 F_REF = 10e6                    # reference frequency of every relative figure
 F_FLAT = 8e9                    # flat_db window: F_REF .. F_FLAT
@@ -74,17 +74,8 @@ def read_sweeps(path, names, yvalues, f_top):
     frequency must increase, start at or below 10 MHz and reach f_top (or at
     least 8 GHz where f_top is None).
     """
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as e:
-        raise Fail(f"cannot read {path}: {e.strerror}")
     blocks = []
-    for n, line in enumerate(lines, 1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        values = [number(t) for t in tokens]
+    for n, line, tokens, values in text_rows(path):
         if all(v is None for v in values):
             if tokens[1:] != list(names) or tokens[0] != "frequency":
                 raise Fail(f"{path}:{n}: header is not 'frequency {' '.join(names)}': {line.strip()[:60]}")
@@ -223,17 +214,7 @@ def measure(directory):
 
 
 def main(argv=None):
-    parser = Parser(description="X response, X port impedance and node poles from the ac bench.")
-    parser.add_argument("--dir", help="folder of the data files (default: $SIGNOFF_DIR)")
-
-    def run():
-        args = parser.parse_args(argv)
-        directory = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise Fail("SIGNOFF_DIR is not set and no --dir given")
-        return measure(directory)
-
-    return report("response.py", run)
+    return folder_main("response.py", "X response, X port impedance and node poles from the ac bench.", measure, argv)
 
 
 if __name__ == "__main__":

@@ -156,8 +156,10 @@ class Runner:
         text = open(log).read()
         if rc != 0:
             raise RunError(f"{name}.sp: ngspice exit status {rc} (see {log})")
+        # ngspice's failures; its 'Warning: singular matrix' lines during gmin stepping are
+        # not (the data files' row counts show whether every sweep finished)
         for bad in ('Error', 'error:', 'simulation(s) aborted', 'Timestep too small',
-                    'singular matrix', 'no such vector'):
+                    'iteration limit', 'no such vector'):
             if bad in text:
                 raise RunError(f"{name}.sp: '{bad}' in {log}")
         return text

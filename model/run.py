@@ -58,6 +58,8 @@ def env(name):
 def run_unit(r):
     text = r.run('unit', blocks.UNIT)
     _, d = r.data('gummel.dat')
+    if d.shape != (100, 4):
+        raise RunError(f"gummel.dat: {d.shape[0]} rows of {d.shape[1]}, expected 100 of 4")
     vbe, ic, ib = d[:, 1], d[:, 2], d[:, 3]
     nvt, i_s, r_ohm, beta = blocks.fit_unit(vbe, ic, ib)
     caps = blocks.echoed(text, [f"{k}_{i}" for k in ('cb', 'cc', 'ccs') for i in ('300u', '100u', '2u')])
@@ -204,11 +206,14 @@ def emitter_split(d, r1, r2):
     return i1, i2
 
 
-def named(r, name, cols):
-    """A wrdata file's columns by the order the deck wrote them (ngspice's names vary)."""
+def named(r, name, cols, count):
+    """A wrdata file's columns by the order the deck wrote them (ngspice's names vary); it must
+    hold count rows, every point of its sweeps."""
     header, d = r.data(name)
     if d.shape[1] != 1 + len(cols):
         raise RunError(f"{name}: {d.shape[1]} columns, expected {1 + len(cols)}")
+    if d.shape[0] != count:
+        raise RunError(f"{name}: {d.shape[0]} rows, expected {count}: a sweep did not finish")
     return {c: d[:, 1 + i] for i, c in enumerate(cols)}
 
 
@@ -218,13 +223,13 @@ def run_core(r, tails, pas, unit, vxfs, vyfs):
     beta, alpha = unit['beta'], unit['beta'] / (unit['beta'] + 1)
     fits = {}
     # X converter
-    d = named(r, 'convx.dat', ['vx', 'e1', 'e2', 'ex'])
+    d = named(r, 'convx.dat', ['vx', 'e1', 'e2', 'ex'], 101)
     i1, i2 = emitter_split(d, pas['rx1'], pas['rx2'])
     u = (i1 - i2) / (i1 + i2)
     m = np.abs(d['vx']) <= 1.25 * vxfs + 1e-9
     fits['x'] = blocks.fit_converter(d['vx'][m], u[m])
     # Y converter: the emitter currents from the tails and the current through R_Y
-    d = named(r, 'convy.dat', ['vy', 'ey1', 'ey2'])
+    d = named(r, 'convy.dat', ['vy', 'ey1', 'ey2'], 101)
     ry = pas['ry1'] + pas['ry2']
     i_r = (d['ey1'] - d['ey2']) / ry
     ie1, ie2 = tails['ity1'] + i_r, tails['ity2'] - i_r
@@ -235,7 +240,7 @@ def run_core(r, tails, pas, unit, vxfs, vyfs):
     # balance: x_c (the dp diode's share) where each pair's output crosses zero
     gam = []
     for side in (1, -1):
-        d = named(r, f'bal{side}.dat', ['vx', 'e1', 'e2', 'ex', 'icp', 'icn', 'dp', 'dn', 'qa', 'qb'])
+        d = named(r, f'bal{side}.dat', ['vx', 'e1', 'e2', 'ex', 'icp', 'icn', 'dp', 'dn', 'qa', 'qb'], 201)
         i1, i2 = emitter_split(d, pas['rx1'], pas['rx2'])
         quad = (d['icp'] + d['icn']) / alpha  # the quad's emitter currents
         # each diode also feeds its bleed and, at balance, half the quad's base current
@@ -314,7 +319,7 @@ def peak_nl(col):
 
 def run_whole(r):
     r.run('whole', WHOLE.format(root=ROOT))
-    d = named(r, 'whole.dat', ['kind', 'xin', 'yin', 'vod'])
+    d = named(r, 'whole.dat', ['kind', 'xin', 'yin', 'vod'], 14 * 65)
     try:
         return d, peak_nl(d)
     except ValueError as e:

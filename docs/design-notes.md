@@ -223,6 +223,41 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   would take a smaller u (less X linearity to full scale, nl_fs_pct) or more diode and quad
   units (more collector-node capacitance, bandwidth): no row holds noise, so neither is traded.
 
+## The model: the bleeds' sign, and what its bandwidth leaves out
+- Seen (model bench on a copy, `signoff sim signoff/pasq.toml model --corner tt --samples 0`,
+  extracted core): the model's scale 1.061 against the transistors' 1.015, and its collector
+  currents' sum 3.554 mA against the core block run's 3.633 mA.
+- Cause: the model subtracted the bleeds and the quad's base currents from the diodes' and the
+  quad's currents. Both are drawn through them: the quad's emitters feed the Y collectors and
+  the qa, qb bleeds; the diodes feed the X collectors, the dp, dn bleeds and the quad's bases.
+- Fix: added, in the cell (model/gilbert.py) and in the balance run that reads gamma
+  (model/run.py). Then at tt: scale 1.021 (transistors 1.015), nl 0.281 % FS against 0.288.
+- Bandwidth: with the diode and collector nodes as single poles and the X emitters' zero from
+  C_Z, the model gave 23.7 GHz at tt against the ac bench's 17.7; the stoppers and source seen
+  through beta(f) (an emitter inductance (100 Ohm + R_B)/omega_T) made it 25.6. The estimate
+  stays a guide to which node limits (the collector node, 11.3 GHz in the model, 11.5 in the
+  ac bench) and no row rests on it; the gap is the HBTs' excess phase and the distributed
+  collector node, which one pole a node leaves out.
+
+- Seen (first whole CI run with the model, clean clone of 8a3972c): model_nl gave no value at
+  slow_cold and fast_cold: the model stopped on "singular matrix" in its core block run's log.
+  Cause: ngspice's "Warning: singular matrix: check node ..." lines during gmin stepping (the
+  R_Y midpoint and ex sit between ideal tail sources at the first iteration); every sweep had
+  finished. Fix: the model fails on ngspice's errors and on a data file short of its sweep's
+  rows (each file's count is checked), not on that warning; model_nl at slow_cold 0.004 and
+  fast_cold 0.007 points on a copy (`signoff sim ... model --corner C --samples 0`).
+
+## Planted circuit faults: a slip that the row catches
+- The first choice for the second fault, the X tail mirror drawn with 36 fingers (1.8 mA,
+  copied from the Y tail's line), moved the transistors' nl only to 0.91 % FS at tt (the
+  model: 1.01, phi_B 4.07 mV against phi_E 5.34): the row would not have caught it, and a
+  fault must fail its row. The slip kept is the mirror sized for one side's current, 24
+  fingers (1.2 mA): nl 7.73 % FS at tt (model 7.94, nl_err 0.21 points), phi_B 2.76 mV.
+- The diode fault (D2 with 8 units) needed the layout's bookkeeping to count a device's units
+  rather than take K from the constants, and the vcc buses to skip a cell that became a dummy;
+  LVS still matches, and at tt the transistors' nl is 3.12 % FS, the model's 3.16 with gamma
+  1.50 on both loops.
+
 ## Bench slips met on the way (not circuit faults)
 - ngspice's `compose ... values -0.8 -0.53 ...` read the list as one expression and gave 11
   values for 18: the dc bench now computes its held values as (n - 3) * 0.8 / 3, which also
