@@ -47,17 +47,18 @@ sized for its largest DC current (the kit's technology LEF). 67.0 x 181.8 um.
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 4db3fdf (later commits change only documents), 2026-12-24, 231 s for test and sign-off
-on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs there. An
-earlier CI runs of the same design (commits bc9a565 and 58261e8, before the post scripts
-shared their reporting code and the crossings target was tidied) gave every row the same figure. The core in every run is its extracted
-netlist (build/signoff/pasq/netlists/pasq_core.spice, capacitance only: the kit's extraction
-gives no wire resistance); pasq_tails and pasq_out, which are not drawn, are their schematics
-with the top's wire estimates. (signoff's own table writes "met on the schematic" for these
-rows, since two of the three cells are schematic.) `signoff run signoff/pasq_core.toml`: DRC
-zero errors, LVS match, bw met on the extracted core at tt, slow_hot and fast_cold, the strap
-fault caught by LVS: SIGNOFF PASS. `signoff run signoff/pasq.toml`: SIGNOFF OPEN, only
-model_nl open (the model is not built).
+commit bfe8550 (later commits change only documents and the plots), 2026-12-24, 379 s for test
+and sign-off on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs
+there. The core in every run is its extracted netlist (build/signoff/pasq/netlists/
+pasq_core.spice, capacitance only: the kit's extraction gives no wire resistance); pasq_tails
+and pasq_out, which are not drawn, are their schematics with the top's wire estimates.
+(signoff's own table writes "met on the schematic" for these rows, since two of the three
+cells are schematic.) `signoff run signoff/pasq_core.toml`: DRC zero errors, LVS match, bw met
+on the extracted core at tt, slow_hot and fast_cold, the strap fault caught by LVS: SIGNOFF
+PASS. `signoff run signoff/pasq.toml`: every row met, both planted circuit faults caught by the
+row nl (diode_short 2.39-4.14 % FS, xtail_half 4.56-10.96 % FS over the corners): SIGNOFF PASS.
+The datasheet (docs/datasheet.md) holds these figures with the model's, the noise estimate and
+the curves.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -72,7 +73,7 @@ model_nl open (the model is not built).
 | power | <= 36 mW | 33.3 mW | tt | extracted core |
 | function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.05 % FS | tt | extracted core |
 | function | <= 20 % FS | 4.5 % FS | fast_cold | extracted core |
-| model_nl | <= 0.3 points | not measured: the model is not built | | |
+| model_nl, model against transistors on nl | <= 0.3 points | 0.007 points (model 0.281, transistors 0.288 % FS) | tt | model against extracted |
 
 The aims beyond the rows and the benches' other figures, from the same run (extracted core):
 
@@ -111,15 +112,24 @@ signoff/pending.
 
 - Test command (what CI runs, after installing what it uses): `make test signoff`
   - `make test`: pytest on the measurement scripts (measure/transfer.py, measure/response.py,
-    measure/phasor.py).
+    measure/phasor.py, measure/noise.py), the model's known answers (model/) and the plot
+    script's derivative, statistics and failures (docs/plots.py).
   - `make signoff`: `make gds`, then `signoff run` whole on each configuration in signoff/:
     pasq_core.toml (kind analog: DRC, LVS, extraction, the bw row on the extracted core, the
     layout's planted fault) and pasq.toml (kind models: every locked row, on the extracted core).
 - `make gds`: build/gds/pasq_core.gds from layout/core.py (never committed); `make core-png`:
   docs/core-layout.png.
+- `make plots`: the datasheet's plots in docs/plots/ (transfer curves, their derivatives, X
+  response, offset under mismatch) from the last `make signoff` (build/signoff/pasq/spec/,
+  extracted core), and docs/core-layout.png; python3 with numpy and matplotlib, outside CI.
+- `make model-records CORNER=tt`: the model's records too long for CI (linearity over +-1.25 FS
+  on a fine grid, the error surface over X and Y), docs/model-records.md.
 - While designing: `make sim BENCH=dc CORNER=tt` (one bench at one corner); `make tails CORNER=tt`
   (the tail mirrors' block deck); `signoff sim signoff/pasq.toml alive --schematic --samples 0
-  --corner tt` (least current of each HBT group at overdrive, schematic only).
+  --corner tt` (least current of each HBT group at overdrive, schematic only); `signoff sim
+  signoff/pasq.toml noise --corner tt --samples 0` (the noise estimate from .noise, extracted
+  core) and `... rnoise ...` (rppd's thermal noise against sqrt(4kTR)); no row uses these
+  benches, so `signoff run` does not run them.
 - Outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, the
   open-output case and the X port with 1 nH a side; crossings/crossings.toml, figures in
   docs/crossings.md).
@@ -132,17 +142,32 @@ signoff/pending.
 - benches/: plain ngspice decks. fullscale.sp (the input full scales), fixture.sp (sources and
   loads of the specification, shared), dc.sp (rows nl, nl_mismatch, offset_mismatch, vce_max),
   ac.sp (bw), ft.sp (feedthrough_mismatch), fn.sp (function_tt, function, power), tails.sp
-  (block deck), alive.sp (bleeds, schematic), open.sp and ring.sp (outside CI).
+  (block deck), alive.sp (bleeds, schematic), noise.sp (the noise estimate, no row), rnoise.sp
+  (rppd's thermal noise in .noise against sqrt(4kTR), no row), open.sp and ring.sp (outside
+  CI). fixture.sp includes harness.sp (the top between its sources and loads) and sources.sp
+  (the supply and the X and Y sources), which the model's block and whole-circuit runs share.
+- model/: the model of Gilbert's error terms. gilbert.py (the equations: sections III, IV, VII,
+  and PASQ's cell built from them), blocks.py (the block runs' decks and fits), run.py (the
+  command bench `model`: block runs, parameters in the run folder's params.json, the
+  whole-circuit DC run, nl_err_pts), records.py (`make model-records`).
 - measure/: post scripts, product code with tests in tests/.
 - signoff/: pasq.toml (kind models) and pasq_core.toml (kind analog), each including its locked
   limits (pasq.limits.toml, pasq_core.limits.toml, unchanged copies); pending (every row, part
   and fault not yet met or built, with its reason).
 - crossings/: the crossings' configuration (outside CI).
-- tests/faults/: planted faults (patches, each a deliberate test bug).
-- docs/: review.md (the review findings and what covers them), design-notes.md (each design
-  failure, its cause and fix, and each trade), crossings.md, core-layout.png.
+- tests/faults/: planted faults (patches, each a deliberate test bug): core_strap (layout,
+  fails LVS in pasq_core.toml), diode_short and xtail_half (circuits, each fails the row nl in
+  pasq.toml; the model sees both).
+- docs/: datasheet.md, review.md (the review findings and what covers them), design-notes.md
+  (each design failure, its cause and fix, and each trade), crossings.md, model-records.md
+  (generated by `make model-records`), core-layout.png, plots.py and plots/ (the datasheet's
+  plots, generated by `make plots`).
 
 ## Not done yet
 
-signoff/pending lists it: the Python model and its row model_nl; the two planted circuit
-faults; the noise estimate; the datasheet.
+Nothing of the specification is pending: signoff/pending is empty. Open beyond it: the stretch
+row feedthrough_stretch (-40 dB) is missed (1.26 % against 1.0 %, it gates nothing); power keeps
+7.5 % of margin and offset_mismatch 25 %, short of the 20 % margin aim only for power; the
+model's bandwidth estimate runs above the ac bench's (datasheet); noise is an estimate from
+.noise, and noise entering through Y is not estimated. Later work is the four-tap equalizer
+built from this cell, with its weight-update loop.
