@@ -72,7 +72,7 @@ import sys
 
 import numpy as np
 
-from post import Fail, folder_main, number, text_rows
+from post import Fail, folder_main, header_blocks, number, text_rows
 
 F_LO = 10e6                 # band: F_LO .. F_HI
 F_HI = 8e9
@@ -102,20 +102,8 @@ CORE_NAMES = {"xx": [("xrb", "r_b"), ("xrx", "r_x"), ("xq", "x_pair"), ("xbl", "
 
 def read_spectra(path):
     """noise.dat as {tag: (f, onoise, inoise)}, one block for each of Y = +1, -1, 0."""
-    blocks = []
-    for n, line, tokens, values in text_rows(path):
-        if all(v is None for v in values):
-            if tokens != HEADER:
-                raise Fail(f"{path}:{n}: header is not '{' '.join(HEADER)}': {line.strip()[:60]}")
-            blocks.append([])
-            continue
-        if not blocks:
-            raise Fail(f"{path}:{n}: data before the first header")
-        if None in values or len(values) != len(HEADER):
-            raise Fail(f"{path}:{n}: garbled row, need {len(HEADER)} finite numbers: {line.strip()[:60]}")
-        blocks[-1].append(values)
-    if not blocks:
-        raise Fail(f"{path}: no header")
+    blocks = header_blocks(path, lambda t: None if t == HEADER else f"header is not '{' '.join(HEADER)}'",
+                           len(HEADER))
     out = {}
     for rows in blocks:
         if len(rows) < 2:
@@ -166,15 +154,8 @@ def integral(f, d, f0=F_LO, f1=F_HI):
 
 def read_totals(path):
     """A noise2 listing as {name: value}; every line must be `name = number`, each number >= 0."""
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as e:
-        raise Fail(f"cannot read {path}: {e.strerror}")
     out = {}
-    for n, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
+    for n, line, _, _ in text_rows(path):
         name, eq, value = line.rpartition("=")
         v = number(value.strip())
         if not eq or not name.strip() or v is None:

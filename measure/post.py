@@ -45,6 +45,28 @@ def text_rows(path):
     return out
 
 
+def header_blocks(path, header, width):
+    """The blocks of an ngspice wrdata file (wr_vecnames, appendwrite): lists of rows of floats,
+    each block begun by a header line. header(tokens) returns a message when a header line is
+    wrong, else None; each row must hold width finite numbers."""
+    blocks = []
+    for n, line, tokens, values in text_rows(path):
+        if all(v is None for v in values):
+            bad = header(tokens)
+            if bad:
+                raise Fail(f"{path}:{n}: {bad}: {line.strip()[:60]}")
+            blocks.append([])
+            continue
+        if not blocks:
+            raise Fail(f"{path}:{n}: data before the first header")
+        if None in values or len(values) != width:
+            raise Fail(f"{path}:{n}: garbled row, need {width} finite numbers: {line.strip()[:60]}")
+        blocks[-1].append(values)
+    if not blocks:
+        raise Fail(f"{path}: no header")
+    return blocks
+
+
 def report(script, measure):
     """Run measure(), a list of (name, value); print the figures, or fail in one line.
 

@@ -48,7 +48,7 @@ import sys
 
 import numpy as np
 
-from post import Fail, folder_main, text_rows
+from post import Fail, folder_main, header_blocks
 
 F_REF = 10e6                    # reference frequency of every relative figure
 F_FLAT = 8e9                    # flat_db window: F_REF .. F_FLAT
@@ -74,20 +74,9 @@ def read_sweeps(path, names, yvalues, f_top):
     frequency must increase, start at or below 10 MHz and reach f_top (or at
     least 8 GHz where f_top is None).
     """
-    blocks = []
-    for n, line, tokens, values in text_rows(path):
-        if all(v is None for v in values):
-            if tokens[1:] != list(names) or tokens[0] != "frequency":
-                raise Fail(f"{path}:{n}: header is not 'frequency {' '.join(names)}': {line.strip()[:60]}")
-            blocks.append([])
-            continue
-        if not blocks:
-            raise Fail(f"{path}:{n}: data before the first header")
-        if None in values or len(values) != len(names) + 1:
-            raise Fail(f"{path}:{n}: garbled row, need {len(names) + 1} finite numbers: {line.strip()[:60]}")
-        blocks[-1].append(values)
-    if not blocks:
-        raise Fail(f"{path}: no header")
+    want = ["frequency"] + list(names)
+    blocks = header_blocks(path, lambda t: None if t == want else f"header is not '{' '.join(want)}'",
+                           len(names) + 1)
     out = {}
     for rows in blocks:
         if len(rows) < 2:
