@@ -47,8 +47,8 @@ sized for its largest DC current (the kit's technology LEF). 67.0 x 181.8 um.
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit bfe8550 (later commits change only documents and the plots), 2026-12-24, 379 s for test
-and sign-off on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs
+commit 668c6f2 (later commits change only documents), 2026-12-24, 385 s for test and
+sign-off on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs
 there. The core in every run is its extracted netlist (build/signoff/pasq/netlists/
 pasq_core.spice, capacitance only: the kit's extraction gives no wire resistance); pasq_tails
 and pasq_out, which are not drawn, are their schematics with the top's wire estimates.
@@ -58,7 +58,7 @@ on the extracted core at tt, slow_hot and fast_cold, the strap fault caught by L
 PASS. `signoff run signoff/pasq.toml`: every row met, both planted circuit faults caught by the
 row nl (diode_short 2.39-4.14 % FS, xtail_half 4.56-10.96 % FS over the corners): SIGNOFF PASS.
 The datasheet (docs/datasheet.md) holds these figures with the model's, the noise estimate and
-the curves.
+the curves (the plots from the run on commit bfe8550, whose figures are the same in every row).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|

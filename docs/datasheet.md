@@ -12,7 +12,7 @@ Where a figure comes from: "extracted" is the whole circuit with the drawn core'
 "model" is the Python model of Gilbert's error terms (model/), with parameters from block runs
 at the same corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a
 line says otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit
-bfe8550 (2026-12-24, empty HOME; 379 s for test and sign-off on this 8-core machine),
+668c6f2 (2026-12-24, empty HOME; 385 s for test and sign-off on this 8-core machine),
 read from build/signoff/pasq/spec/.
 
 ## Pins
@@ -224,7 +224,8 @@ inner and outer pairs at balance.
 
 ## Curves
 
-Made by `make plots` from the sign-off run named in each plot's footnote (extracted core).
+Made by `make plots` from the sign-off run named in each plot's footnote (extracted core): the CI
+run on commit bfe8550, which gave every row the figure of the run named above.
 
 - Transfer curves at the seven Y values (tt): docs/plots/transfer.png
 - Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt): docs/plots/slope.png
