@@ -165,7 +165,9 @@ signoff/pending.
 
 ## Not done yet
 
-Nothing of the specification is pending: signoff/pending is empty. Open beyond it: the stretch
+Nothing of the specification is pending: signoff/pending holds one find in ngspice 45 (its
+per-device noise summary for the kit's OSDI devices), which measure/noise.py works round. Open
+beyond it: the stretch
 row feedthrough_stretch (-40 dB) is missed (1.26 % against 1.0 %, it gates nothing); power keeps
 7.5 % of margin and offset_mismatch 25 %, short of the 20 % margin aim only for power; the
 model's bandwidth estimate runs above the ac bench's (datasheet); noise is an estimate from
