@@ -190,7 +190,7 @@ def echoed(text, names):
 # ---- unit ----------------------------------------------------------------------------------
 
 UNIT = """* one unit: base at 1.0 V, collector 0.4 V above it (a quad device's Vcb), emitter current
-* forced; ce shorts the emitter for AC. 10 uA .. 1 mA, then AC at 300, 100 and 2 uA: the base
+* forced; ce shorts the emitter for AC. 10 uA .. 1 mA, then AC at 100 uA and 2 uA: the base
 * node (Cpi + Cmu), the collector node (Cmu + Ccs) and the substrate's share of it (Ccs).
 vb b 0 dc 1.0 ac 0
 vc c 0 dc 1.4 ac 0
@@ -207,7 +207,7 @@ let ic = -i(vc)
 let ib = -i(vb)
 wrdata gummel.dat vbe ic ib
 destroy $curplot
-foreach iu 300u 100u 2u
+foreach iu 100u 2u
   alter ie dc = $iu
   alter @vb[acmag] = 1
   ac lin 1 1g 1g

@@ -62,7 +62,7 @@ def run_unit(r):
         raise RunError(f"gummel.dat: {d.shape[0]} rows of {d.shape[1]}, expected 100 of 4")
     vbe, ic, ib = d[:, 1], d[:, 2], d[:, 3]
     nvt, i_s, r_ohm, beta = blocks.fit_unit(vbe, ic, ib)
-    caps = blocks.echoed(text, [f"{k}_{i}" for k in ('cb', 'cc', 'ccs') for i in ('300u', '100u', '2u')])
+    caps = blocks.echoed(text, [f"{k}_{i}" for k in ('cb', 'cc', 'ccs') for i in ('100u', '2u')])
     return dict(nvt=nvt, is_unit=i_s, r_unit=r_ohm, beta=beta), caps
 
 
@@ -109,15 +109,15 @@ def run_passives(r, cells, vdd):
     return got
 
 
-TAILS = """vvcc vcc 0 {{vdd}}
-iiref vcc iref {{100u - 1.97/1meg}}
+TAILS = """vvcc vcc 0 {vdd}
+iiref vcc iref {100u - 1.97/1meg}
 riref vcc iref 1meg
 * drains held at their operating voltages at X = Y = 0
-vtx tx 0 dc {{vdd-2.06}}
-vty1 ty1 0 dc {{vdd-2.3}}
-vty2 ty2 0 dc {{vdd-2.3}}
-vto1 to1 0 dc {{vdd-1.57}}
-vto2 to2 0 dc {{vdd-1.57}}
+vtx tx 0 dc {vdd-2.06}
+vty1 ty1 0 dc {vdd-2.3}
+vty2 ty2 0 dc {vdd-2.3}
+vto1 to1 0 dc {vdd-1.57}
+vto2 to2 0 dc {vdd-1.57}
 xt iref tx ty1 ty2 to1 to2 vcc 0 pasq_tails
 .nodeset v(iref)=1.33 v(xt.b)=0.89 v(xt.c)=0.37
 .control
@@ -135,7 +135,7 @@ echo "ito = $&ito"
 
 
 def run_tails(r):
-    text = r.run('tails', TAILS.format())
+    text = r.run('tails', TAILS)
     return blocks.echoed(text, ['itx', 'ity1', 'ity2', 'ito'])
 
 
@@ -331,6 +331,9 @@ def run_whole(r):
 def poles(p, unit_caps, pas, cells, vdd):
     """Diode-node, collector-node, X-emitter, input and follower poles at Y = +-1, in Hz."""
     core = blocks.cell(cells, 'pasq_core')
+    p_x = sum(k for (c, b, e), k in blocks.hbt_units(core).items() if (c, e) == ('dp', 'e1'))
+    if p_x == 0:
+        raise RunError("netlist: no X pair units (dp, e1)")
     c100 = {k: unit_caps[f"{k}_100u"] for k in ('cb', 'cc', 'ccs')}
     c2 = {k: unit_caps[f"{k}_2u"] for k in ('cb', 'cc', 'ccs')}
     cmu = c100['cc'] - c100['ccs']
@@ -345,7 +348,7 @@ def poles(p, unit_caps, pas, cells, vdd):
     i_d = alpha * p['i_tx'] / 2 + p['i_blx']
     r_d = nvt / i_d + ru / p['n_d1']
     c_d = (p['n_d1'] * c100['cpi'] + p['n_q1'] * c100['cb'] + p['n_q4'] * c2['cb']
-           + 4 * (cmu + ccs) + blocks.net_capacitance(core, 'dp', 'dn'))
+           + p_x * (cmu + ccs) + blocks.net_capacitance(core, 'dp', 'dn'))
     f_d = 1 / (two_pi * r_d * c_d)
     # collector node, a side: R_L against the quad collectors, the load strips, the follower
     # (Cmu, and Cpi bootstrapped by its ~0.95 gain), the drawn wiring and the top's estimate
@@ -353,30 +356,21 @@ def poles(p, unit_caps, pas, cells, vdd):
            + p['n_f'] * (cmu + 0.05 * c100['cpi'])
            + blocks.net_capacitance(core, 'cp', 'cn') + blocks.top_estimate('cp'))
     f_c = 1 / (two_pi * p['r_l'] * c_c)
-    # X emitters: half of R_X against 2 C_Z plus the emitters' wiring gives a zero; the pair's
-    # r_e, and the source and stopper seen through the falling beta(f) (an inductance
-    # (100 + R_B) / omega_T), set where it ends
+    # X emitters: half of R_X against 2 C_Z plus the emitters' wiring gives a zero, and a pole
+    # where the pair's own r_e takes over
     r_h = (pas['rx1'] + pas['rx2']) / 2
     c_e = 2 * pas['cz'] + blocks.net_capacitance(core, 'e1', 'e2')
-    i_xu = p['i_tx'] / 2 / 4  # an X unit's current at balance
-    r_e = nvt / (p['i_tx'] / 2) + ru / 4
-    w_t = (300e-6 / nvt) / unit_caps['cb_300u']  # omega_T of a unit near the X unit's current
-    l_e = (100 + pas["rb"]) / w_t / 4  # four units share the base resistance a side
+    r_e = nvt / (p['i_tx'] / 2) + ru / p_x
     f_z = 1 / (two_pi * r_h * c_e)
     f_p = (r_e + r_h) / (two_pi * r_e * r_h * c_e)
     # X input: source and stopper against the pair's Cmu and degenerated Cpi
-    gm_u = i_xu / nvt
-    c_in = 4 * (cmu + c100['cpi'] / (1 + gm_u * 4 * r_h))
+    gm_u = p['i_tx'] / 2 / p_x / nvt
+    c_in = p_x * (cmu + c100['cpi'] / (1 + gm_u * p_x * r_h))
     f_in = 1 / (two_pi * (100 + pas['rb']) * c_in)
     # follower into 150 fF: 1/gm + R_O
     i_f = p['i_to'] + (vdd - 1.6) / p['r_load']
     f_f = 1 / (two_pi * (nvt / i_f + ru / p['n_f'] + p['r_o']) * 150e-15)
-
-    def h(f):
-        s = 2j * math.pi * np.asarray(f, dtype=float)
-        gm = 1 / (r_e + s * l_e + r_h / (1 + s * r_h * c_e))
-        return np.abs(gm * (r_e + r_h)) * gilbert.pole_response(f, [f_d, f_c, f_in, f_f])
-    bw = gilbert.first_crossing(h)
+    bw = gilbert.bandwidth([f_d, f_c, f_p, f_in, f_f], [f_z])
     return dict(dnode_model_ghz=f_d / 1e9, cnode_model_ghz=f_c / 1e9, xzero_ghz=f_z / 1e9,
                 xpole_ghz=f_p / 1e9, bw_model_ghz=bw / 1e9)
 

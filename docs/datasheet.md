@@ -127,9 +127,11 @@ an ohmic term of 0.012 % FS by eq. 28, and a converter fit that holds to 0.002 %
 the X converter's residue is the largest part of nl, as the dc bench's cx_pct shows.
 
 The model's bandwidth estimate (poles of the diode and collector nodes, the X emitters' zero
-from C_Z against R_X with the stoppers seen through the falling beta, the input and the
-followers; section VII) is printed as bw_model_ghz beside the ac bench's bw_ghz: 25.6 / 19.4 / 27.6 / 36.3 GHz at tt / slow_hot / slow_cold / fast_cold against the ac bench's 17.7 / 13.7 / 18.5 / 23.6 GHz (its collector-node pole, 11.3 GHz at tt, against the ac bench's cnode_ghz 11.5).
-The estimate runs high because it takes each node as one pole and leaves out the HBTs' excess
+from C_Z against R_X and its pole, the input and the followers; section VII) is printed as
+bw_model_ghz beside the ac bench's bw_ghz: 23.7 / 18.1 / 25.5 / 33.1 GHz at tt / slow_hot /
+slow_cold / fast_cold against the ac bench's 17.7 / 13.7 / 18.5 / 23.6 GHz. Its collector-node
+pole, the one that limits, is 11.3 GHz at tt against the ac bench's cnode_ghz 11.5. The
+estimate runs high because it takes each node as one pole and leaves out the HBTs' excess
 phase; it is a guide to which node limits, not a figure of the specification.
 
 Records too long for CI come from the model: `make model-records` (docs/model-records.md): at
