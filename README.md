@@ -47,7 +47,7 @@ sized for its largest DC current (the kit's technology LEF). 67.0 x 181.8 um.
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 668c6f2 (later commits change only documents), 2026-12-24, 385 s for test and
+commit 839e00d (later commits change only documents), 2026-12-24, 405 s for test and
 sign-off on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs
 there. The core in every run is its extracted netlist (build/signoff/pasq/netlists/
 pasq_core.spice, capacitance only: the kit's extraction gives no wire resistance); pasq_tails

@@ -12,7 +12,7 @@ Where a figure comes from: "extracted" is the whole circuit with the drawn core'
 "model" is the Python model of Gilbert's error terms (model/), with parameters from block runs
 at the same corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a
 line says otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit
-668c6f2 (2026-12-24, empty HOME; 385 s for test and sign-off on this 8-core machine),
+839e00d (2026-12-24, empty HOME; 405 s for test and sign-off on this 8-core machine),
 read from build/signoff/pasq/spec/.
 
 ## Pins

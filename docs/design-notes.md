@@ -234,8 +234,9 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   (model/run.py). Then at tt: scale 1.021 (transistors 1.015), nl 0.281 % FS against 0.288.
 - Bandwidth: with the diode and collector nodes as single poles and the X emitters' zero from
   C_Z, the model gives 23.7 GHz at tt against the ac bench's 17.7. Adding the source and
-  stoppers seen through beta(f), an emitter inductance (100 Ohm + R_B)/omega_T, alone (a first
-  cut divided it by the units a side, a slip) gave 35.1 GHz: with C_Z it resonates and lifts
+  stoppers seen through beta(f), an emitter inductance (100 Ohm + R_B)/omega_T, alone gave
+  25.6 GHz in a first cut that divided it by the units a side (a slip) and 35.1 GHz without the
+  slip: with C_Z it resonates and lifts
   the response, where the circuit's base-side capacitances damp it; left out. The estimate
   stays a guide to which node limits (the collector node, 11.3 GHz in the model, 11.5 in the
   ac bench) and no row rests on it; the gap is the HBTs' excess phase and the distributed
