@@ -1,9 +1,12 @@
 # PASQ: four-quadrant multiplier tap cell on IHP SG13G2.
-#   make test                          the measurement scripts' tests (pytest)
+#   make sim BENCH=dc CORNER=tt        one bench at one corner, printing its figures (builds
+#                                      the layouts first)
+#   make test                          the measurement scripts' and the model's tests (pytest)
 #   make signoff                       every configuration in signoff/, whole (the sign-off)
-#   make sim BENCH=dc CORNER=tt        one bench at one corner, while designing
 #   make tails CORNER=tt               the tail mirrors' block deck, one corner (outside CI)
-#   make gds                           build/gds/pasq_core.gds from layout/core.py (never committed)
+#   make gds                           build/gds/: pasq_core.gds (layout/core.py, with the core's
+#                                      wiring figures in pasq_core.wiring.json), pasq_tails.gds,
+#                                      pasq_out.gds and the macro pasq.gds (never committed)
 #   make core-png                      docs/core-layout.png, the drawn core
 #   make model-records                 the model's records outside CI (fine-grid linearity to
 #                                      +-1.25 FS, the error surface): docs/model-records.md
@@ -26,16 +29,20 @@ test:
 signoff: gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-sim:
+sim: gds
 	signoff sim signoff/pasq.toml $(BENCH) --corner $(CORNER)
 
-tails:
+tails: gds
 	signoff sim signoff/pasq.toml tails --corner $(CORNER) --samples 0
 
 .PHONY: gds core-png
 
+# Each block's script writes its GDS; layout/pasq.py reads the three and places them.
 gds:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/tails.py
+	$(PYTHON_EXE) layout/out.py
+	$(PYTHON_EXE) layout/pasq.py
 
 core-png: gds
 	$(PYTHON_EXE) layout/core_png.py build/gds/pasq_core.gds docs/core-layout.png
@@ -48,11 +55,12 @@ plots: core-png
 
 # The crossings of the specification's ranges (docs/crossings.md records the figures): the dc
 # bench with no samples (core and output stage), the tails' block deck and the ac bench at each
-# crossing, the open-output case (bench open) at the locked slow_cold and fast_cold corners, and
-# the X port with 1 nH a side (bench ring) at tt and fast_cold.
+# crossing, the open-output case (bench open) and the supply ramp with the reference arriving
+# late (bench ramp) at the locked slow_cold and fast_cold corners, and the X port with 1 nH a
+# side (bench ring) at tt, fast_cold and the ff_lovdd_hot crossing, where its common mode is least.
 XCORNERS := ss_hivdd_cold ff_lovdd_hot ss_rcbcs_cold ss_rcbcs_hot ff_rcwcs_cold ff_rcwcs_hot
 XRUNS := $(foreach c,$(XCORNERS),dc:$(c) tails:$(c) ac:$(c)) open:slow_cold open:fast_cold \
-         ring:tt ring:fast_cold
+         ramp:slow_cold ramp:fast_cold ring:tt ring:fast_cold ring:ff_lovdd_hot
 .PHONY: crossings
 crossings: gds
 	@mkdir -p build/crossings

@@ -6,10 +6,9 @@
 *   iref: 100 uA at the pin at tt (V(iref) ~1.33 V) through a 1 MOhm output resistance.
 *   Outputs: 1 kOhm || 150 fF to ground each.
 * Input full scales: the parameters vxfs and vyfs of fullscale.sp (Vx_FS, Vy_FS).
-* The blocks' own files: a configuration that lists a block supplies it and drops these copies;
-* one that lists only pasq_core (the drawn core's, whose layout it extracts) uses them.
-.include ../circuit/pasq_tails.sp
-.include ../circuit/pasq_out.sp
+* The blocks' own files come in through the top, circuit/pasq.sp (harness.sp includes it): a
+* configuration that lists a block supplies it and drops those copies; one that lists one block
+* (a drawn block's own configuration) uses the others' copies.
 * The sources, loads and starting guesses around the top cell (harness.sp, which the model's
 * whole-circuit run shares).
 .include harness.sp

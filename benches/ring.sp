@@ -8,7 +8,7 @@ PASQ ring bench: X port with 1 nH in series with each source side, a real edge, 
 * windows 2.0-3.0 ns (1-2 ns after the differential edge), and of the common-mode pin voltage
 * in 5.0-6.0 ns, each against the same figure in the last 0.5 ns before the next edge or the
 * end (ring_*_late): a sustained ring keeps late close to early.
-* Run once by hand: signoff sim signoff/pasq.toml ring --corner CORNER --samples 0
+* Run once by hand: signoff sim crossings/crossings.toml ring --corner CORNER --samples 0
 .include fullscale.sp
 .include ../circuit/pasq.sp
 vvcc vcc 0 {vdd}

@@ -17,7 +17,14 @@ numbers) and prints one figure a line, `name = number`:
   scale                       least-squares k in vod = k * 0.2 V * X * Y
   da_pct, dr_pct, cx_pct      Gilbert's error split of each X curve against
                               the core's own input ratio xc, in % FS
-  vce_max_v, drop_min_v       largest vce_* and smallest drop_* over all rows
+  vce_max_v                   largest vce_* over all rows, the reference's
+                              low settings and open pin included
+  drop_min_v                  smallest drop_* over the rows at the nominal
+                              reference (kinds 0, 1, 2)
+  vce_lowref_v                largest vce_* over the rows with the reference
+                              source at 0, 5, 14 or 50 uA (kind 3) or the
+                              pin open (kind 4): the design review "Review of
+                              the drawn core", C2
 
 nl_fs_pct and fs_mv answer the design review "Review of the first circuit",
 R2; the others are the specification's (section "Figures and how they are
@@ -48,7 +55,8 @@ the emitters is 0.040 % FS against 0.038 % FS from the collectors.
 
 Any input it cannot measure (missing file, garbled line, unequal headers,
 missing column, wrong grid, a curve short of +-1, a missing (+-1, +-1) point,
-non-positive vrx1 + vrx2 at a fit point) ends the script with a one-line
+non-positive vrx1 + vrx2 at a fit point, a reference setting of kind 3 or
+the open pin missing) ends the script with a one-line
 message on stderr, exit status 1, and nothing on stdout.
 """
 import os
@@ -68,7 +76,12 @@ FIT_TOL = 1e-6                   # a point this close outside a window's edge is
 ZERO_TOL = 1e-6                  # a swept value this close to 0 is the point at 0
 MIN_FIT_POINTS = 9
 # vrx1, vrx2: drops on the two halves of R_X, V(e1) - V(ex) and V(e2) - V(ex), in volts
-REQUIRED = ("kind", "xin", "yin", "vod", "vrx1", "vrx2")
+REQUIRED = ("kind", "iref", "xin", "yin", "vod", "vrx1", "vrx2")
+# the reference source's low settings (kind 3, in A) that vce_max must see, and the open pin
+# (kind 4); the other kinds run at the nominal 100 uA
+LOW_REFS = (0.0, 5e-6, 14e-6, 50e-6)
+REF_TOL = 1e-9
+NOMINAL_REF = 100e-6
 
 
 def pct(v):
@@ -216,8 +229,17 @@ def measure(path):
     header, data = read_blocks(path)
     col, vce, drop = columns(header, data)
     k = col["kind"]
-    if np.any((k != 0) & (k != 1) & (k != 2)):
-        raise Fail("kind other than 0, 1 or 2")
+    if np.any(~np.isin(k, (0, 1, 2, 3, 4))):
+        raise Fail("kind other than 0 to 4")
+    for ref in LOW_REFS:
+        if not np.any((k == 3) & (np.abs(col["iref"] - ref) <= REF_TOL)):
+            raise Fail(f"no kind-3 row with the reference source at {1e6 * ref:g} uA")
+    if not np.any(k == 4):
+        raise Fail("no kind-4 row (the reference pin open)")
+    nominal = k <= 2
+    if np.any(np.abs(col["iref"][nominal] - NOMINAL_REF) > REF_TOL):
+        raise Fail("a row of kind 0, 1 or 2 not at the nominal reference, 100 uA")
+    low = ~nominal
     xcurves, ycurves = curves(col, 0), curves(col, 1)
     xin, yin, vod = col["xin"], col["yin"], col["vod"]
 
@@ -255,9 +277,10 @@ def measure(path):
         ("dr_pct", pct(ohmic)),
         ("cx_pct", pct(conv)),
         ("vce_max_v", np.max(vce)),
-        ("drop_min_v", np.min(drop)),
+        ("drop_min_v", np.min(drop[nominal])),
         ("nl_fs_pct", pct(nl_fs)),
         ("fs_mv", 1e3 * fs),
+        ("vce_lowref_v", np.max(vce[low])),
     ]
     return figures
 

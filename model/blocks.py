@@ -59,9 +59,54 @@ def read_cells(path):
 
 
 def cell(cells, name):
+    """One subcircuit, flattened: a schematic's sub-blocks (pasq_core holds pasq_xvi, pasq_yvi
+    and pasq_quad) are expanded in place, their inner nets named INSTANCE_NET as the
+    extraction names them (xx/b1 becomes xx_b1); an extracted cell is flat already."""
     if name not in cells:
         raise RunError(f"netlist holds no subcircuit {name}")
-    return cells[name]
+    return {'ports': cells[name]['ports'], 'lines': _flat(cells, name, {}, '')}
+
+
+def _flat(cells, name, nets, prefix):
+    """Lines of subcircuit name with its ports mapped by nets and its own nets prefixed."""
+    c = cells[name]
+    def net(n):
+        return nets.get(n, prefix + n if n not in ('0', 'gnd!') else n)
+    out = []
+    for t in c['lines']:
+        plain = [x for x in t[1:] if '=' not in x]
+        sub = plain[-1] if plain else None
+        if t[0].startswith('x') and sub in cells:
+            ports = cells[sub]['ports']
+            actual = plain[:-1]
+            if len(actual) != len(ports):
+                raise RunError(f"netlist: {t[0]} gives {len(actual)} nets to {sub}'s {len(ports)} ports")
+            inner = prefix + t[0] + '_'
+            out += _flat(cells, sub, {p: net(a) for p, a in zip(ports, actual)}, inner)
+        elif t[0][0] in 'xcr':
+            k = 4 if t[0][0] == 'x' else 2  # nets of a kit device (up to 4) or of a c/r element
+            mapped = [net(x) if i < k and '=' not in x and x not in KIT_MODELS else x
+                      for i, x in enumerate(t[1:])]
+            out.append([prefix + t[0] if prefix else t[0]] + mapped)
+        else:
+            out.append(t)
+    return out
+
+
+KIT_MODELS = ('npn13g2', 'rppd', 'rhigh', 'rsil', 'cap_cmim', 'sg13_hv_nmos', 'sg13_lv_nmos',
+              'cparasitic')
+
+
+def is_schematic(cells):
+    """True when pasq_core is the schematic (it instantiates pasq_quad), not an extraction."""
+    core = cell_lines(cells, 'pasq_core')
+    return any(t[0].startswith('x') and t[-1] == 'pasq_quad' for t in core)
+
+
+def cell_lines(cells, name):
+    if name not in cells:
+        raise RunError(f"netlist holds no subcircuit {name}")
+    return cells[name]['lines']
 
 
 def hbt_units(c):

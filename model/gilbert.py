@@ -169,15 +169,53 @@ def load_params(path):
     return p
 
 
-class Cell:
-    """PASQ's DC transfer from its parameters: converters, diodes and quad, loads, followers."""
+LOOP = ("q1", "q2", "q3", "q4", "d1", "d2")  # the devices of the translinear loops
 
-    def __init__(self, p):
+
+def load_wiring(path, beta):
+    """The drawn core's wiring resistance in each loop device, emitter-referred (Ohm), from the
+    file that layout/core.py writes beside the GDS: {"devices": {NAME: {"re_ohm", "rb_ohm"}}}.
+    A quad device's base wiring carries only its base current, rb / (beta + 1); a diode's base
+    and collector are one node, whose wiring to vcc carries its whole current, rb. Refuses a
+    missing or garbled file, or a device missing or not a finite non-negative resistance."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise ValueError(f"cannot read wiring file {path}: {e.strerror} (make gds writes it)")
+    try:
+        w = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise ValueError(f"garbled wiring file {path}: {e}")
+    dev = w.get("devices") if isinstance(w, dict) else None
+    if not isinstance(dev, dict):
+        raise ValueError(f"garbled wiring file {path}: no table of devices")
+    out = {}
+    for k in LOOP:
+        d = dev.get(k)
+        vals = [d.get(n) if isinstance(d, dict) else None for n in ("re_ohm", "rb_ohm")]
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                   and v >= 0 for v in vals):
+            raise ValueError(f"wiring file {path}: {k} has no finite non-negative re_ohm and rb_ohm")
+        re, rb = vals
+        out[k] = re + (rb / (beta + 1.0) if k[0] == "q" else rb)
+    return out
+
+
+class Cell:
+    """PASQ's DC transfer from its parameters: converters, diodes and quad, loads, followers.
+
+    wiring: optional emitter-referred wiring resistance of each loop device (load_wiring),
+    added to the units' own r_unit / n."""
+
+    def __init__(self, p, wiring=None):
         self.p = p
         alpha = p["beta"] / (p["beta"] + 1.0)
         self.alpha = alpha
         ru = p["r_unit"]
         self.r = {k: ru / p["n_" + k] for k in ("d1", "d2", "q1", "q2", "q3", "q4", "f")}
+        for k, v in (wiring or {}).items():
+            self.r[k] += v
 
     def currents(self, vx, vy):
         """Collector currents into cp and cn at the differential inputs vx, vy (volts)."""

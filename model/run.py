@@ -24,6 +24,17 @@ a line, `name = number`:
   bw_model_ghz    the first -3 dB frequency of those poles and zero with the input and
                   follower poles, at Y = +-1 (the ac bench's bw_ghz measures the same)
 
+With the drawn core (its extraction in the netlist), the model also reads the core's wiring
+resistances, which the extraction leaves out (each HBT unit lands on its net's one node), from
+build/gds/pasq_core.wiring.json that `make gds` writes beside the GDS (layout/core.py), and
+prints the same figures with them added to each loop device:
+  nl_wired_model_pct, phi_e_wired_mv, phi_b_wired_mv, dr_wired_model_pct, offset_wired_pct
+  (offset_wired_pct: the change that the wiring makes in the model's output at X = Y = 0, % FS).
+nl_err_pts compares like with like: the model without the wiring against the transistors,
+which have none either. On the schematic (--schematic: pasq_core instantiates its blocks) the
+wiring file is not read and the wired figures are not printed: the model then guides a design
+before its layout.
+
 Exit status 1, with a one-line message on stderr and nothing on stdout, when a simulation
 fails or leaves output that the model cannot read.
 """
@@ -44,6 +55,7 @@ import gilbert  # noqa: E402
 from blocks import RunError  # noqa: E402
 
 FS_V = 0.4
+WIRING = os.path.join(ROOT, 'build', 'gds', 'pasq_core.wiring.json')
 
 
 def env(name):
@@ -351,10 +363,14 @@ def poles(p, unit_caps, pas, cells, vdd):
            + p_x * (cmu + ccs) + blocks.net_capacitance(core, 'dp', 'dn'))
     f_d = 1 / (two_pi * r_d * c_d)
     # collector node, a side: R_L against the quad collectors, the load strips, the follower
-    # (Cmu, and Cpi bootstrapped by its ~0.95 gain), the drawn wiring and the top's estimate
+    # (Cmu, and Cpi bootstrapped by its ~0.95 gain), the drawn wiring of the core and of the
+    # output stage (each extraction's capacitors on cp; none on a schematic) and the top's
+    # estimate
+    out = blocks.cell(cells, 'pasq_out')
     c_c = (p['n_q1'] * (cmu + ccs) + p['n_q3'] * c2['cc'] + pas['crl']
            + p['n_f'] * (cmu + 0.05 * c100['cpi'])
-           + blocks.net_capacitance(core, 'cp', 'cn') + blocks.top_estimate('cp'))
+           + blocks.net_capacitance(core, 'cp', 'cn') + blocks.net_capacitance(out, 'cp', 'cn')
+           + blocks.top_estimate('cp'))
     f_c = 1 / (two_pi * p['r_l'] * c_c)
     # X emitters: half of R_X against 2 C_Z plus the emitters' wiring gives a zero, and a pole
     # where the pair's own r_e takes over
@@ -381,6 +397,7 @@ def measure():
     folder, header, netlist = env('SIGNOFF_DIR'), env('SIGNOFF_HEADER'), env('SIGNOFF_NETLIST')
     vdd, temp = float(env('SIGNOFF_VDD')), float(env('SIGNOFF_TEMP'))
     cells = blocks.read_cells(netlist)
+    schematic = blocks.is_schematic(cells)
     r = blocks.Runner(folder, header, netlist)
     unit, caps = run_unit(r)
     pas = run_passives(r, cells, vdd)
@@ -432,6 +449,18 @@ def measure():
         ('scale_model', scale_m),
     ]
     figures += list(poles(p, caps, pas, cells, vdd).items())
+    if not schematic:
+        wiring = gilbert.load_wiring(WIRING, p['beta'])
+        wired = gilbert.Cell(p, wiring)
+        model['vod'] = np.array([wired.vod(x * vxfs, y * vyfs) for x, y in zip(d['xin'], d['yin'])])
+        nl_w = peak_nl(model)[0]
+        phi_e_w = i_e * (p['r_unit'] / p['n_q1'] + sum(wiring[k] for k in ('q1', 'q2', 'q3', 'q4')) / 4)
+        phi_b_w = i_b * (p['r_unit'] * (1 / p['n_d1'] + 1 / p['n_d2']) / 2 + (wiring['d1'] + wiring['d2']) / 2)
+        figures += [
+            ('nl_wired_model_pct', nl_w), ('phi_e_wired_mv', 1e3 * phi_e_w), ('phi_b_wired_mv', 1e3 * phi_b_w),
+            ('dr_wired_model_pct', 100 * abs(phi_e_w - phi_b_w) / vt * 0.0962),
+            ('offset_wired_pct', 100 * (wired.vod(0.0, 0.0) - cell.vod(0.0, 0.0)) / FS_V),
+        ]
     return figures
 
 

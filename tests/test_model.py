@@ -194,3 +194,131 @@ def test_params_file(tmp_path):
 def test_bandwidth_single_pole():
     assert gilbert.bandwidth([10e9]) == pytest.approx(10e9, rel=1e-6)
     assert gilbert.bandwidth([10e9, 10e9]) == pytest.approx(10e9 * math.sqrt(math.sqrt(2) - 1), rel=1e-5)
+
+
+# ---- section III and IV through the cell itself (Cell, loop_share), not only z_gilbert ------
+
+def quad_z(c, p, ux, uy):
+    """The quad's normalized output (I_cn - I_cp) / (2 I_Y) at the converters' splits ux, uy."""
+    vx = gilbert.converter_volts(ux, p['x_p0'], p['x_p1'], p['x_p2'])
+    vy = gilbert.converter_volts(uy, p['y_p0'], p['y_p1'], p['y_p2'])
+    i_cp, i_cn = c.currents(vx, vy)
+    return (i_cn - i_cp) / (2 * p['i_ty'])
+
+
+def test_cell_residue_at_gamma_147_and_inverse():
+    """Section III: gamma1 = 1.47, gamma2 = 1/1.47 leaves |Z(0)| = 0.19 at Y = 0 in the cell's
+    own transfer; its sign follows which loop's dp-based device is the larger."""
+    p = ideal_params()
+    p.update(gamma1=1.47, gamma2=1 / 1.47)
+    z0 = quad_z(gilbert.Cell(p), p, 0.0, 0.0)
+    assert abs(z0) == pytest.approx(0.19, abs=0.002)
+    p.update(gamma1=1 / 1.47, gamma2=1.47)
+    assert quad_z(gilbert.Cell(p), p, 0.0, 0.0) == pytest.approx(-z0, abs=1e-9)
+    assert z0 == pytest.approx(-0.19, abs=0.002)
+
+
+def test_cell_common_point_at_gamma_147():
+    """Section III, eq. 18: gamma1 = gamma2 = 1.47 puts P at X = -0.19 in Gilbert's frame; the
+    cell's diodes are inverted (its x_c is his 1 - x), so its curves meet at u_x = +0.19."""
+    p = ideal_params()
+    p.update(gamma1=1.47, gamma2=1.47)
+    c = gilbert.Cell(p)
+    ux = np.linspace(-0.5, 0.5, 2001)
+    spread = [abs(quad_z(c, p, u, 0.8) - quad_z(c, p, u, -0.8)) for u in ux]
+    assert ux[int(np.argmin(spread))] == pytest.approx(0.19, abs=0.002)
+
+
+@pytest.mark.parametrize("ux", [-0.577, -0.2, 0.3, 0.577])
+def test_cell_diode_wiring_gives_eq23(ux):
+    """Section IV, eq. 23 through the cell: wiring in the diodes alone (phi_E = 0, phi_B =
+    I_B r = 0.5 mV) bends the output by -2 (phi_B / VT) Delta(u_x): +0.192 phi_B / VT at
+    u_x = +0.577, the opposite at -0.577, zero at 0."""
+    p = ideal_params()
+    r = 0.5e-3 / p['i_tx']
+    c = gilbert.Cell(p, {'d1': r, 'd2': r})
+    got = quad_z(c, p, ux, 0.5) / 0.5 - ux
+    want = -2 * (0.5e-3 / p['nvt']) * gilbert.delta(ux)
+    assert got == pytest.approx(want, rel=0.05)
+    assert quad_z(gilbert.Cell(p), p, ux, 0.5) / 0.5 == pytest.approx(ux, abs=1e-7)
+
+
+def test_cell_quad_wiring_unbalanced_pair_gives_offset():
+    """More emitter wiring in q1 than in q2 (pair A) shifts pair A's current to q2 at X = Y = 0:
+    I_cn - I_cp = I_E (I_E dr / 2) / (2 VT) to first order, positive; the mirror is negative."""
+    p = ideal_params()
+    dr = 0.2
+    z = quad_z(gilbert.Cell(p, {'q1': dr}), p, 0.0, 0.0)
+    want = p['i_ty'] * dr / (8 * p['nvt'])  # I_cn - I_cp = I_E^2 dr / (4 VT), over 2 I_E
+    assert z == pytest.approx(want, rel=0.05)
+    assert quad_z(gilbert.Cell(p, {'q2': dr}), p, 0.0, 0.0) == pytest.approx(-z, rel=1e-6)
+
+
+# ---- the drawn core's wiring file --------------------------------------------------------------
+
+def wiring_file(tmp_path, **over):
+    dev = {k: {'re_ohm': 0.1, 'rb_ohm': 2.0} for k in ('q1', 'q2', 'q3', 'q4', 'd1', 'd2')}
+    dev.update(over)
+    f = tmp_path / 'pasq_core.wiring.json'
+    f.write_text(json.dumps({'generator': 'layout/core.py', 'devices': dev}))
+    return str(f)
+
+
+def test_wiring_file_emitter_referred():
+    """A quad device's base wiring counts divided by beta + 1, a diode's whole."""
+    import tempfile
+    from pathlib import Path
+    with tempfile.TemporaryDirectory() as d:
+        w = gilbert.load_wiring(wiring_file(Path(d), d1={'re_ohm': 0.3, 'rb_ohm': 0.5}), 99.0)
+    assert w['q1'] == pytest.approx(0.1 + 2.0 / 100, rel=1e-12)
+    assert w['d1'] == pytest.approx(0.8, rel=1e-12)
+    assert w['d2'] == pytest.approx(2.1, rel=1e-12)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda f: os.remove(f),                                               # missing
+    lambda f: open(f, 'w').write('{"devices": {"q1": '),                  # garbled
+    lambda f: open(f, 'w').write('[1, 2]'),                               # not a table
+])
+def test_wiring_file_missing_or_garbled_fails(tmp_path, damage):
+    f = wiring_file(tmp_path)
+    damage(f)
+    with pytest.raises(ValueError):
+        gilbert.load_wiring(f, 100.0)
+
+
+@pytest.mark.parametrize("bad", [{'re_ohm': -0.1, 'rb_ohm': 1.0}, {'re_ohm': 0.1},
+                                 {'re_ohm': 'low', 'rb_ohm': 1.0}, {'re_ohm': float('nan'), 'rb_ohm': 1.0}])
+def test_wiring_file_bad_device_fails(tmp_path, bad):
+    with pytest.raises(ValueError):
+        gilbert.load_wiring(wiring_file(tmp_path, q3=bad), 100.0)
+
+
+def test_wiring_file_device_missing_fails(tmp_path):
+    f = tmp_path / 'w.json'
+    f.write_text(json.dumps({'devices': {k: {'re_ohm': 0.1, 'rb_ohm': 1.0} for k in ('q1', 'q2', 'q3', 'q4', 'd1')}}))
+    with pytest.raises(ValueError):
+        gilbert.load_wiring(str(f), 100.0)
+
+
+# ---- the netlist reader on a schematic (--schematic) -----------------------------------------
+
+SCHEMATIC = """.subckt inner a b gnd
+xr1 a m gnd rppd w=2u l=4u b=0
+xq1 a m b gnd npn13G2 Nx=1
+c1 m gnd 1f
+.ends inner
+.subckt top p q gnd
+xi p q gnd inner
+xj q p gnd inner
+.ends top
+"""
+
+
+def test_schematic_cell_is_flattened(tmp_path):
+    f = tmp_path / 'cells.spice'
+    f.write_text(SCHEMATIC)
+    c = blocks.cell(blocks.read_cells(str(f)), 'top')
+    assert blocks.hbt_units(c) == {('p', 'xi_m', 'q'): 1, ('q', 'xj_m', 'p'): 1}
+    assert [t[1:3] for t in blocks.elements(c, 'rppd', 'p')] == [['p', 'xi_m']]
+    assert blocks.net_capacitance(c, 'xj_m') == pytest.approx(1e-15)

@@ -10,7 +10,7 @@ import pytest
 from figures import run_script, script_fails, script_figures
 
 SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "transfer.py"
-COLS = ["v-sweep", "kind", "xin", "yin", "vod", "vrx1", "vrx2",
+COLS = ["v-sweep", "kind", "iref", "xin", "yin", "vod", "vrx1", "vrx2",
         "vce_qa", "vce_qb", "vce_qx", "itail", "drop_p", "drop_n"]
 HELD = np.linspace(-0.8, 0.8, 7)
 SWEPT = np.round(np.linspace(-1.25, 1.25, 51), 12)  # 0.05 steps; 33 points within +-0.8
@@ -19,6 +19,9 @@ FIT_FS = SWEPT[np.abs(SWEPT) <= 1.0 + 1e-9]         # 41 points within +-1
 I_TAIL = 1e-3
 V_RX = 0.614                                        # vrx1 + vrx2: 2 mA through 307 Ohm a half
 CORNERS = (-1.25, -1.0, 1.0, 1.25)                  # the kind-2 grid of X and Y
+I_REF = 100e-6                                      # the nominal reference, kinds 0, 1, 2
+LOW_REFS = ((3, 0.0), (3, 5e-6), (3, 14e-6), (3, 50e-6), (4, 0.0))  # (kind, reference source)
+LOW_GRID = (-1.25, 0.0, 1.25)                       # X and Y of the kind 3 and 4 points
 
 
 def ideal_fs(x, y):
@@ -26,7 +29,8 @@ def ideal_fs(x, y):
 
 
 def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT, fs=ideal_fs, vrx=V_RX):
-    """One block per curve (7 X sweeps, 7 Y sweeps) and one kind-2 block, as arrays in COLS order.
+    """One block per curve (7 X sweeps, 7 Y sweeps), one kind-2 block and one block of the
+    reference's low settings and open pin (kinds 3 and 4), as arrays in COLS order.
 
     vod(kind, i, x, y, xc) gives the output of curve i; xc(i, x) the X pair's
     current ratio on X curve i (the Y curves use xc = x), written as the drops
@@ -40,13 +44,17 @@ def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT, fs=ide
             for s in swept:
                 x, y = (s, h) if kind == 0 else (h, s)
                 r = xc(i, x) if kind == 0 else x
-                rows.append([s, kind, x, y, vod(kind, i, x, y, r),
+                rows.append([s, kind, I_REF, x, y, vod(kind, i, x, y, r),
                              vrx * (1 + r) / 2, vrx * (1 - r) / 2,
                              1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45])
             out.append(np.array(rows))
-    extra = [[0, 2, x, y, fs(x, y), vrx / 2, vrx / 2, 1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45]
+    extra = [[0, 2, I_REF, x, y, fs(x, y), vrx / 2, vrx / 2, 1.0, 1.1, 0.9, I_TAIL, 0.5, 0.45]
              for y in CORNERS for x in CORNERS]
     out.append(np.array(extra, dtype=float))
+    # with the reference low or open the drop is small and the Vce a little higher
+    low = [[0, k, ref, x, y, 0.0, 0.0, 0.0, 1.2, 1.15, 0.9, 0.0, 0.05, 0.05]
+           for k, ref in LOW_REFS for y in LOW_GRID for x in LOW_GRID]
+    out.append(np.array(low, dtype=float))
     return out
 
 
@@ -92,7 +100,7 @@ def test_nl_offset_scale(tmp_path):
     got = figures(write(tmp_path / "t.dat", blocks(vod)))
     assert list(got) == ["nl_pct", "nl_x_pct", "nl_y_pct", "offset_pct", "scale",
                          "da_pct", "dr_pct", "cx_pct", "vce_max_v", "drop_min_v",
-                         "nl_fs_pct", "fs_mv"]
+                         "nl_fs_pct", "fs_mv", "vce_lowref_v"]
     # a parabola c s^2 over 33 points in -0.8 .. 0.8 leaves 0.64 - mean(s^2) at the ends
     end = 0.64 - np.mean(FIT ** 2)
     assert got["nl_x_pct"] == pytest.approx(pct(cx * end), rel=1e-5)
@@ -100,8 +108,9 @@ def test_nl_offset_scale(tmp_path):
     assert got["nl_pct"] == pytest.approx(pct(cx * end), rel=1e-5)
     assert got["offset_pct"] == pytest.approx(pct(off), rel=1e-6)  # -1.5 % FS, signed
     assert got["scale"] == pytest.approx(k, rel=1e-6)
-    assert got["vce_max_v"] == pytest.approx(1.1)
-    assert got["drop_min_v"] == pytest.approx(0.45)
+    assert got["vce_max_v"] == pytest.approx(1.2)       # a kind-3 point's
+    assert got["drop_min_v"] == pytest.approx(0.45)     # the nominal reference's rows only
+    assert got["vce_lowref_v"] == pytest.approx(1.2)
 
 
 def test_ideal_surface_is_clean(tmp_path):
@@ -282,16 +291,16 @@ def test_fs_mv_sees_a_wrong_sign(tmp_path, wrong):
 @pytest.mark.parametrize("missing", FS_POINTS)
 def test_fs_mv_missing_point_fails(tmp_path, missing):
     b = blocks(ideal)
-    x, y = b[-1][:, COLS.index("xin")], b[-1][:, COLS.index("yin")]
-    b[-1] = b[-1][~((x == missing[0]) & (y == missing[1]))]
+    x, y = b[-2][:, COLS.index("xin")], b[-2][:, COLS.index("yin")]
+    b[-2] = b[-2][~((x == missing[0]) & (y == missing[1]))]
     assert "fs_mv" in fails(write(tmp_path / "t.dat", b))
 
 
 @pytest.mark.parametrize("off, counts", [(5e-5, True), (2e-4, False)])
 def test_fs_mv_point_matches_to_1e_4(tmp_path, off, counts):
     b = blocks(ideal)
-    x, y = b[-1][:, COLS.index("xin")], b[-1][:, COLS.index("yin")]
-    b[-1][(x == 1) & (y == 1), COLS.index("yin")] = 1 + off
+    x, y = b[-2][:, COLS.index("xin")], b[-2][:, COLS.index("yin")]
+    b[-2][(x == 1) & (y == 1), COLS.index("yin")] = 1 + off
     path = write(tmp_path / "t.dat", b)
     if counts:
         assert figures(path)["fs_mv"] == pytest.approx(200.0, rel=1e-9)
@@ -464,13 +473,13 @@ def test_mismatched_headers_fail(tmp_path):
     path = write(tmp_path / "t.dat", blocks(ideal))
     lines = path.read_text().splitlines()
     heads = [n for n, line in enumerate(lines) if "kind" in line]
-    assert len(heads) == 15
+    assert len(heads) == 16
     lines[heads[9]] = lines[heads[9]].replace("drop_n", "drop_m")
     path.write_text("\n".join(lines) + "\n")
     fails(path)
 
 
-@pytest.mark.parametrize("name", ["kind", "xin", "yin", "vod", "vrx1", "vrx2"])
+@pytest.mark.parametrize("name", ["kind", "iref", "xin", "yin", "vod", "vrx1", "vrx2"])
 def test_missing_column_fails(tmp_path, name):
     fails(write(tmp_path / "t.dat", blocks(ideal), [c if c != name else "other" for c in COLS]))
 
@@ -493,7 +502,50 @@ def test_nonpositive_rx_drop_fails(tmp_path, drop1, drop2):
 
 def test_unknown_kind_fails(tmp_path):
     b = blocks(ideal)
-    b[-1][0, COLS.index("kind")] = 3
+    b[-1][0, COLS.index("kind")] = 5
+    fails(write(tmp_path / "t.dat", b))
+
+
+# ---- the reference low or open (kinds 3 and 4) --------------------------------------
+
+@pytest.mark.parametrize("spot", [0, 13, 26, 44])   # source 0, 5 uA and 14 uA, the open pin
+def test_vce_max_sees_the_reference_low_or_open(tmp_path, spot):
+    b = blocks(ideal)
+    b[-1][spot, COLS.index("vce_qb")] = 1.52
+    got = figures(write(tmp_path / "t.dat", b))
+    assert got["vce_max_v"] == pytest.approx(1.52)
+    assert got["vce_lowref_v"] == pytest.approx(1.52)
+
+
+@pytest.mark.parametrize("nominal, low", [(1.3, 1.25), (1.25, 1.3)])
+def test_vce_lowref_is_the_low_reference_alone(tmp_path, nominal, low):
+    b = blocks(ideal)
+    for blk in b[:-1]:
+        blk[:, COLS.index("vce_qa")] = nominal
+    b[-1][:, COLS.index("vce_qa")] = low
+    got = figures(write(tmp_path / "t.dat", b))
+    assert got["vce_max_v"] == pytest.approx(max(nominal, low))
+    assert got["vce_lowref_v"] == pytest.approx(low)
+
+
+def test_drop_min_leaves_out_the_reference_low(tmp_path):
+    b = blocks(ideal)
+    b[-1][:, COLS.index("drop_p")] = 0.001
+    assert figures(write(tmp_path / "t.dat", b))["drop_min_v"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("missing", LOW_REFS)
+def test_missing_reference_setting_fails(tmp_path, missing):
+    b = blocks(ideal)
+    k, ref = missing
+    at = (b[-1][:, COLS.index("kind")] == k) & (b[-1][:, COLS.index("iref")] == ref)
+    b[-1] = b[-1][~at]
+    fails(write(tmp_path / "t.dat", b))
+
+
+def test_nominal_row_off_the_nominal_reference_fails(tmp_path):
+    b = blocks(ideal)
+    b[3][5, COLS.index("iref")] = 50e-6
     fails(write(tmp_path / "t.dat", b))
 
 

@@ -1,0 +1,158 @@
+"""Drawing primitives that PASQ's layout scripts share (klayout.db on IHP SG13G2).
+
+Only what every block draws alike: the kit's layers and rules as numbers, a snapped box, a via
+array and a via stack with its pads, a labelled pin, a placed cell, the kit's npn13G2 cell and
+its PCells, and the wire resistance of a drawn stretch. Each block's placement, matching and
+wiring stay in its own script (layout/core.py, tails.py, out.py, pasq.py).
+
+Numbers, each from the kit:
+- current density (tech LEF, sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
+  Metal2..Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; 0.4 mA a Via1..Via4 cut,
+  1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut. Every wire gets ALLOW (10 %) more than its largest
+  DC current at full overdrive.
+- resistance, typical (the kit's parasitic description, libs.tech/parasitics/itf/sg13g2_typ.itf,
+  RPSQ and RPV): Metal1 0.110, Metal2..Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 Ohm/sq;
+  9 Ohm a Via1..Via4 cut, 2.2 Ohm a TopVia1 cut, 1.1 Ohm a TopVia2 cut; contact 17 Ohm.
+"""
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.environ['PDK_ROOT'] + '/ihp-sg13g2'
+LAYER = {'M1': 8, 'M2': 10, 'M3': 30, 'M4': 50, 'M5': 67, 'TM1': 126, 'TM2': 134, 'V1': 19, 'V2': 29,
+         'V3': 49, 'V4': 66, 'TV1': 125, 'TV2': 133, 'CO': 6}
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
+J = {'M1': 1.0, 'M2': 2.0, 'M3': 2.0, 'M4': 2.0, 'M5': 2.0, 'TM1': 15.0, 'TM2': 16.0}  # mA/um
+JCUT = {'V1': 0.4, 'V2': 0.4, 'V3': 0.4, 'V4': 0.4, 'TV1': 1.4, 'TV2': 10.0}           # mA a cut
+WMIN = {'M1': 0.16, 'M2': 0.2, 'M3': 0.2, 'M4': 0.2, 'M5': 0.2, 'TM1': 1.64, 'TM2': 2.0}  # um
+RSQ = {'M1': 0.110, 'M2': 0.088, 'M3': 0.088, 'M4': 0.088, 'M5': 0.088, 'TM1': 0.018, 'TM2': 0.011}
+RCUT = {'V1': 9.0, 'V2': 9.0, 'V3': 9.0, 'V4': 9.0, 'TV1': 2.2, 'TV2': 1.1, 'CO': 17.0}
+TOPENC = {'TV1': 0.42, 'TV2': 0.5}  # upper metal's least enclosure of a TopVia1 / TopVia2 cut, um
+CUT = {'V1': (0.19, 0.41), 'V2': (0.19, 0.41), 'V3': (0.19, 0.41), 'V4': (0.19, 0.41),
+       'TV1': (0.42, 0.84), 'TV2': (0.9, 1.96)}  # size and least pitch, um
+ALLOW = 1.10                       # current allowance over the largest DC current (C5)
+
+
+def snap(v):
+    """The kit's 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
+
+
+def wid(i, layer, allow=ALLOW):
+    """Width for i mA on layer with the allowance, rounded up to 10 nm, or the kit minimum."""
+    return max(WMIN[layer], math.ceil(allow * i / J[layer] / 0.01 - 1e-6) * 0.01)
+
+
+def ncuts(i, via='V1', allow=ALLOW):
+    """Cuts of a via level for i mA with the allowance (at least two)."""
+    return max(2, math.ceil(allow * i / JCUT[via] - 1e-6))
+
+
+def r_wire(layer, length, width):
+    """Ohm of a straight stretch: sheet resistance x squares."""
+    return RSQ[layer] * length / width
+
+
+def r_via(via, n):
+    """Ohm of n cuts of one via level in parallel."""
+    return RCUT[via] / n
+
+
+class Draw:
+    """One layout with one top cell, drawn in um."""
+
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.ly.technology_name = 'sg13g2'
+        self.top = self.ly.create_cell(name)
+        self.L = {k: self.ly.layer(n, 0) for k, n in LAYER.items()}
+        self._kit = None
+        self._pcells = False
+
+    def box(self, layer, x1, y1, x2, y2, purpose=0, cell=None):
+        x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+        li = self.L[layer] if purpose == 0 else self.ly.layer(LAYER[layer], purpose)
+        (cell or self.top).shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def rect(self, layer, x, y, w, h, cell=None):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2, cell=cell)
+
+    def cuts(self, via, x, y, nx, ny, cell=None):
+        size, pitch = CUT[via]
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(via, x + (i - (nx - 1) / 2) * pitch, y + (j - (ny - 1) / 2) * pitch, size, size, cell)
+
+    @staticmethod
+    def pad(nx, ny, via='V1'):
+        """A metal pad over an nx x ny array of via cuts (Metal2..5 enclosure and least area; over
+        TopVia1 and TopVia2 the upper metal's enclosure, TV1.d 0.42 and TV2.d 0.5 um)."""
+        size, pitch = CUT[via]
+        if via in ('TV1', 'TV2'):
+            e = TOPENC[via]
+            return pitch * (nx - 1) + size + 2 * e, pitch * (ny - 1) + size + 2 * e
+        w, h = pitch * nx - 0.02, pitch * ny - 0.1
+        return (max(w, 0.4), max(h, 0.4)) if w * h < 0.16 else (w, h)
+
+    def stack(self, x, y, lo, hi, nx=2, ny=1, cell=None):
+        """Vias from metal lo up to metal hi at (x, y), with a pad on each metal above lo.
+        Via1..Via4 arrays are nx x ny; TopVia1 and TopVia2 take as many of their larger cuts as
+        fit in the same pad."""
+        w, h = self.pad(nx, ny)
+        for m in range(METALS.index(lo), METALS.index(hi)):
+            upper = METALS[m + 1]
+            via = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2'}[upper]
+            if via in ('TV1', 'TV2'):
+                size, pitch = CUT[via]
+                mx = max(1, int((w - size) / pitch) + 1)
+                my = max(1, int((h - size) / pitch) + 1)
+                self.cuts(via, x, y, mx, my, cell)
+                pw, ph = self.pad(mx, my, via)
+                self.rect(upper, x, y, max(w, pw, WMIN[upper]), max(h, ph, WMIN[upper]), cell)
+                if via == 'TV1':  # Metal5 under TopVia1: TV1.c, 0.1 um (0.15 drawn)
+                    self.rect('M5', x, y, max(w, pitch * (mx - 1) + size + 0.3), max(h, pitch * (my - 1) + size + 0.3), cell)
+                else:  # TopMetal1 under TopVia2: TV2.c, 0.5 um, as much as TopMetal2's
+                    self.rect('TM1', x, y, max(w, pw, WMIN['TM1']), max(h, ph, WMIN['TM1']), cell)
+            else:
+                self.cuts(via, x, y, nx, ny, cell)
+                self.rect(upper, x, y, w, h, cell)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.ly.layer(LAYER[layer], 25)).insert(db.DText(text, x, y))
+
+    def pin(self, layer, text, x, y, w, h):
+        """A port in the top cell: metal, its pin shape (datatype 2) and its label, w x h about (x, y)."""
+        self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2, 2)
+        self.label(layer, text, x, y)
+
+    def place(self, cell, x, y, rot=0, mirror=False, into=None):
+        """An instance of cell at (x, y), rotated by rot degrees, mirrored about the x axis first."""
+        t = db.DCplxTrans(1.0, rot, mirror, x, y)
+        (into or self.top).insert(db.DCellInstArray(cell.cell_index(), t))
+
+    def kit_cell(self, name):
+        """A copy of one of the kit's fixed cells (sg13g2_pr.gds), such as npn13G2."""
+        if self._kit is None:
+            self._kit = db.Layout()
+            self._kit.read(KIT + '/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds')
+        c = self.ly.create_cell(name)
+        c.copy_tree(self._kit.cell(name))
+        return c
+
+    def pcell(self, name, params):
+        """One of the kit's PCells (library SG13_dev) with string parameters, such as '2u'."""
+        if not self._pcells:
+            sys.path += [KIT + '/libs.tech/klayout/python',
+                         KIT + '/libs.tech/klayout/python/pycell4klayout-api/source/python']
+            import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev PCells)
+            self._pcells = True
+        return self.ly.create_cell(name, 'SG13_dev', dict(params))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.ly.write(path)
