@@ -6,7 +6,7 @@ PASQ tails block bench: pasq_tails DC compliance, currents, reference pin, outpu
 *
 * Printed, as name = number:
 *   ity1 ity2 itx ito1 ito2        output currents at ty, tx 1.2 V and to 1.9 V   [A]
-*   kty1 ktx kto1                  the same over iref_in (15, 20, 2.5 nominal)    [-]
+*   kty1 ktx kto1                  the same over iref_in (18, 24, 2.5 nominal)    [-]
 *   ry1_055 ry2_055                Y-tail current at 0.55 V over that at 1.2 V    [-]
 *   ry1_250                        Y-tail current at 2.5 V over that at 1.2 V     [-]
 *   rx_080 ro1_150                 X tail at 0.8 V, follower sink at 1.5 V, over nominal

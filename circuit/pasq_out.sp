@@ -66,14 +66,16 @@ xlse vcc vcc fc gnd npn13G2 Nx=1
 xlsf vcc vcc fc gnd npn13G2 Nx=1
 xlsg vcc vcc fc gnd npn13G2 Nx=1
 xlsh vcc vcc fc gnd npn13G2 Nx=1
-* R_F 1.5 kOhm (rppd, w 2u, l 11.3u, 5.6 squares) from the load node vl to fc: a load drop that
+* R_F 1 kOhm (rppd, w 2u, l 7.45u, 3.7 squares) from the load node vl to fc: a load drop that
 * does not need the tails. The 1 kOhm loads draw ~2 mA a side through the followers whatever the
 * tails do; R_F takes part of it through R_CM, (Vbe_ls - drop) / R_F. With the reference off or
 * low the quad's current, and so its drop, vanishes and its Vce is Vbe_d + Vbe_q at bleed current
-* (1.535 V at ~4 uA into iref, slow_cold, without R_F); R_F then carries ~0.55 mA, a drop of
-* ~0.1 V: 1.44 V. In operation Vbe_ls - drop is ~0.2 V: ~0.13 mA, 24 mV more drop; no power,
-* since the current is the followers' own. vl and fc are both AC ground: common mode only.
-xrf vl fc gnd rppd w=2u l=11.3u b=0
+* (1.535 V at ~4 uA into iref, slow_cold, without R_F); R_F then carries ~0.75 mA, a drop of
+* ~0.14 V: 1.42 V at its worst point (1.46 V with 1.5 kOhm, the first value; dc bench,
+* vce_lowref_v, schematic). In operation Vbe_ls - drop is ~0.2 V: ~0.2 mA, 34 mV more drop at
+* slow_cold; no power, since the current is the followers' own. vl and fc are both AC ground:
+* common mode only.
+xrf vl fc gnd rppd w=2u l=7.45u b=0
 * Bypass, 0.5 pF MIM across the level shift: keeps the followers' collectors at AC ground
 * above the diode's own corner (1/gm ~7 Ohm with ~0.1 pF of diffusion capacitance).
 xcls vcc fc cap_cmim w=18u l=18u
