@@ -1,75 +1,104 @@
 #!/usr/bin/env python3
 """pasq_core layout: the quad, the diode pair, the X and Y pairs, R_B, R_X, R_Y, the bleeds and C_Z.
 
-Run with $PYTHON_EXE (the klayout module); writes build/gds/pasq_core.gds.
+Run with $PYTHON_EXE (the klayout module) from the project's root; writes build/gds/pasq_core.gds
+and, beside it, pasq_core.wiring.json (the wiring's resistance in each device, which the model
+reads), and prints the wiring figures.
 
-One grid of kit npn13G2 cells (sg13g2_pr.gds) at their own pitch; rows from the bottom, with
-NR = KQ/2 + KD/4 rows in the main array:
-  row XCH      dummies; buses e1 e2 b1 b2       } X pair: columns 3..6 as X1 X2 X2 X1, KX/2 units
-  rows below 0 X pair, dummies in columns 2, 7  } a column, in its own ring of dummies
-  row 0        dummies; buses dp dn
-  rows 1..NR   main array, columns 1..8 as Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1 (KQ/2 units a column), with
-               KD/4 diodes a column at its ends: D1 in the dp columns (1 4 5 8), D2 in the others;
-               columns 1..4 hold one more at the bottom, 5..8 one more at the top (odd KD/4)
-  row TCH      dummies; buses qa qb cn cp
+Placement. One grid of kit npn13G2 cells (sg13g2_pr.gds) at their own pitch, columns 0..9,
+rows from the bottom:
+  row XCH      dummies; buses e1 (top edge) and e2 (bottom edge), TopMetal1
+  row -1       X pair, one unit a column: X1 X2 X2 X1 X1 X2 X2 X1 in columns 1..8; the bases'
+               buses b1 (Metal3) and b2 (Metal2) along the row's bottom edge
+  row 0        dummies; the diode strips' ties (TopMetal1 bridges, TopMetal2)
+  rows 1..ND   diodes, ND = KD/4 rows of D1 D2 D2 D1 D1 D2 D2 D1
+  rows ND+1..NR  quad, columns 1..8 as Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1, KQ/2 units a column
+  row TCH      dummies; buses cp cn (Metal3), the Y collectors' jogs, the quad's pair bars
   rows above   Y pair: columns 3..6 as Y1 Y2 Y2 Y1, KY/2 units a column, dummies in columns 2, 7
-  row YCH      dummies; buses ey1 ey2 yn yp
-Columns 0 and 9 are dummies. Each device's units are point-symmetric about the centre of its
-array, and every active unit has units on all four sides. Quad and diodes share one array.
+  row YCH      dummies; the bars of ey1 and ey2 (TopMetal1), buses yn yp (Metal3)
+Columns 0 and 9 are dummies. Each device's units are point-symmetric about the centre of its own
+block and share the centroid of its partner (D1 with D2, Q1..Q4, X1 with X2, Y1 with Y2); every
+active unit has units or dummies on all four sides. A column's diodes and its X unit are on one
+net (D1 over X1 on dp, D2 over X2 on dn), and the column's quad device has its base on that net.
 
-Every active unit gets one strap: its emitter plate up to a Metal3 plate (2 x 2 Via2); base and
-collector contacts out on Metal1 to Metal3 pads at x = XB and x = XC. A column holds one quad or
-pair device, so its three nets run as straight tracks: base on Metal4 at XB, collector on Metal4
-at XC, emitter on Metal5 at the centre. A diode's emitter joins its column's base track (dp or
-dn) by a Metal3 jog; its base and collector go to Metal2 vcc buses at the row's edges, which end
-on a Metal3 trunk over column 0. Tracks end on Metal3 buses in the dummy rows. Dummies have
-their collector, base and emitter-side metal shorted to their own contacted p+ ring: they tie
-the substrate to gnd. They are drawn without the emitter window, so that the extraction holds
-no device for them (the dummy cell, below).
+Wiring, for matching. Every active unit has one strap: its emitter plate up through 3 x 3 cuts
+of Via2..Via4 to Metal5 (1.0 Ohm a level, the kit cell's eight Via1 cuts 1.1) and 2 x 2 TopVia1
+(0.55 Ohm) to TopMetal1; base and collector out on Metal1 to Metal3 pads (2 cuts a level). The
+strap is the same in the quad and the diodes, so that it adds to phi_E and phi_B alike (the units
+run at one current density: Kq : Kd is I_E : I_B).
+- Quad emitters: two TopVia2 cuts a unit (0.55 Ohm) to a TopMetal2 strip a column (3 um, 0.026
+  Ohm a pitch), 9.7 um over the collector and base tracks, up to the channel TCH, where a
+  TopMetal2 bar joins the two columns of each pair's devices (Q1 Q2, Q3 Q4, Q4 Q3, Q2 Q1) and the
+  Y collectors come in at the bar's centre (the tap), equally far from both devices: the
+  emitter-node return is symmetric between each pair's devices by construction. The two taps of
+  each net are tied tap to tap, so the Y collectors' jogs (outside the loops) do not matter.
+- Quad bases: a Metal4 track a column that carries only base current, from the unit rows down to
+  the top of the column's diode strip, where it lands (the sense point): no diode current runs in
+  the quad's base path. The diode current runs down the strip (TopMetal1), below the sense
+  point, and on a Metal5 link to the X unit under the column; each column's three diodes feed
+  its own X unit (KD/4 : KX/4 units at I_B/KD : I_B/KX), so the strips' ties carry only the
+  bleeds and base currents, and every sense point of a net sits at one potential.
+- Diode bases and collectors: Metal2 buses at each diode row's edges, base and collector apart,
+  each to its own Metal3 trunk over column 0; the trunks join only at the vcc pin, so the base
+  path to vcc carries base current alone.
+- X emitters: a Metal4 drop a unit, all of one resistance, to TopMetal1 buses e1 and e2 in XCH,
+  each fed by its R_X head, the two mirrored about the axis; X collectors up the column's diode
+  strip.
+- Y emitters: TopMetal1 strips up to YCH; ey2's columns (4, 5) joined by a TopMetal1 bar, ey1's
+  (3, 6) by another over it; each bar's centre, on the arrays' axis, takes the tail pin's wire (on
+  TopMetal2 to the right edge) and R_Y's branch: both feeds symmetric between the pair's columns.
+Pins: xp, xn, yp, yn, vcc and gnd on the left edge (vcc mid diode block, where its current
+enters: the trunks), cp and cn side by side on the right edge, ey1 and ey2 on the right edge, ex
+on the bottom edge at the centre of R_X.
+Dummies have their collector, base and emitter-side metal shorted to their own contacted p+ ring:
+they tie the substrate to gnd. They are drawn without the emitter window, so that the extraction
+holds no device for them (the dummy cell, below).
 
-Wires are sized for DC current (tech LEF DCCURRENTDENSITY: Metal1 1 mA/um, Metal2..Metal5
-2 mA/um, 0.4 mA a Via1..Via4 cut). The currents are the worst at any input up to full scale and
-at overdrive, each pair's whole tail on one side: X pair 2.4 mA a side, Y pair 3.6 mA a side
-(both 1.8 mA tails), the quad's emitter nodes that plus a bleed (BL), the diodes the X currents
-plus a bleed; a device's units share its current equally. current() holds these; every stretch
-of a track or bus is as wide as the most it carries there in any of them (the kit's minimum
-where that is less), so tracks taper from their bus to their farthest unit and buses from their
-exits. Tracks and wires that carry only base or bleed current are at the kit's minimum. Via
-arrays carry their track's current; each port's pin is as wide as its current needs.
+Current. Every wire and via array is sized for the largest DC current at any input up to full
+scale and at overdrive, with the kit's 10 % allowance (kit.wid, kit.ncuts): X pair 2.4 mA a side,
+Y pair 3.6 mA a side (both 1.8 mA tails), the quad's emitter nodes that plus a bleed (BL), the
+diodes the X currents plus a bleed; a device's units share its current. current() holds these;
+every stretch of a track or bus is as wide as the most it carries there in any of them. Wires
+that carry only base or bleed currents (at most IBASE) are at the kit's minimum or at a width
+chosen for their drop. The script records each wire and via array with its largest current,
+checks it against the allowance and prints the most loaded of each kind.
 
-  net      where (layer)                  largest DC  drawn (um)                  limit
-  qa, qb   quad column track (M5)         1.81 mA     0.91 at the bus, tapering   1.82 mA
-           Y column track (M4)            1.80        0.90 at the bus, tapering   1.80
-           bus (M3), outer / centre       1.83 / 0.01 0.92 / 0.20                 1.84 / 0.40
-  cp, cn   quad column track (M4)         1.81        0.91 at the bus, tapering   1.82
-           bus (M3), pin to column 3 / 4  3.63        1.82, pin 1.82 x 1.82       3.64
-           bus (M3), beyond               1.81        0.91                        1.82
-  dp, dn   X column track (M4)            1.20        0.60                        1.20
-           diode column's base track (M4) 0.61        0.31 to its first diode,    0.62
-                                          0.40        0.21 beyond                 0.42
-           bus (M3): dp / dn              0.62 / 1.21 0.31 / 0.61                 0.62 / 1.22
-  e1, e2   X column track (M5)            1.20        0.60                        1.20
-           bus (M3): e1 / e2 by its drop  1.20 / 2.40 0.60 / 1.20                 1.20 / 2.40
-           drops to R_X (M4)              2.40        1.20                        2.40
-  ex       R_X heads to the pin (M2)      2.40        1.20, pin 1.20 x 1.20       2.40
-  ey1, ey2 Y column track (M5)            1.80        0.90 at the bus, tapering   1.80
-           bus, riser to R_Y (M3, M4)     1.80        0.90, pin 0.90 x 0.90       1.80
-  ym       R_Y heads (M2)                 1.80        0.90                        1.80
-  vcc      a row's collector bus (M2)     1.62        0.81 at the trunk, tapering 1.62
-           trunk (M3) / pin               2.43 / 4.85 1.22 / 2.43 x 2.43          2.44 / 4.86
-  units    X / Y unit's collector (M1)    0.60 / 0.45 0.60 / 0.45 (kit's 0.24)   0.60 / 0.45
-  vias     R_X heads, e drops             2.40        3 x 2 cuts a level          2.40
-           quad and Y columns' ends       1.81        3 x 2                       2.40
-           X columns' ends                1.20        2 x 2                       1.60
-  R_X      head's Metal1 pad              2.40        2.40 wide (the head 0.96)   2.40
-  others   b1 b2 yp yn gnd, bleeds        base, bleed 0.20                        0.40
+Wiring figures (printed, and written to pasq_core.wiring.json). Extraction gives the units' nets
+no resistance, so the script records every stretch it draws (kit.RSQ x length / width) and every
+via array (kit.RCUT / cuts) as a resistor of its net, and solves each net's network at X = Y = 0,
+tt: 100 uA a diode unit, 50 uA a quad unit, 300 uA an X unit, 225 uA a Y unit (emitter
+currents), base current I / (beta + 1), beta = 100, bleeds left out; each net's far end (the Y
+collectors for qa and qb, the X collectors for dp and dn, the pin or the resistor head for the
+others) takes what its units give. A unit's terminal is the kit cell's metal: its emitter Metal1
+(eight Via1 cuts up), its base and collector Metal1 bars.
+  re_ohm  mean over the device's units of the emitter wiring's drop from the unit to the point
+          that its emitter node is referred to, divided by the device's emitter current. Quad:
+          the taps on its pair's bar (mean of the net's taps); diode: the sense points of its
+          net (mean of them: the tops of its columns' strips); X: its R_X head; Y: its R_Y head.
+  rb_ohm  the same for the base wiring, divided by the device's base current: quad, from the
+          sense points to the unit's base; X from its R_B head, Y from its pin. A diode's from
+          the vcc pin to its base contact, divided by the device's whole current (the brief's
+          base-collector wiring, whose drop the diode's V_BE loses; here its base path carries
+          only base current, the collector's drop being outside the junction).
+  spread  each unit's current follows its lost V_BE (emitter drop plus base drop): dI/I =
+          dV/VT; spread = (max - min) / VT, in %.
+  phi_E_wire = 3.6 mA x mean over q1..q4 of (re + rb/(beta + 1));
+  phi_B_wire = 2.4 mA x mean over d1, d2 of (re + rb) (Gilbert 1968, section IV, eq. 28:
+          equal phi_E and phi_B leave no ohmic distortion).
+  offset  each pair's current imbalance from its devices' mean lost V_BE, I dv / (2 VT) with
+          I = 1.8 mA, summed into I(cp) - I(cn), times R_L = 75 Ohm; 1 % FS = 4 mV. The emitter
+          drops alone give the figure printed beside it.
 """
 import itertools
+import json
 import math
 import os
 import sys
 
-import klayout.db as db
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 
 # ---- sizes: one line each, as in circuit/pasq_*.sp (PCell strings, and units a device) ----
 RB = {'w': '2u', 'l': '2.04u'}     # R_B base stoppers xx.xrb1, xrb2 (rppd)
@@ -78,19 +107,13 @@ RY = {'w': '4u', 'l': '1.96u'}     # R_Y halves xy.xry1, xry2 (rppd)
 BLX = {'w': '0.5u', 'l': '40u'}    # bleeds xx.xbl1, xbl2: dp, dn to gnd (rhigh)
 BLY = {'w': '0.5u', 'l': '27u'}    # bleeds xy.xbl1, xbl2: qa, qb to gnd (rhigh)
 CZ = {'w': '4.55u', 'l': '4.55u'}  # C_Z xx.xcz (cap_cmim), top plate on e1
-KQ, KD, KX, KY = 18, 12, 4, 8      # units: quad device, diode, X side, Y side (KD by 4s, others even)
-# DRC ran clean with the sizes above; with R_B 3u x 2u, R_X 2u x 1.5u, R_Y 6u x 3u and C_Z
-# 6u x 5u together; with C_Z 2.8u and 8u a side; with (KQ, KD, KX, KY) = (12, 8, 4, 8) and
-# (16, 16, 6, 6). The placement leaves room (not run) up to R_B w + R_X w ~ 8 um, R_Y w ~ 9 um
-# and C_Z ~ 10 um a side. The DRC runs above were repeated with the wires sized for current.
+KQ, KD, KX, KY = 18, 12, 4, 8      # units: quad device, diode, X side, Y side
+assert KD % 4 == 0 and KX == 4 and KQ % 2 == 0 and KY % 2 == 0  # the columns' nets need these
 
 # ---- DC currents (mA): the worst at any input up to full scale and at overdrive ----
 IX = 2.4                           # X tail, 2 I_B: all of it on one side at overdrive
 IY = 3.6                           # both Y tails, 2 x I_E: all on one side at overdrive
 BL = 0.025                         # one bleed (~20 uA at tt), with margin for rhigh's low corner
-J = {'M1': 1.0, 'M2': 2.0, 'M3': 2.0, 'M4': 2.0, 'M5': 2.0, 'TM1': 15.0}  # mA/um, tech LEF
-JCUT = 0.4                         # mA a Via1..Via4 cut, tech LEF
-WMIN = {'M1': 0.16, 'M2': 0.2, 'M3': 0.2, 'M4': 0.2, 'M5': 0.2}         # kit minimum widths
 SCN = list(itertools.product((0, 1), repeat=3))  # (quad split, X split, Y split) at their ends
 
 
@@ -103,17 +126,8 @@ def current(dev, s):
             'y1': IY * q, 'y2': IY * (1 - q)}[dev]
 
 
-def wid(i, layer):
-    """Width for i mA on layer: the current's width rounded up to 10 nm, or the kit minimum."""
-    return max(WMIN[layer], math.ceil(i / J[layer] / 0.01 - 1e-6) * 0.01)
-
-
-def vias(i):
-    """A via array (nx, ny) for i mA a level; arrays stay within 3 x 3 at the 0.41 pitch (V*.b1)."""
-    n = max(2, math.ceil(i / JCUT - 1e-6))
-    if n <= 4:
-        return (2, 1) if n <= 2 else (2, 2)
-    return (3, 2) if n <= 6 else (3, 3) if n <= 9 else (-(-n // 3), 3)
+def peak(f):
+    return max(abs(f(s)) for s in SCN)
 
 
 # ---- grid and strap geometry (um) ----
@@ -121,43 +135,36 @@ PX, PY = 6.7, 7.11                 # npn13G2 cell size: units abut
 CELL = (-3.35, -3.33, 3.35, 3.78)  # its box about its origin
 XB, YB = -1.675, -1.14             # base pad and base track (quarter points: tracks 3.35 apart)
 XC, YC = 1.675, 1.13               # collector pad and collector track
-GAP = (0.3, 1.05)                  # between buses: at least (Metal3 wide-metal space 0.24), at most
-SPAN = 7.0                         # a channel's buses spread over up to this, to couple less
+YE = -0.01                         # the emitter plate's centre
+AX = 4.5 * PX                      # the arrays' vertical axis
 MARGIN = 1.0                       # passives to the grid
+WQ = 3.0                           # quad emitter strips (TopMetal2, 0.011 Ohm/sq): 0.026 Ohm a pitch,
+                                   # 3.7 um apart (TM2.b 2.0)
+WS = 4.0                           # Y emitter strips (TopMetal1): 0.03 Ohm a pitch, 2.7 um apart
+WD = kit.WMIN['TM1']               # diode strips: their drop lies below the sense point, so they
+                                   # are sized for capacitance (5 um apart: dp against dn)
+WB = 0.3                           # quad base tracks (Metal4), base current only: 0.3 um keeps their
+                                   # drop to 1/6 of the quad's wiring (phi_E) at little capacitance
 
 MAIN = ['q1', 'q2', 'q3', 'q4', 'q4', 'q3', 'q2', 'q1']  # columns 1..8
-XPAIR = ['x1', 'x2', 'x2', 'x1']                        # columns 3..6
 YPAIR = ['y1', 'y2', 'y2', 'y1']                        # columns 3..6
 NETS = {  # collector, base, emitter
     'q1': ('cp', 'dp', 'qa'), 'q2': ('cn', 'dn', 'qa'), 'q3': ('cp', 'dn', 'qb'), 'q4': ('cn', 'dp', 'qb'),
     'x1': ('dp', 'b1', 'e1'), 'x2': ('dn', 'b2', 'e2'), 'y1': ('qa', 'yp', 'ey1'), 'y2': ('qb', 'yn', 'ey2'),
     'd1': ('vcc', 'vcc', 'dp'), 'd2': ('vcc', 'vcc', 'dn')}
+DNET = {c: NETS[MAIN[c - 1]][1] for c in range(1, 9)}  # each column's diode-strip net: its quad's base
+DIODE = {'dp': 'd1', 'dn': 'd2'}
+XDEV = {'dp': 'x1', 'dn': 'x2'}
 UNITS = {'q': KQ, 'd': KD, 'x': KX, 'y': KY}
-NR = KQ // 2 + KD // 4
-XCH, TCH = -KX // 2 - 1, NR + 1
+ND, NQ = KD // 4, KQ // 2
+NR = ND + NQ
+XCH, XR, TCH = -2, -1, NR + 1
 YCH = TCH + KY // 2 + 1
-BUS = {XCH: ['e1', 'e2', 'b1', 'b2'], 0: ['dp', 'dn'], TCH: ['qa', 'qb', 'cn', 'cp'],
-       YCH: ['ey1', 'ey2', 'yn', 'yp']}  # channel row: its buses from the top
-PINNED = ['cp', 'cn', 'ey1', 'ey2', 'yp', 'yn']  # ports with a pin at their bus's left end
-AX = 4.5 * PX                                    # the arrays' vertical axis
-# Drops from the X buses to R_X and R_B, risers from ey1, ey2 to R_Y, and the bleeds' wires, at
-# slots that no track of their row uses, mirrored about AX.
-DROP = {'e1': 3 * PX, 'e2': 6 * PX, 'b1': 2 * PX + XC, 'b2': 7 * PX + XB}
-RISE = {'ey1': 4 * PX + XB, 'ey2': 5 * PX + XC}
-SIDE = {'dp': 1 * PX + XC, 'dn': 8 * PX + XB, 'qa': 1 * PX + XC, 'qb': 8 * PX + XB}
+BLOCK = {'d': (1, ND), 'q': (ND + 1, NR), 'x': (XR, XR), 'y': (TCH + 1, YCH - 1)}  # rows of each
 
-K = os.environ['PDK_ROOT'] + '/ihp-sg13g2'
-sys.path += [K + '/libs.tech/klayout/python', K + '/libs.tech/klayout/python/pycell4klayout-api/source/python']
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
-
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = 'sg13g2'
-top = ly.create_cell('pasq_core')
-kit = db.Layout()
-kit.read(K + '/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds')
-npn = ly.create_cell('npn13G2')
-npn.copy_tree(kit.cell('npn13G2'))
+D = kit.Draw('pasq_core')
+ly, top = D.ly, D.top
+npn = D.kit_cell('npn13G2')
 # Dummy units: the kit cell without its emitter window (33/0), so that the extraction finds no
 # device there. A dummy drawn as a whole npn13G2 is extracted as an HBT with all its terminals on
 # one net; at zero current its self-heating gave 'temperature limiting function received NaN'
@@ -166,7 +173,7 @@ npn.copy_tree(kit.cell('npn13G2'))
 # surroundings; the nearest active emitter window is a cell pitch (6.7 um) away. Its contact
 # bars, no longer inside a device, get the Metal1 enclosure that rule CntB.h1 asks.
 dum = ly.create_cell('npn13G2_dummy')
-dum.copy_tree(kit.cell('npn13G2'))
+dum.copy_tree(D._kit.cell('npn13G2'))
 dum.flatten(-1, True)
 dum.shapes(ly.layer(33, 0)).clear()
 for sh in list(dum.shapes(ly.layer(6, 0)).each()):
@@ -174,88 +181,40 @@ for sh in list(dum.shapes(ly.layer(6, 0)).each()):
     if b.width() * b.height() > 160 * 160:  # contact bars: Metal1 over each, 50 nm all round
         dum.shapes(ly.layer(8, 0)).insert(b.enlarged(50, 50))
 
-LAYER = {'M1': 8, 'M2': 10, 'M3': 30, 'M4': 50, 'M5': 67, 'TM1': 126, 'V1': 19, 'V2': 29, 'V3': 49,
-         'V4': 66, 'TV1': 125, 'CO': 6}
-METALS = ['M1', 'M2', 'M3', 'M4', 'M5']
-L = {name: ly.layer(number, 0) for name, number in LAYER.items()}
+# ---- the wiring as a resistor network: every stretch and via array drawn below is one ----
+NETWORK = {}  # net: [(node, node, ohm)]; a node is (layer, x, y) or a unit's terminal (T, c, r)
 
 
-def snap(v):
-    return round(v / 0.005) * 0.005  # the kit's 5 nm drawing grid
+def node(layer, x, y):
+    return (layer, round(kit.snap(x), 3), round(kit.snap(y), 3))
 
 
-def box(layer, x1, y1, x2, y2, purpose=0):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(L[layer] if purpose == 0 else ly.layer(LAYER[layer], purpose)).insert(shape)
+def res(net, a, b, ohm):
+    if net:  # None: wiring that carries no current in the figures (the bleeds')
+        NETWORK.setdefault(net, []).append((a, b, ohm))
 
 
-def rect(layer, x, y, w, h):
-    x, y = snap(x), snap(y)
-    box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+IBASE = 0.06   # mA: the most that any base- or bleed-only wire carries (the vcc base trunk, 2 x
+               # 2.45 mA / 101; a bleed 0.025)
+SIZED = []     # (net, what, drawn capacity in mA, largest DC current in mA): every wire and via
+               # array drawn, for the check at the end
 
 
-def cuts(layer, x, y, nx, ny, size=0.19, pitch=0.41):
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, x + (i - (nx - 1) / 2) * pitch, y + (j - (ny - 1) / 2) * pitch, size, size)
-
-
-def pad(nx, ny):
-    w, h = 0.41 * nx - 0.02, 0.41 * ny - 0.1
-    return (max(w, 0.4), max(h, 0.4)) if w * h < 0.16 else (w, h)
-
-
-def stack(x, y, lo, hi, nx=2, ny=1):
-    """Vias from metal lo up to metal hi at (x, y), with a pad on each metal above lo."""
-    w, h = pad(nx, ny)
-    for m in range(METALS.index(lo), METALS.index(hi)):
-        cuts('V%d' % (m + 1), x, y, nx, ny)
-        rect(METALS[m + 1], x, y, w, h)
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(LAYER[layer], 25)).insert(db.DText(text, x, y))
-
-
-def pin(layer, text, x, y, w, h):
-    """A port: metal, its pin shape (datatype 2) and its label, w x h about (x, y)."""
-    box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-    box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2, 2)
-    label(layer, text, x, y)
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def strap(x, y, ic):
-    """The one strap of every active unit, from its contacts to Metal3 plates; ic: collector mA."""
-    rect('M3', x, y - 0.01, 0.8, 0.72)
-    cuts('V2', x, y - 0.01, 2, 2)
-    box('M1', x + XB - 0.25, y - 1.26, x - 0.9, y - 1.02)
-    h = max(0.24, wid(ic, 'M1'))  # the kit's collector strip is 0.24 um: widened up where ic needs
-    box('M1', x + (0.9 if h <= 0.24 else -0.925), y + 1.01, x + XC + 0.4, y + 1.01 + h)
-    stack(x + XB, y + YB, 'M1', 'M3', 1, 1)  # base current is a few uA: one via a level
-    stack(x + XC, y + YC, 'M1', 'M3', 2, 1)
-
-
-def dummy(x, y):
-    """Emitter, base and collector shorted to the unit's own p+ ring, contacted: a substrate tie."""
-    x1, y1, x2, y2 = x + CELL[0], y + CELL[1], x + CELL[2], y + CELL[3]
-    for b in ((x1, y1, x2, y1 + 0.75), (x1, y2 - 0.75, x2, y2), (x1, y1, x1 + 0.75, y2), (x2 - 0.75, y1, x2, y2)):
-        box('M1', *b)
-    box('M1', x - 2.65, y - 1.26, x - 0.9, y - 1.02)
-    box('M1', x - 2.65, y + 1.01, x - 0.9, y + 1.25)
-    box('M1', x - 2.65, y - 0.15, x - 0.3, y + 0.15)
-    for i in range(16):  # contacts on the ring's centre line
-        t = -2.98 + i * 0.425
-        rect('CO', x - 2.9, y + t, 0.16, 0.16)
-        rect('CO', x + 2.9, y + t, 0.16, 0.16)
-    for i in range(12):
-        t = -2.45 + i * 0.445
-        rect('CO', x + t, y - 2.88, 0.16, 0.16)
-        rect('CO', x + t, y + 3.33, 0.16, 0.16)
+def seg(net, layer, x1, y1, x2, y2, w, i, ext=0.0, grow=0):
+    """A straight stretch from (x1, y1) to (x2, y2), w wide, drawn ext past each end, carrying at
+    most i mA: one resistor of its length between its end nodes. grow = 1 widens it only towards
+    +x (or +y), its other edge where a minimum wire's is."""
+    SIZED.append((net, layer, kit.J[layer] * w, i))
+    c = (w - kit.WMIN[layer]) / 2 if grow else 0.0
+    if abs(y1 - y2) < 1e-9:  # horizontal
+        a, b = min(x1, x2) - ext, max(x1, x2) + ext
+        D.box(layer, a, y1 + c - w / 2, b, y1 + c + w / 2)
+    else:
+        a, b = min(y1, y2) - ext, max(y1, y2) + ext
+        D.box(layer, x1 + c - w / 2, a, x1 + c + w / 2, b)
+    length = math.hypot(x2 - x1, y2 - y1)
+    if length > 1e-6:
+        res(net, node(layer, x1, y1), node(layer, x2, y2), kit.r_wire(layer, length, w))
 
 
 def stretches(points):
@@ -270,18 +229,23 @@ def stretches(points):
     return out
 
 
-def wire(layer, at, points, ext=(0.4, 0.4), vertical=True, grow=0):
-    """A straight wire on the line x = at (vertical) or y = at through points, each stretch as wide
-    as its current; ext: how far it runs on past its first and last points. It widens about the
-    line, or (grow = 1) only towards +x, its other edge where a minimum wire's is."""
+def line(net, layer, at, points, vertical=True, ext=0.4, grow=0, wmin=0.0):
+    """A straight wire on x = at (vertical) or y = at through points [(position, f)], each stretch
+    as wide as its current needs (kit.wid) or wmin; ext: how far it runs on past its ends."""
     segs = stretches(points)
-    segs[0] = (segs[0][0] - ext[0],) + segs[0][1:]
-    segs[-1] = (segs[-1][0], segs[-1][1] + ext[1], segs[-1][2])
-    for a, b, i in segs:
-        w = wid(i, layer)
-        c = at - WMIN[layer] / 2 + w / 2 if grow else at
-        box(layer, *((c - w / 2, a, c + w / 2, b) if vertical else (a, c - w / 2, b, c + w / 2)))
-    return max(wid(i, layer) for a, b, i in segs)
+    ws = []
+    for k, (a, b, i) in enumerate(segs):
+        w = max(kit.wid(i, layer), wmin)
+        e = (ext if k == 0 else 0.0, ext if k == len(segs) - 1 else 0.0)
+        seg(net, layer, *((at, a, at, b) if vertical else (a, at, b, at)), w, i, grow=grow)
+        lo, hi = a - e[0], b + e[1]  # the ends' overrun, drawn with the stretch's width
+        cen = (w - kit.WMIN[layer]) / 2 if grow else 0.0
+        if vertical:
+            D.box(layer, at + cen - w / 2, lo, at + cen + w / 2, hi)
+        else:
+            D.box(layer, lo, at + cen - w / 2, hi, at + cen + w / 2)
+        ws.append(w)
+    return max(ws)
 
 
 def exit_of(points):
@@ -290,31 +254,68 @@ def exit_of(points):
     return lambda s: -sum(f(s) for p, f in points)
 
 
-def peak(f):
-    return max(abs(f(s)) for s in SCN)
+VIA = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2'}  # the cut below
+
+
+def array(n, most=3):
+    """An nx x ny via array of at least n cuts, at most `most` cuts across (V*.b1 holds arrays of
+    more than 3 x 3 cuts to a wider space)."""
+    if n <= 2:
+        return (n, 1)
+    ny = 2 if n <= 2 * most else 3
+    return (min(most, -(-n // ny)), ny) if n <= 3 * most else (-(-n // 3), 3)
+
+
+def via(net, x, y, lo, hi, i, n=(2, 1), t=(1, 1), top_at=None, t2=None):
+    """Vias from metal lo up to metal hi at (x, y): Via1..Via4 arrays n = (nx, ny), TopVia1 and
+    TopVia2 arrays t (TopVia2 t2 where given), with a pad on each metal above lo (kit enclosures:
+    the Metal2..5 pads of kit.Draw.pad, Metal5 0.15 um round TopVia1 cuts, the top metals
+    kit.TOPENC). Each level is a
+    resistor of its net; top_at names the top node's (x, y) where it lands on a wire whose
+    centre line is not (x, y). i: the most it carries, in mA."""
+    ms = kit.METALS
+    for m in range(ms.index(lo), ms.index(hi)):
+        lower, upper = ms[m], ms[m + 1]
+        v = VIA[upper]
+        nx, ny = (t2 or t) if v == 'TV2' else t if v == 'TV1' else n
+        SIZED.append((net, v, kit.JCUT[v] * nx * ny, i))
+        D.cuts(v, x, y, nx, ny)
+        size, pitch = kit.CUT[v]
+        sx, sy = pitch * (nx - 1) + size, pitch * (ny - 1) + size
+        if v in ('TV1', 'TV2'):
+            e = kit.TOPENC[v]
+            D.rect(upper, x, y, max(sx + 2 * e, kit.WMIN[upper]), max(sy + 2 * e, kit.WMIN[upper]))
+            if v == 'TV1':
+                D.rect('M5', x, y, sx + 0.3, sy + 0.3)
+            else:
+                D.rect('TM1', x, y, max(sx + 1.0, kit.WMIN['TM1']), max(sy + 1.0, kit.WMIN['TM1']))
+        else:
+            D.rect(upper, x, y, *D.pad(nx, ny))
+            D.rect(lower, x, y, *D.pad(nx, ny))  # the lower metal's pad too: a wire's end
+        a = node(lower, x, y)
+        b = node(upper, *top_at) if (top_at and upper == hi) else node(upper, x, y)
+        res(net, a, b, kit.r_via(v, nx * ny))
 
 
 # ---- units ----
 units = {}  # (column, row): device
 for c, dev in enumerate(MAIN, 1):
-    below = (KD // 4 + (c <= 4)) // 2  # diodes at the column's bottom; the rest at its top
     for r in range(1, NR + 1):
-        diode = r <= below or r > below + KQ // 2
-        units[c, r] = ('d1' if NETS[dev][1] == 'dp' else 'd2') if diode else dev
-for c, dev in enumerate(XPAIR, 3):
-    for r in range(XCH + 1, 0):
-        units[c, r] = dev
+        units[c, r] = DIODE[DNET[c]] if r <= ND else dev
+    units[c, XR] = XDEV[DNET[c]]
 for c, dev in enumerate(YPAIR, 3):
     for r in range(TCH + 1, YCH):
         units[c, r] = dev
-dummies = [(c, r) for c in range(10) for r in (0, TCH)] + [(c, r) for c in (0, 9) for r in range(1, TCH)]
-dummies += [(c, r) for c in (2, 7) for r in list(range(XCH + 1, 0)) + list(range(TCH + 1, YCH))]
-dummies += [(c, r) for c in range(2, 8) for r in (XCH, YCH)]
-for dev in set(units.values()):  # every device's centroid is its array's centre
+dummies = [(c, r) for c in range(10) for r in (XCH, 0, TCH)]
+dummies += [(c, r) for c in (0, 9) for r in range(XR, TCH)]
+dummies += [(c, r) for c in (2, 7) for r in range(TCH + 1, YCH)] + [(c, YCH) for c in range(2, 8)]
+for dev in set(units.values()):  # every device's centroid is its block's centre
     mine = [(c, r) for (c, r), d in units.items() if d == dev]
-    rows = [r for c, r in units if (r < 0) == (mine[0][1] < 0) and (r > TCH) == (mine[0][1] > TCH)]
+    lo, hi = BLOCK[dev[0]]
     assert abs(sum(c for c, r in mine) / len(mine) - 4.5) < 1e-9, dev
-    assert abs(sum(r for c, r in mine) / len(mine) - (min(rows) + max(rows)) / 2) < 1e-9, dev
+    assert abs(sum(r for c, r in mine) / len(mine) - (lo + hi) / 2) < 1e-9, dev
+    assert len(mine) == UNITS[dev[0]], dev
+assert not set(units) & set(dummies)
 
 
 def unit_i(dev):
@@ -322,153 +323,8 @@ def unit_i(dev):
     return lambda s: current(dev, s) / UNITS[dev[0]]
 
 
-# ---- what enters each bus, and where: the column tracks' ends, drops, risers, bleeds ----
-cols = {}  # (column, block): {'E' | 'B' | 'C': [(y, f) of its units' taps]}
-for (c, r), dev in units.items():
-    tap = cols.setdefault((c, 'x' if r < 0 else 'y' if r > TCH else 'q'), {'E': [], 'B': [], 'C': []})
-    y = r * PY
-    if dev[0] != 'd':
-        tap['E'].append((y, unit_i(dev)))
-        tap['B'].append((y + YB, lambda s: 0.0))
-        tap['C'].append((y + YC, lambda s, f=unit_i(dev): -f(s)))
-    else:  # a diode's emitter current enters its column's base track
-        tap['B'].append((y, unit_i(dev)))
-ends = {}  # bus net: [(x, f)]
-for (c, blk), tap in cols.items():
-    cn, bn, en = NETS[{'x': XPAIR, 'y': YPAIR}[blk][c - 3] if blk in 'xy' else MAIN[c - 1]]
-    for track, net, dx in (('E', en, 0), ('B', bn, XB), ('C', cn, XC)):
-        ends.setdefault(net, []).append((c * PX + dx, lambda s, t=tap[track]: sum(f(s) for y, f in t)))
-for net in ('e1', 'e2'):
-    ends[net].append((DROP[net], exit_of(ends[net])))
-for net in ('b1', 'b2'):
-    ends[net].append((DROP[net], lambda s: 0.0))
-for net in ('dp', 'dn', 'qa', 'qb'):
-    ends[net].append((SIDE[net], lambda s: -BL))
-for net, dev in (('ey1', 'y1'), ('ey2', 'y2')):  # R_Y takes what this side's tail does not
-    ends[net].append((RISE[net], lambda s, d=dev: -(current(d, s) - IY / 2)))
-pins = {}  # net: (x, f)
-for net in PINNED:
-    w = wid(peak(exit_of(ends[net])), 'M3')
-    pins[net] = (min(x for x, f in ends[net]) - 0.5 - w / 2, exit_of(ends[net]))
-for net, pts in ends.items():
-    for s in SCN:
-        assert abs(sum(f(s) for x, f in pts + [pins.get(net, (0, lambda s: 0.0))])) < 1e-9, net
-
-
-# Each bus is a band: its widest stretch, or the tallest via array that lands on it.
-def landings(net):
-    at = {}
-    for x, f in ends[net]:
-        at[round(x, 3)] = max(at.get(round(x, 3), 0.0), peak(f))
-    return at
-
-
-band = {}
-for net in ends:
-    pts = ends[net] + ([pins[net]] if net in pins else [])
-    band[net] = max([wid(i, 'M3') for a, b, i in stretches(pts)] +
-                    [pad(*vias(i))[1] for i in landings(net).values()])
-ybus = {}
-for row, nets in BUS.items():
-    gap = max(GAP[0], min(GAP[1], (SPAN - sum(band[n] for n in nets)) / (len(nets) - 1)))
-    y = row * PY + (CELL[1] + CELL[3]) / 2 + (sum(band[n] for n in nets) + gap * (len(nets) - 1)) / 2
-    for n in nets:
-        ybus[n] = y - band[n] / 2
-        y -= band[n] + gap
-
-# ---- units, drawn ----
-for (c, r) in units:
-    place(npn, c * PX, r * PY)
-for (c, r) in dummies:
-    place(dum, c * PX, r * PY)
-for (c, r) in dummies:
-    dummy(c * PX, r * PY)
-for (c, r), dev in units.items():
-    x, y = c * PX, r * PY
-    strap(x, y, peak(unit_i(dev)))
-    if dev[0] != 'd':
-        stack(x, y - 0.01, 'M3', 'M5', 2, 2)  # emitter plate up to the Metal5 emitter track
-        stack(x + XB, y + YB, 'M3', 'M4', 1, 1)
-        stack(x + XC, y + YC, 'M3', 'M4')
-    else:  # diode: emitter to the column's base track, base and collector to vcc
-        box('M3', x + XB - 0.4, y - 0.2, x - 0.3, y + 0.2)
-        stack(x + XB, y, 'M3', 'M4')
-        box('M2', x + XB - 0.1, y - 3.0, x + XB + 0.1, y + YB)  # base current
-        box('M2', x + XC - 0.1, y + YC, x + XC + 0.1, y + 3.3)  # a unit's collector: 0.2 mA
-
-# ---- column tracks, each from its bus to its farthest tap, narrowing past each tap ----
-land = {}  # (x, y): [top metal, mA]: a via stack down to a bus, drawn once where tracks share it
-
-
-def to_bus(net, x, layer, i):
-    key = (round(x, 3), round(ybus[net], 3))
-    hi, j = land.get(key, ('M3', 0.0))
-    land[key] = (max(hi, layer, key=METALS.index), max(i, j))
-    return ybus[net]
-
-
-for (c, blk), tap in cols.items():
-    x = c * PX
-    cn, bn, en = NETS[{'x': XPAIR, 'y': YPAIR}[blk][c - 3] if blk in 'xy' else MAIN[c - 1]]
-    for track, net, dx, layer in (('E', en, 0, 'M5'), ('B', bn, XB, 'M4'), ('C', cn, XC, 'M4')):
-        y = to_bus(net, x + dx, layer, peak(lambda s, t=tap[track]: sum(f(s) for y, f in t)))
-        pts = tap[track] + [(y, exit_of(tap[track]))]
-        wire(layer, x + dx, pts, grow=track == 'C')  # collectors widen away from the emitter track
-
-# ---- vcc: Metal2 buses at the edges of every row with diodes, and a Metal3 trunk over column 0 ----
-trunk = []  # (y, f) of the rows' buses on the trunk
-diode_rows = sorted({r for (c, r), dev in units.items() if dev[0] == 'd'})
-dio = [r for (c, r), d in units.items() if d[0] == 'd']  # each diode's row
-wt = wid(peak(unit_i('d1')) * max(sum(r < TCH / 2 for r in dio), sum(r > TCH / 2 for r in dio)), 'M3')
-XT = CELL[0] + 0.1 + wt / 2  # the trunk's centre, its left edge 0.1 um inside column 0
-for r in diode_rows:
-    ds = [c for c in range(1, 9) if units[c, r][0] == 'd']
-    coll = [(c * PX + XC, lambda s, d=units[c, r]: -unit_i(d)(s)) for c in ds]
-    coll.append((XT, exit_of(coll)))
-    base = [(c * PX + XB, lambda s: 0.0) for c in ds] + [(XT, lambda s: 0.0)]
-    for off, pts in ((-2.9, base), (3.3, coll)):
-        nv = vias(peak(pts[-1][1]))
-        wire('M2', r * PY + off, pts, (pad(*nv)[0] / 2, 0.3), False)
-        rect('M2', XT, r * PY + off, *pad(*nv))
-        stack(XT, r * PY + off, 'M2', 'M3', *nv)
-        trunk.append((r * PY + off, lambda s, f=pts[-1][1]: -f(s)))
-YV = NR / 2 * PY  # the vcc pin, mid-trunk
-trunk.append((YV, exit_of(trunk)))
-wire('M3', XT, trunk, (0.4, 0.4))
-wp = wid(peak(trunk[-1][1]), 'M3')
-pin('M3', 'vcc', CELL[0] + 0.1 + wp / 2, YV, wp, wp)
-box('M1', CELL[0], YV - 0.375, CELL[0] + 0.75, YV + 0.375, 2)  # gnd: bleed current, on the ring
-label('M1', 'gnd', CELL[0] + 0.375, YV)
-
-
-# ---- passives ----
-def pcell(name, size):
-    return ly.create_cell(name, 'SG13_dev', dict(size, b='0') if name != 'cmim' else dict(size))
-
-
-def um(s):
-    return float(s.rstrip('u'))
-
-
-def resistor(cell, size, x, y_low):
-    """A resistor, l along y, centred on x, its box's bottom at y_low: (bottom head, top head) centres."""
-    w, l = um(size['w']), um(size['l'])
-    y0 = y_low + 0.61
-    place(cell, x - w / 2, y0)
-    return (x, y0 - 0.28), (x, y0 + l + 0.28)
-
-
-def head(x, y, size, hi, i=0.0, out=0):
-    """Vias from a resistor's head up to metal hi, for i mA; an array of two rows reaches out from
-    the head (out = -1 down, +1 up) on a Metal1 pad as wide as i needs. Returns the array's centre."""
-    n = min(3, int((um(size['w']) - 0.33) / 0.41) + 1)
-    nx, ny = vias(i) if i > JCUT * n else (n, 1)
-    yc = y + out * (ny - 1) * 0.205
-    if ny > 1:
-        w = max(um(size['w']) - 0.04, wid(i, 'M1'), pad(nx, ny)[0])
-        box('M1', x - w / 2, y - out * 0.15, x + w / 2, yc + out * (0.205 * (ny - 1) + 0.15))
-    stack(x, yc, 'M1', hi, nx, ny)
-    return x, yc
+def rowy(r):
+    return r * PY
 
 
 def row_bot(r):
@@ -479,92 +335,603 @@ def row_top(r):
     return r * PY + CELL[3]
 
 
+for (c, r) in units:
+    D.place(npn, c * PX, r * PY)
+for (c, r) in dummies:
+    D.place(dum, c * PX, r * PY)
+
+
+def dummy(x, y):
+    """Emitter, base and collector shorted to the unit's own p+ ring, contacted: a substrate tie."""
+    x1, y1, x2, y2 = x + CELL[0], y + CELL[1], x + CELL[2], y + CELL[3]
+    for b in ((x1, y1, x2, y1 + 0.75), (x1, y2 - 0.75, x2, y2),
+              (x1, y1, x1 + 0.75, y2), (x2 - 0.75, y1, x2, y2)):
+        D.box('M1', *b)
+    D.box('M1', x - 2.65, y - 1.26, x - 0.9, y - 1.02)
+    D.box('M1', x - 2.65, y + 1.01, x - 0.9, y + 1.25)
+    D.box('M1', x - 2.65, y - 0.15, x - 0.3, y + 0.15)
+    for i in range(16):  # contacts on the ring's centre line
+        t = -2.98 + i * 0.425
+        D.rect('CO', x - 2.9, y + t, 0.16, 0.16)
+        D.rect('CO', x + 2.9, y + t, 0.16, 0.16)
+    for i in range(12):
+        t = -2.45 + i * 0.445
+        D.rect('CO', x + t, y - 2.88, 0.16, 0.16)
+        D.rect('CO', x + t, y + 3.33, 0.16, 0.16)
+
+
+for (c, r) in dummies:
+    dummy(c * PX, r * PY)
+
+
+def strap(c, r, dev):
+    """The one strap of every active unit: emitter plate up to a Metal3 pad (3 x 3 Via2), base and
+    collector out on Metal1 to Metal3 pads (2 cuts a level)."""
+    x, y = c * PX, r * PY
+    cn, bn, en = NETS[dev]
+    ic = peak(unit_i(dev))
+    res(en, ('E', c, r), node('M2', x, y + YE), kit.r_via('V1', 8))  # the kit cell's eight Via1
+    via(en, x, y + YE, 'M2', 'M3', ic, (3, 3))
+    D.box('M1', x + XB - 0.45, y - 1.26, x - 0.9, y - 1.02)  # the base bar out to XB
+    res(bn, ('B', c, r), node('M1', x + XB, y + YB), kit.r_wire('M1', 0.975 - XB, 0.24) / 2)
+    via(bn, x + XB, y + YB, 'M1', 'M3', IBASE, (2, 1))
+    h = max(0.24, kit.wid(ic, 'M1'))  # the kit's collector strip is 0.24 um: widened up where ic needs
+    D.box('M1', x + (0.9 if h <= 0.24 else -0.925), y + 1.01, x + XC + 0.45, y + 1.01 + h)
+    res(cn, ('C', c, r), node('M1', x + XC, y + YC), kit.r_wire('M1', XC, h))
+    via(cn, x + XC, y + YC, 'M1', 'M3', ic, array(kit.ncuts(ic)))
+
+
+EV, ET = (3, 3), (2, 2)  # a unit's emitter stack: Via2..Via4 3 x 3 (1.0 Ohm a level), TopVia1 2 x 2
+
+
+def emitter_up(c, r, net, top_at):
+    """A diode's or Y unit's emitter from its Metal3 pad up to its TopMetal1 strip (EV, ET)."""
+    via(net, c * PX, r * PY + YE, 'M3', 'TM1', peak(unit_i(units[c, r])), EV, ET, top_at)
+
+
+for (c, r), dev in units.items():
+    strap(c, r, dev)
+
+# ---- quad: emitter strips, pair bars and taps; base and collector tracks ----
+QROWS = list(range(ND + 1, NR + 1))
+# TCH from the bottom: the cp and cn buses (Metal3, 0.8 um apart at their widest: they swing in
+# opposite senses), the Y jogs (Metal3) under the TopMetal2 bars, whose centres
+# are the taps; above the bars the taps' ties (Metal5), away from cp and cn.
+Y_CP, Y_CN = row_bot(TCH) + 1.1, row_bot(TCH) + 3.9
+Y_BAR = row_bot(TCH) + 6.2
+Y_QBT, Y_QAT = Y_BAR + 1.25, Y_BAR + 1.75
+PAIRS = [(1, 2), (3, 4), (5, 6), (7, 8)]     # each pair's devices' columns, side by side
+TAP = {p: (p[0] + p[1]) / 2 * PX for p in PAIRS}
+QT = 'TM2'  # the quad's strips and bars: far (9.7 um) over the collector and base tracks
+T2Q = (1, 2)  # a quad unit's two TopVia2 cuts one over the other: its pads stay off the base track
+for c in range(1, 9):
+    en = NETS[MAIN[c - 1]][2]
+    pts = []
+    for r in QROWS:
+        via(en, c * PX, r * PY + YE, 'M3', QT, peak(unit_i(MAIN[c - 1])), EV, ET, t2=T2Q)
+        pts.append((r * PY + YE, unit_i(MAIN[c - 1])))
+    pts.append((Y_BAR, exit_of(pts)))
+    line(en, QT, c * PX, pts, ext=1.05, wmin=WQ)
+for p in PAIRS:
+    en = NETS[MAIN[p[0] - 1]][2]
+    hb = 2.2  # the bar: its tap's cuts at its centre
+    for k, cc in enumerate(p):
+        seg(en, QT, cc * PX, Y_BAR, TAP[p], Y_BAR, hb, NQ * peak(unit_i(MAIN[cc - 1])))
+    D.box(QT, p[0] * PX - WQ / 2, Y_BAR - hb / 2, p[1] * PX + WQ / 2, Y_BAR + hb / 2)
+
+# base tracks: from the unit rows down to the sense point on top of the column's diode strip
+Y_SENSE = row_top(ND) - 1.1           # 1.64 um under the first quad row's TopMetal1 pad
+SENSE = {}                              # net: [sense nodes]
+for c in range(1, 9):
+    bn = DNET[c]
+    x = c * PX + XB
+    pts = [(r * PY + YB, lambda s: 0.0) for r in QROWS] + [(Y_SENSE, lambda s: 0.0)]
+    for r in QROWS:
+        via(bn, x, r * PY + YB, 'M3', 'M4', IBASE, (2, 1))
+    line(bn, 'M4', x, pts, ext=0.3, wmin=WB)
+    seg(bn, 'M4', x, Y_SENSE, c * PX, Y_SENSE, WB, IBASE, ext=0.2)
+    via(bn, c * PX, Y_SENSE, 'M4', 'TM1', IBASE, (2, 1), (1, 1))
+    SENSE.setdefault(bn, []).append(node('TM1', c * PX, Y_SENSE))
+
+# collector tracks, up to the cp, cn buses
+YBUS = {'cp': Y_CP, 'cn': Y_CN}
+ends = {'cp': [], 'cn': []}
+for c in range(1, 9):
+    cn = NETS[MAIN[c - 1]][0]
+    x = c * PX + XC
+    pts = []
+    for r in QROWS:
+        via(cn, x, r * PY + YC, 'M3', 'M4', peak(unit_i(MAIN[c - 1])), (2, 1))
+        pts.append((r * PY + YC, lambda s, d=MAIN[c - 1]: -unit_i(d)(s)))
+    pts.append((YBUS[cn], exit_of(pts)))
+    line(cn, 'M4', x, pts, ext=0.3, grow=1)  # collectors widen away from the emitter stacks
+    i = peak(exit_of(pts[:-1]))
+    via(cn, x, YBUS[cn], 'M3', 'M4', i, array(kit.ncuts(i, 'V3')))
+    ends[cn].append((x, lambda s, f=exit_of(pts[:-1]): -f(s)))
+# cp and cn: Metal3 buses to their pins at the right edge, side by side at one height, each
+# the same length (cn runs on to column 1's track like cp) and each with four landings.
+XRIGHT = 9 * PX + CELL[2]
+for net in ('cp', 'cn'):
+    pts = ends[net] + [(1 * PX + XC, lambda s: 0.0)]
+    f = exit_of(pts)
+    w = kit.wid(peak(f), 'M3')
+    pts.append((XRIGHT - w / 2, f))
+    line(net, 'M3', YBUS[net], pts, vertical=False, ext=w / 2)
+    D.pin('M3', net, XRIGHT - w / 2, YBUS[net], w, w)
+
+# ---- diodes: emitters up to the column strips; strips down to the X units ----
+# Row 0 holds the ties between the strips of one net. Adjacent strips of a net (columns 2-3, 4-5,
+# 6-7) meet on TopMetal1 bridges; columns 1-4 and 5-8 (dp) and 3-6 (dn) on TopMetal2. Each
+# column's diodes feed its own X unit, so the ties carry only the bleeds and base currents.
+DROWS = list(range(1, ND + 1))
+Y_TA, Y_TB = rowy(0) + 2.5, rowy(0) - 2.3
+BRIDGES = [(2, 3, Y_TB), (4, 5, Y_TA), (6, 7, Y_TB)]  # at their net's tie level: no notch
+TIES = [(1, 4, Y_TA), (5, 8, Y_TA), (3, 6, Y_TB)]
+YX = XR * PY + YC                       # the X units' collector pads
+for c in range(1, 9):
+    dn = DNET[c]
+    xs = c * PX
+    pts = []
+    for r in DROWS:
+        if (c, r) in units:
+            emitter_up(c, r, dn, (xs, r * PY + YE))
+            pts.append((r * PY + YE, unit_i(DIODE[dn])))
+    pts.append((Y_SENSE, lambda s: 0.0))
+    # the X unit's collector: its Metal3 pad up to Metal5, over to the column's centre (the
+    # unit's emitter leaves on Metal4), one TopVia1 cut up to the strip (0.66 mA at most)
+    i = peak(unit_i(XDEV[dn]))
+    via(dn, c * PX + XC, YX, 'M3', 'M5', i, array(kit.ncuts(i, 'V3')))
+    seg(dn, 'M5', c * PX + XC, YX, xs, YX, kit.wid(i, 'M5') + 0.2, i, ext=0.3)
+    ties = [y for a, b, y in BRIDGES + TIES if c in (a, b)]
+    pts += [(y, lambda s: 0.0) for y in ties]
+    # below the lowest tie, a Metal5 link down to the X unit's collector: a thin line couples less
+    # than a strip (TopMetal1's least width is 1.64 um), and its drop lies outside the loop
+    yl = min(ties)
+    via(dn, xs, yl, 'M5', 'TM1', i, t=(1, 1))
+    seg(dn, 'M5', xs, yl, xs, YX, kit.wid(i, 'M5') + 0.1, i, ext=0.3)
+    pts.append((yl, lambda s, d=XDEV[dn]: -unit_i(d)(s)))
+    for a, b, ii in stretches(pts):
+        seg(dn, 'TM1', xs, a, xs, b, max(kit.wid(ii, 'TM1'), WD), ii)
+    D.box('TM1', xs - WD / 2, yl - 0.95, xs + WD / 2, Y_SENSE + 0.82)
+for a, b, y in BRIDGES:
+    seg(DNET[a], 'TM1', a * PX, y, b * PX, y, kit.WMIN['TM1'], IBASE)
+for a, b, y in TIES:
+    net = DNET[a]
+    for cc in (a, b):
+        via(net, cc * PX, y, 'TM1', 'TM2', IBASE, t=(1, 1))
+    seg(net, 'TM2', a * PX, y, b * PX, y, kit.WMIN['TM2'], IBASE, ext=1.0)
+
+# ---- diodes' vcc: base and collector buses a row, each to its own trunk, joined at the pin ----
+XT_B = CELL[0] + 0.1 + 0.3      # base trunk (base current only: minimum), at the left edge
+XT_C = CELL[0] + 2.1            # collector trunk
+Y_VCC = rowy((1 + ND) / 2)      # the pin, mid diode block
+trunk_b, trunk_c = [], []
+for r in DROWS:
+    y = r * PY
+    ds = [c for c in range(1, 9) if (c, r) in units]
+    base = [(c * PX + XB, lambda s, d=units[c, r]: -unit_i(d)(s) / 101) for c in ds]
+    coll = [(c * PX + XC, lambda s, d=units[c, r]: -unit_i(d)(s)) for c in ds]
+    for c in ds:
+        x = c * PX
+        seg('vcc', 'M2', x + XB, y + YB, x + XB, y - 2.9, 0.2, IBASE, ext=0.1)   # base stub
+        iu = peak(unit_i(units[c, r]))
+        seg('vcc', 'M2', x + XC, y + YC, x + XC, y + 3.3, kit.wid(iu, 'M2'), iu, ext=0.1)
+    base.append((XT_B, exit_of(base)))
+    coll.append((XT_C, exit_of(coll)))
+    line('vcc', 'M2', y - 2.9, base, vertical=False, ext=0.2)
+    line('vcc', 'M2', y + 3.3, coll, vertical=False, ext=0.2)
+    via('vcc', XT_B, y - 2.9, 'M2', 'M3', IBASE, (2, 1))
+    via('vcc', XT_C, y + 3.3, 'M2', 'M3', peak(coll[-1][1]), array(kit.ncuts(peak(coll[-1][1]), 'V2')))
+    trunk_b.append((y - 2.9, lambda s, f=base[-1][1]: -f(s)))
+    trunk_c.append((y + 3.3, lambda s, f=coll[-1][1]: -f(s)))
+trunk_b.append((Y_VCC, exit_of(trunk_b)))
+trunk_c.append((Y_VCC, exit_of(trunk_c)))
+line('vcc', 'M3', XT_B, trunk_b, ext=0.3)
+line('vcc', 'M3', XT_C, trunk_c, ext=0.3)
+wv = kit.wid(peak(trunk_c[-1][1]), 'M3')  # all of vcc's current, from the collector trunk to the pin
+seg('vcc', 'M3', XT_C, Y_VCC, XT_B, Y_VCC, wv, peak(trunk_c[-1][1]), ext=XT_B - CELL[0])
+VCC_PIN = node('M3', XT_B, Y_VCC)
+D.pin('M3', 'vcc', CELL[0] + wv / 2, Y_VCC, wv, wv)
+D.box('M1', CELL[0], Y_VCC + 5 - 0.375, CELL[0] + 0.75, Y_VCC + 5 + 0.375, 2)  # gnd: on the ring
+D.label('M1', 'gnd', CELL[0] + 0.375, Y_VCC + 5)
+
+# ---- Y pair: emitter strips up to YCH, collector tracks down to the quad's taps in TCH ----
+YROWS = list(range(TCH + 1, YCH))
+Y_E2, Y_E1 = row_bot(YCH) + 1.05, row_bot(YCH) + 5.85  # the bars of ey2, ey1 (TopMetal1)
+Y_YN, Y_YP = row_bot(YCH) + 2.95, row_bot(YCH) + 3.75  # the Y bases' buses (Metal3)
+Y_F1 = row_top(YCH) + 2.9                              # ey1's wire to its pin (TopMetal2)
+YBASE = {'yp': Y_YP, 'yn': Y_YN}
+yends = {'yp': [], 'yn': []}
+# Each Y column's collectors go to the tap of the quad pair beside it: Y1 in column 3 to the Q1 Q2
+# bar (columns 1, 2), Y2 in column 4 to the Q3 Q4 bar, and mirrored. The jogs (Metal3, under the
+# bars) lie outside the quad's loops: only the taps' potential counts.
+YTAP = {3: (1, 2), 4: (3, 4), 5: (5, 6), 6: (7, 8)}
+jog = {}
+for c, dev in enumerate(YPAIR, 3):
+    cn, bn, en = NETS[dev]
+    x = c * PX
+    pts = []
+    for r in YROWS:
+        emitter_up(c, r, en, (x, r * PY + YE))
+        pts.append((r * PY + YE, unit_i(dev)))
+    pts.append((Y_E1 if c in (3, 6) else Y_E2, exit_of(pts)))
+    line(en, 'TM1', x, pts, ext=1.05, wmin=WS)
+    # collectors: Metal4 track down to the jog at Y_BAR
+    cp_ = []
+    for r in YROWS:
+        iu = peak(unit_i(dev))
+        via(cn, x + XC, r * PY + YC, 'M3', 'M4', iu, array(kit.ncuts(iu, 'V3')))
+        cp_.append((r * PY + YC, lambda s, d=dev: -unit_i(d)(s)))
+    cp_.append((Y_BAR, exit_of(cp_)))
+    line(cn, 'M4', x + XC, cp_, ext=0.3, grow=1)
+    i = peak(exit_of(cp_[:-1]))
+    via(cn, x + XC, Y_BAR, 'M3', 'M4', i, array(kit.ncuts(i, 'V3')))
+    jog[c] = (x + XC, TAP[YTAP[c]], i, cn)
+    # bases: Metal4 track up to the yp or yn bus
+    bp = []
+    for r in YROWS:
+        via(bn, x + XB, r * PY + YB, 'M3', 'M4', IBASE, (2, 1))
+        bp.append((r * PY + YB, lambda s: 0.0))
+    bp.append((YBASE[bn], lambda s: 0.0))
+    line(bn, 'M4', x + XB, bp, ext=0.3)
+    via(bn, x + XB, YBASE[bn], 'M3', 'M4', IBASE, (2, 1))
+    yends[bn].append((x + XB, lambda s: 0.0))
+# the jogs and the taps: Metal3 from each Y column's track to its bar's centre, up to TopMetal2
+for c, (xa, xt, i, net) in jog.items():
+    w = kit.wid(i, 'M3')
+    seg(net, 'M3', xa, Y_BAR, xt, Y_BAR, w, i, ext=w / 2)
+    n = kit.ncuts(i, 'V3')  # two cuts across: the tap's pad clears the Y collector beside it
+    via(net, xt, Y_BAR, 'M3', QT, i, (2, -(-n // 2)), (2, 2), t2=(1, 1))
+# the two halves of each net are tied tap to tap on Metal5 over the bars (qb under qa): the
+# taps stay at one potential whatever the jogs' lengths, and by symmetry no current crosses.
+for net, y, (a, b) in (('qa', Y_QAT, ((1, 2), (7, 8))), ('qb', Y_QBT, ((3, 4), (5, 6)))):
+    for p in (a, b):
+        seg(net, 'M5', TAP[p], Y_BAR, TAP[p], y, kit.WMIN['M5'], IBASE, ext=0.1)
+    seg(net, 'M5', TAP[a], y, TAP[b], y, kit.WMIN['M5'], IBASE, ext=0.1)
+
+# yp, yn: to their pins at the left edge
+XLEFT = CELL[0]
+for net in ('yp', 'yn'):
+    pts = yends[net] + [(XLEFT + 0.2, lambda s: 0.0)]
+    line(net, 'M3', YBASE[net], pts, vertical=False, ext=0.2)
+    D.pin('M3', net, XLEFT + 0.2, YBASE[net], 0.4, 0.4)
+PIN = {'yp': node('M3', XLEFT + 0.2, Y_YP), 'yn': node('M3', XLEFT + 0.2, Y_YN)}
+
+# YCH: each side's columns joined by a TopMetal1 bar, ey2's (columns 4, 5) low, ey1's (3, 6) over
+# it, where Y1's strips reach; no TopVia2 in either side's path. At each bar's centre, on the axis,
+# R_Y's branch goes down and the tail's wire leaves on TopMetal2 for its pin at the right edge,
+# ey1's upwards and ey2's downwards over the Y pair: both feeds symmetric between the pair's
+# columns. ey1's bar, three times as long, is twice as wide: the two sides' drops differ by 30 uV.
+IRY = IY / 2                      # R_Y carries up to one tail's current
+HB = {'ey1': 4.0, 'ey2': 2.0}
+Y_T2 = Y_E2 - 4.2                 # ey2's tail wire, over the Y pair's top row
+for net, y, cols in (('ey1', Y_E1, (3, 6)), ('ey2', Y_E2, (4, 5))):
+    for c in cols:
+        seg(net, 'TM1', c * PX, y, AX, y, HB[net], (KY // 2) * peak(unit_i(YPAIR[c - 3])))
+    D.box('TM1', cols[0] * PX - WS / 2, y - HB[net] / 2, cols[1] * PX + WS / 2, y + HB[net] / 2)
+wt = max(kit.wid(IY / 2, 'TM2'), 2.0)  # a tail's current
+for net, y, yp_ in (('ey1', Y_E1, Y_F1), ('ey2', Y_E2, Y_T2)):
+    via(net, AX, y, 'TM1', 'TM2', IY / 2, t=(1, 1))
+    seg(net, 'TM2', AX, y, AX, yp_, wt, IY / 2, ext=1.0)
+    seg(net, 'TM2', AX, yp_, XRIGHT - 1.0, yp_, wt, IY / 2, ext=1.0)
+    D.pin('TM2', net, XRIGHT - 1.0, yp_, 2.0, 2.0)
+    PIN[net] = node('TM2', XRIGHT - 1.0, yp_)
+nr = array(kit.ncuts(IRY, 'V3'))
+for net, y in (('ey1', Y_E1), ('ey2', Y_E2)):
+    via(net, AX, y, 'M3', 'TM1', IRY, nr, (2, 1))
+XRY = {'ey1': AX - 3.5, 'ey2': AX + 3.5}  # R_Y's halves, mirrored about the axis
+
+
+# ---- passives ----
+def pcell(name, size):
+    return D.pcell(name, dict(size, b='0') if name != 'cmim' else dict(size))
+
+
+def um(s):
+    return float(s.rstrip('u'))
+
+
+def resistor(cell, size, x, y_low):
+    """A resistor, l along y, centred on x, its box's bottom at y_low: (bottom head, top head) centres."""
+    w, l = um(size['w']), um(size['l'])
+    y0 = y_low + 0.61
+    D.place(cell, x - w / 2, y0)
+    return (x, y0 - 0.28), (x, y0 + l + 0.28)
+
+
+def head(net, x, y, size, hi, i=0.0, out=0):
+    """Vias from a resistor's head up to metal hi, for i mA; an array of two rows reaches out from
+    the head (out = -1 down, +1 up) on a Metal1 pad as wide as i needs. Returns the array's centre
+    and records the head's Metal1 node (the resistor's terminal) at (x, y)."""
+    n = min(3, int((um(size['w']) - 0.33) / 0.41) + 1)
+    k = kit.ncuts(i) if i > 0 else 1
+    nx, ny = array(k) if k > n else (n, 1)
+    yc = y + out * (ny - 1) * 0.205
+    if ny > 1:
+        w = max(um(size['w']) - 0.04, kit.wid(i, 'M1'), D.pad(nx, ny)[0])
+        D.box('M1', x - w / 2, y - out * 0.15, x + w / 2, yc + out * (0.205 * (ny - 1) + 0.15))
+        res(net, node('M1', x, y), node('M1', x, yc), kit.r_wire('M1', abs(yc - y), w))
+    via(net, x, yc, 'M1', hi, max(i, IBASE), (nx, ny))
+    return x, yc
+
+
 rppd_b, rppd_x, rppd_y = pcell('rppd', RB), pcell('rppd', RX), pcell('rppd', RY)
 rhigh_x, rhigh_y, cmim = pcell('rhigh', BLX), pcell('rhigh', BLY), pcell('cmim', CZ)
 
-# X side, below the X pair: R_X and R_B under their drops, C_Z between them, linked on TopMetal1.
-czw, czl = um(CZ['w']), um(CZ['l'])
-ycz = row_bot(XCH) - MARGIN - 0.6 - czl / 2
-place(cmim, AX - czw / 2, ycz - czl / 2)
-yr = ycz - czl / 2 - 0.6  # resistors' tops
-heads = {}
-for net, cell, size in (('e1', rppd_x, RX), ('e2', rppd_x, RX), ('b1', rppd_b, RB), ('b2', rppd_b, RB)):
-    i = peak(exit_of(ends[net][:-1]))  # all that the X bus gathers goes down its drop
-    lo, hi = resistor(cell, size, DROP[net], yr - um(size['l']) - 1.22)
-    hi = head(*hi, size, 'M4', i, 1)
-    heads[net] = head(*lo, size, 'M2', i, -1)
-    y = to_bus(net, DROP[net], 'M4', i)
-    wire('M4', DROP[net], [(y, lambda s: i), (hi[1], lambda s: -i)], (0.4, 0.4))
-wx = wid(IX, 'M2')  # ex: one side's whole X current, either way from the pin
-box('M2', DROP['e1'], heads['e1'][1] - wx / 2, DROP['e2'], heads['e1'][1] + wx / 2)
-pin('M2', 'ex', AX, heads['e1'][1], wx, wx)
-for net, port in (('b1', 'xp'), ('b2', 'xn')):  # R_B's far heads: base current
-    box('M1', heads[net][0] - 0.2, heads[net][1] - 0.15, heads[net][0] + 0.2, heads[net][1] + 0.15, 2)
-    label('M1', port, *heads[net])
-# C_Z: top plate (TopMetal1) to e1, bottom plate (Metal5, a tab) to e2; each through TopVia1 and
-# a Metal5 pad onto its drop. No DC current.
-xt = AX - czw / 2 + cmim.dbbox_per_layer(L['TM1']).right + 2.3  # on the tab, 1.64 um off the top plate
-box('M5', AX + czw / 2, ycz - 0.4, xt + 0.45, ycz + 0.4)
-box('TM1', DROP['e1'] - 0.84, ycz - 0.82, AX, ycz + 0.82)
-box('TM1', xt - 0.63, ycz - 0.82, DROP['e2'] + 0.84, ycz + 0.82)
-for x in (DROP['e1'], xt, DROP['e2']):
-    rect('TV1', x, ycz, 0.42, 0.42)
-    rect('M5', x, ycz, 0.8, 0.8)
-for x in (DROP['e1'], DROP['e2']):
-    stack(x, ycz, 'M4', 'M5')
+# R_Y above YCH, on its branches: Metal3 from the bar's centre out to x, Metal4 up to the head.
+tops = []
+RYHEAD = {}
+for net in ('ey1', 'ey2'):
+    y = Y_E1 if net == 'ey1' else Y_E2
+    lo, hi = resistor(rppd_y, RY, XRY[net], row_top(YCH) + MARGIN)
+    lo = head(net, *lo, RY, 'M4', IRY, -1)
+    tops.append(head('ym', *hi, RY, 'M2', IRY, 1))
+    w = kit.wid(IRY, 'M3')
+    seg(net, 'M3', AX, y, XRY[net], y, w, IRY, ext=w / 2)
+    via(net, XRY[net], y, 'M3', 'M4', IRY, nr)
+    seg(net, 'M4', XRY[net], y, XRY[net], lo[1], kit.wid(IRY, 'M4'), IRY, ext=0.3)
+    RYHEAD[net] = node('M1', XRY[net], row_top(YCH) + MARGIN + 0.61 - 0.28)
+wy = kit.wid(IRY, 'M2')  # ym: R_Y's current
+D.box('M2', tops[0][0], tops[0][1] - wy / 2, tops[1][0], tops[0][1] + wy / 2)
 
-# Bleeds to gnd, mirrored about AX in the corners beside the pairs, on slots that no track uses
-# there: the X ones hang from dp, dn (row 0) with their gnd ends wired up to the X pair's dummy
-# ring; the Y ones stand on qa, qb (row TCH) with their gnd ends beside the Y pair's dummy ring.
-RING = {'dp': 2 * PX + CELL[0], 'dn': 7 * PX + CELL[2], 'qa': 2 * PX + CELL[0], 'qb': 7 * PX + CELL[2]}
-for net in ('dp', 'dn'):
-    x, xr = SIDE[net], RING[net]
-    lo, hi = resistor(rhigh_x, BLX, x, row_bot(0) - MARGIN - um(BLX['l']) - 1.22)
-    hi = head(*hi, BLX, 'M4')
-    y = to_bus(net, x, 'M4', BL)
-    wire('M4', x, [(y, lambda s: BL), (hi[1], lambda s: -BL)])
-    xw = (x + xr) / 2  # the gnd wire, Metal1, up to the ring's bottom corner
-    box('M1', x, lo[1] - 0.13, xw + 0.2, lo[1] + 0.13)
-    box('M1', xw - 0.2, lo[1] - 0.13, xw + 0.2, row_bot(XCH) + 0.5)
-    box('M1', xw, row_bot(XCH), xr, row_bot(XCH) + 0.5)
+# Bleeds of qa and qb, standing on TCH beside the Y pair, mirrored: their gnd ends to the Y pair's
+# dummy ring. qa's hangs on its left jog's end; qb's runs along its head's row to column 5's
+# Y collector track. The bleeds' wires are left out of the figures (no current there).
+SIDE = {'qa': 1 * PX + XC, 'qb': 8 * PX + XB}
+RING = {'qa': 2 * PX + CELL[0], 'qb': 7 * PX + CELL[2]}
 for net in ('qa', 'qb'):
     x, xr = SIDE[net], RING[net]
     lo, hi = resistor(rhigh_y, BLY, x, row_top(TCH) + MARGIN)
-    lo = head(*lo, BLY, 'M4')
-    y = to_bus(net, x, 'M4', BL)
-    wire('M4', x, [(y, lambda s: BL), (lo[1], lambda s: -BL)])
-    box('M1', x, hi[1] - 0.13, xr, hi[1] + 0.13)  # gnd end to the ring beside it
+    if net == 'qa':  # down to its jog's end
+        lo = head(None, *lo, BLY, 'M4')
+        via(None, x, Y_BAR, 'M3', 'M4', BL, (2, 1))
+        seg(None, 'M4', x, Y_BAR, x, lo[1], kit.wid(BL, 'M4'), BL, ext=0.3)
+    else:  # along its head's row on Metal3 to column 5's Y collector track
+        lo = head(None, *lo, BLY, 'M3')
+        seg(None, 'M3', x, lo[1], jog[5][0], lo[1], kit.WMIN['M3'], BL, ext=0.3)
+        via(None, jog[5][0], lo[1], 'M3', 'M4', BL, (2, 1))
+    D.box('M1', x, hi[1] - 0.13, xr, hi[1] + 0.13)  # gnd end to the ring beside it
+seg(None, 'M3', SIDE['qa'], Y_BAR, jog[3][1], Y_BAR, kit.WMIN['M3'], BL, ext=0.2)
 
-# Y side, above the Y pair: R_Y halves on risers from ey1, ey2, joined at ym.
-tops = []
-for net in ('ey1', 'ey2'):
-    i = peak(ends[net][-1][1])  # the riser's current
-    lo, hi = resistor(rppd_y, RY, RISE[net], row_top(YCH) + MARGIN)
-    lo = head(*lo, RY, 'M4', i, -1)
-    tops.append(head(*hi, RY, 'M2', i, 1))
-    y = to_bus(net, RISE[net], 'M4', i)
-    wire('M4', RISE[net], [(y, lambda s: i), (lo[1], lambda s: -i)])
-wy = wid(peak(ends['ey1'][-1][1]), 'M2')  # ym: R_Y's current
-box('M2', tops[0][0], tops[0][1] - wy / 2, tops[1][0], tops[0][1] + wy / 2)
+# ---- X pair: emitters down to e1, e2 (TopMetal1) in XCH; bases to b1, b2 along the row ----
+# The X pair spans the array, so its buses are long: e1 and e2 lie at XCH's edges (e1 - e2 adds to
+# C_Z), and the bases' buses (behind R_B: the input's pole) along the X row's own bottom edge,
+# b1 on Metal3 and b2 on Metal2 under it, away from the emitters' buses.
+Y_E1X, Y_E2X = row_bot(XCH) + 6.2, row_bot(XCH) + 0.9
+Y_B1, Y_B2 = row_bot(XR) + 1.15, row_bot(XR) + 0.55
+BL_LAYER = {'b1': 'M3', 'b2': 'M2'}
+XRX = {'e1': AX - PX, 'e2': AX + PX}     # R_X's halves and their feeds, mirrored about the axis
+XRB = {'b1': 2 * PX + XC, 'b2': 7 * PX + XB}
+xe = {'e1': [], 'e2': []}
+xb = {'b1': [], 'b2': []}
+DE = {'e1': Y_E1X, 'e2': Y_E2X}
+for c in range(1, 9):
+    dev = XDEV[DNET[c]]
+    cn, bn, en = NETS[dev]
+    x, y = c * PX, XR * PY
+    via(en, x, y + YE, 'M3', 'M4', peak(unit_i(dev)), (3, 3))
+    # the emitter's drop to its bus (Metal4): e2's are longer (its bus is lower), so e1's are
+    # narrower in proportion: one resistance for every X unit
+    L = (y + YE) - DE[en]
+    w = 1.2 * L / ((y + YE) - Y_E2X)
+    assert w >= kit.wid(peak(unit_i(dev)), 'M4')
+    seg(en, 'M4', x, y + YE, x, DE[en], w, peak(unit_i(dev)), ext=0.2)
+    via(en, x, DE[en], 'M4', 'TM1', peak(unit_i(dev)), (3, 3), (2, 2))
+    xe[en].append((x, unit_i(dev)))
+    YBB = Y_B1 if bn == 'b1' else Y_B2
+    seg(bn, BL_LAYER[bn], x + XB, y + YB, x + XB, YBB, kit.WMIN['M3'], IBASE, ext=0.1)
+    xb[bn].append((x + XB, lambda s: 0.0))
+for en in ('e1', 'e2'):
+    pts = xe[en] + [(XRX[en], exit_of(xe[en]))]
+    line(en, 'TM1', DE[en], pts, vertical=False, ext=1.05)
+    via(en, XRX[en], DE[en], 'M4', 'TM1', IX, array(kit.ncuts(IX, 'V4')), (2, 1))
+for bn in ('b1', 'b2'):
+    pts = xb[bn] + [(XRB[bn], lambda s: 0.0)]
+    line(bn, BL_LAYER[bn], Y_B1 if bn == 'b1' else Y_B2, pts, vertical=False, ext=0.3)
+    via(bn, XRB[bn], Y_B1 if bn == 'b1' else Y_B2, BL_LAYER[bn], 'M4', IBASE, (2, 1))
 
-# ---- buses, their via stacks, and the pins of the ports on them ----
-for net, pts in ends.items():
-    xs = [x for x, f in pts]
-    if net in pins:
-        xp, f = pins[net]
-        w = wid(peak(f), 'M3')
-        wire('M3', ybus[net], pts + [pins[net]], (w / 2, 0.5), False)
-        pin('M3', net, xp, ybus[net], w, w)
-    else:
-        wire('M3', ybus[net], pts, (0.5, 0.5), False)
-for (x, y), (hi, i) in land.items():
-    nx, ny = vias(i)
-    w, h = pad(nx, ny)
-    net = next(n for n in ybus if abs(ybus[n] - y) < 1e-3)
-    assert h <= band[net] + 1e-9, net
-    rect('M3', x, y, w, h)
-    stack(x, y, 'M3', hi, nx, ny)
+# the X bleeds, lying along the bottom of XCH (rhigh turned, 40 um): dp's head on the left, up
+# to column 1's X collector pad; dn's on the right, up to column 7's; their gnd ends to the ring.
+Y_BL1 = row_bot(XCH) - MARGIN - 0.7
+Y_BL2 = Y_BL1 - 2.0
+XBL = {'dp': 1 * PX + XC, 'dn': 7 * PX + XC}
+for net, y0 in (('dp', Y_BL1), ('dn', Y_BL2)):
+    lb = um(BLX['l'])
+    x0 = XBL['dp'] + lb + 0.28 if net == 'dp' else XBL['dn'] - 0.28  # the cell's origin
+    D.place(rhigh_x, x0, y0, rot=90)
+    ha, hb_ = (x0 + 0.28, y0 + 0.25), (x0 - lb - 0.28, y0 + 0.25)  # right and left heads
+    hd, hg = (hb_, ha) if net == 'dp' else (ha, hb_)
+    via(None, hd[0], hd[1], 'M1', 'M4', BL, (1, 1))
+    seg(None, 'M4', hd[0], hd[1], hd[0], YX, kit.wid(BL, 'M4'), BL, ext=0.3)
+    xg = hg[0] if net == 'dp' else hg[0] - 1.5
+    D.box('M1', min(hg[0], xg) - 0.13, hg[1] - 0.13, max(hg[0], xg) + 0.13, hg[1] + 0.13)
+    D.box('M1', xg - 0.13, hg[1], xg + 0.13, row_bot(XCH) + 0.5)
 
+# X side, below the bleeds: R_X and R_B under their drops, C_Z between them, linked on TopMetal1.
+czw, czl = um(CZ['w']), um(CZ['l'])
+ycz = Y_BL2 - 0.2 - MARGIN - 0.6 - czl / 2
+D.place(cmim, AX - czw / 2, ycz - czl / 2)
+yr = ycz - czl / 2 - 0.6  # resistors' tops
+heads = {}
+RXHEAD, RBHEAD = {}, {}
+for net, cell, size, xd, i in (('e1', rppd_x, RX, XRX['e1'], IX), ('e2', rppd_x, RX, XRX['e2'], IX),
+                               ('b1', rppd_b, RB, XRB['b1'], 0.0), ('b2', rppd_b, RB, XRB['b2'], 0.0)):
+    lo, hi = resistor(cell, size, xd, yr - um(size['l']) - 1.22)
+    h = head(net, *hi, size, 'M4', i, 1)
+    (RXHEAD if net[0] == 'e' else RBHEAD)[net] = node('M1', *hi)
+    yb = DE[net] if net[0] == 'e' else (Y_B1 if net == 'b1' else Y_B2)
+    seg(net, 'M4', xd, yb, xd, h[1], kit.wid(i, 'M4'), max(i, IBASE), ext=0.4)
+    port = {'e1': 'ex', 'e2': 'ex', 'b1': 'xp', 'b2': 'xn'}[net]
+    heads[net] = head(port, *lo, size, 'M2' if net[0] == 'e' else 'M3', i, -1)
+wx = kit.wid(IX, 'M2')  # ex: one side's whole X current, either way from the pin
+D.box('M2', XRX['e1'], heads['e1'][1] - wx / 2, XRX['e2'], heads['e1'][1] + wx / 2)
+D.pin('M2', 'ex', AX, heads['e1'][1], wx, wx)
+# xp, xn: from R_B's far heads to the left edge, xn one track lower
+for net, port, dy in (('b1', 'xp', 0.0), ('b2', 'xn', -0.9)):
+    x, y = heads[net]
+    D.box('M3', x - 0.15, y + dy - 0.15, x + 0.15, y + 0.15)
+    D.box('M3', XLEFT, y + dy - 0.15, x + 0.15, y + dy + 0.15)
+    D.pin('M3', port, XLEFT + 0.2, y + dy, 0.4, 0.3)
+# C_Z: top plate (TopMetal1) to e1, bottom plate (Metal5, a tab) to e2; each through TopVia1 and
+# a Metal5 pad onto its drop. No DC current.
+xt = AX - czw / 2 + cmim.dbbox_per_layer(D.L['TM1']).right + 2.3  # on the tab, 1.64 um off the top plate
+D.box('M5', AX + czw / 2, ycz - 0.4, xt + 0.45, ycz + 0.4)
+D.box('TM1', XRX['e1'] - 0.84, ycz - 0.82, AX, ycz + 0.82)
+D.box('TM1', xt - 0.63, ycz - 0.82, XRX['e2'] + 0.84, ycz + 0.82)
+for x in (XRX['e1'], xt, XRX['e2']):
+    D.rect('TV1', x, ycz, 0.42, 0.42)
+    D.rect('M5', x, ycz, 0.8, 0.8)
+for x in (XRX['e1'], XRX['e2']):
+    D.cuts('V4', x, ycz, 2, 1)
+    D.rect('M5', x, ycz, 0.8, 0.8)
+
+
+# ---- current: every wire and via array against its largest DC current, with the allowance ----
+short = [(n, w, c, i) for n, w, c, i in SIZED if c < kit.ALLOW * i - 1e-9]
+assert not short, 'sized below the current allowance: %s' % short[:5]
+print('current: %d wires and via arrays, each at least %.0f %% over its largest DC current; the most'
+      % (len(SIZED), (kit.ALLOW - 1) * 100), 'loaded of each kind (mA carried / mA allowed):')
+most = {}
+for n, w, c, i in SIZED:
+    if n and i > IBASE and i / c > most.get(w, (0, 0, 0, 0))[0]:
+        most[w] = (i / c, n, i, c)
+print('  ' + ', '.join('%s %s %.2f/%.2f' % (w, n, i, c) for w, (u, n, i, c) in sorted(most.items())))
+
+# ---- the wiring figures, from the network drawn above (the docstring says how) ----
+BETA, VT, RL = 100.0, 0.025852, 75.0       # beta, kT/q at 27 C, R_L; 1 % FS = 4 mV
+IU = {'d': 100e-6, 'q': 50e-6, 'x': 300e-6, 'y': 225e-6}  # A, a unit's emitter current at X = Y = 0
+
+
+def solve(net, inject, sinks, ref):
+    """Node voltages of net's network, relative to the mean of the ref nodes: inject {node: A}
+    into the net; the sinks share equally whatever the injections leave. A piece of the network
+    that does not reach the first ref node (a broken drawing, which LVS refuses) is named on
+    stderr and left out, with the units on it."""
+    edges = NETWORK[net]
+    names = sorted({n for a, b, r in edges for n in (a, b)}, key=str)
+    idx = {n: k for k, n in enumerate(names)}
+    adj = {k: set() for k in range(len(names))}
+    for a, b, r in edges:
+        adj[idx[a]].add(idx[b])
+        adj[idx[b]].add(idx[a])
+    seen, todo = {idx[ref[0]]}, [idx[ref[0]]]
+    while todo:
+        for m in adj[todo.pop()] - seen:
+            seen.add(m)
+            todo.append(m)
+    if len(seen) != len(names):
+        cut = sorted((names[m] for m in range(len(names)) if m not in seen), key=str)
+        sys.stderr.write('core.py: %s is drawn in pieces; left out of the figures: %s\n'
+                         % (net, [n for n in cut if isinstance(n[1], int)] or cut[:4]))
+        names = [names[m] for m in sorted(seen)]
+        idx = {n: k for k, n in enumerate(names)}
+        edges = [e for e in edges if e[0] in idx]
+        inject = {n: i for n, i in inject.items() if n in idx}
+        sinks = [n for n in sinks if n in idx]
+        ref = [n for n in ref if n in idx]
+    g = np.zeros((len(names), len(names)))
+    for a, b, r in edges:
+        i, j = idx[a], idx[b]
+        g[i, i] += 1 / r
+        g[j, j] += 1 / r
+        g[i, j] -= 1 / r
+        g[j, i] -= 1 / r
+    cur = np.zeros(len(names))
+    for n, i in inject.items():
+        cur[idx[n]] += i
+    left = cur.sum()
+    for n in sinks:
+        cur[idx[n]] -= left / len(sinks)
+    k = idx[ref[0]]
+    keep = [m for m in range(len(names)) if m != k]
+    v = np.zeros(len(names))
+    v[keep] = np.linalg.solve(g[np.ix_(keep, keep)], cur[keep])
+    v -= np.mean([v[idx[n]] for n in ref])
+    return {n: v[idx[n]] for n in names}
+
+
+def of(dev):
+    return sorted((c, r) for (c, r), d in units.items() if d == dev)
+
+
+def unit_currents(dev):
+    i = IU[dev[0]]
+    return i, i / (BETA + 1), i * BETA / (BETA + 1)   # emitter, base, collector
+
+
+V = {}
+for net, devs, sinks, ref in (('qa', ('q1', 'q2'), [('C', c, r) for c, r in of('y1')], None),
+                              ('qb', ('q3', 'q4'), [('C', c, r) for c, r in of('y2')], None),
+                              ('dp', ('d1',), [('C', c, r) for c, r in of('x1')], SENSE['dp']),
+                              ('dn', ('d2',), [('C', c, r) for c, r in of('x2')], SENSE['dn']),
+                              ('e1', ('x1',), [RXHEAD['e1']], [RXHEAD['e1']]),
+                              ('e2', ('x2',), [RXHEAD['e2']], [RXHEAD['e2']]),
+                              ('ey1', ('y1',), [PIN['ey1']], [RYHEAD['ey1']]),
+                              ('ey2', ('y2',), [PIN['ey2']], [RYHEAD['ey2']])):
+    inj = {('E', c, r): unit_currents(d)[0] for d in devs for c, r in of(d)}
+    if net in ('dp', 'dn'):  # the quad's bases draw on the diodes' net
+        for d in ('q1', 'q2', 'q3', 'q4'):
+            if NETS[d][1] == net:
+                inj.update({('B', c, r): -unit_currents(d)[1] for c, r in of(d)})
+    if ref is None:  # the quad's taps: where each Y column's jog meets its bar
+        ref = [node(QT, TAP[YTAP[c]], Y_BAR) for c in (3, 4, 5, 6) if NETS[YPAIR[c - 3]][0] == net]
+    V[net] = solve(net, inj, sinks, ref)
+# the base sides: vcc (the diodes' bases and collectors), b1 b2, yp yn
+inj = {}
+for d in ('d1', 'd2'):
+    for c, r in of(d):
+        ie, ib, ic = unit_currents(d)
+        inj[('B', c, r)], inj[('C', c, r)] = -ib, -ic
+V['vcc'] = solve('vcc', inj, [VCC_PIN], [VCC_PIN])
+for net, dev, feed in (('b1', 'x1', RBHEAD['b1']), ('b2', 'x2', RBHEAD['b2']),
+                       ('yp', 'y1', PIN['yp']), ('yn', 'y2', PIN['yn'])):
+    V[net] = solve(net, {('B', c, r): -unit_currents(dev)[1] for c, r in of(dev)}, [feed], [feed])
+
+fig = {}
+for dev in ('q1', 'q2', 'q3', 'q4', 'd1', 'd2', 'x1', 'x2', 'y1', 'y2'):
+    cn, bn, en = NETS[dev]
+    ie, ib, ic = unit_currents(dev)
+    n = len(of(dev))                                        # the units drawn
+    ok = [(c, r) for c, r in of(dev) if ('E', c, r) in V[en] and ('B', c, r) in V[bn]]
+    ve = [V[en][('E', c, r)] for c, r in ok]                # emitter above its reference
+    vb = [-V[bn][('B', c, r)] for c, r in ok]               # base below its reference
+    loss = [a + b for a, b in zip(ve, vb)]
+    re = np.mean(ve) / (ie * n)
+    rb = np.mean(vb) / ((ie if dev[0] == 'd' else ib) * n)
+    fig[dev] = {'units': n, 'current_ma': round(ie * n * 1e3, 4), 're_ohm': re, 'rb_ohm': rb,
+                'spread_pct': (max(loss) - min(loss)) / VT * 100,
+                'loss': np.mean(loss), 'e': np.mean(ve)}  # (these two only for the offset)
+QUAD = ('q1', 'q2', 'q3', 'q4')
+phi_e = 3.6e-3 * np.mean([fig[d]['re_ohm'] + fig[d]['rb_ohm'] / (BETA + 1) for d in QUAD])
+phi_b = 2.4e-3 * np.mean([fig[d]['re_ohm'] + fig[d]['rb_ohm'] for d in ('d1', 'd2')])
+
+
+def offset(key):
+    """Output offset at X = Y = 0 in % FS from each pair's devices' mean lost V_BE (key)."""
+    dv = (fig['q1'][key] - fig['q2'][key]) + (fig['q3'][key] - fig['q4'][key])
+    return RL * 1.8e-3 * dv / (2 * VT) / 4e-3
+
+
+off, off_e = offset('loss') + 0.0, offset('e') + 0.0  # + 0.0: no '-0' for an exact zero
+off, off_e = (0.0 if abs(v) < 1e-12 else v for v in (off, off_e))
+print('wiring at X = Y = 0, tt (from the drawn stretches; kit.RSQ, kit.RCUT):')
+print('  device units  mA    re_ohm  rb_ohm  spread_%')
+for dev, f in fig.items():
+    print('  %-6s %5d %6.2f %7.3f %7.3f %8.3f'
+          % (dev, f['units'], f['current_ma'], f['re_ohm'], f['rb_ohm'], f['spread_pct']))
+print('  phi_E_wire %.3f mV, phi_B_wire %.3f mV, difference %.3f mV (aim 0.5)'
+      % (phi_e * 1e3, phi_b * 1e3, (phi_e - phi_b) * 1e3))
+print('  largest spread %.2f %% (aim 2)' % max(f['spread_pct'] for f in fig.values()))
+print('  wiring offset %.4f %% FS (aim 0.05; emitter drops alone %.4f)' % (off, off_e))
 os.makedirs('build/gds', exist_ok=True)
-ly.write('build/gds/pasq_core.gds')
-print('pasq_core: %.1f x %.1f um' % (top.dbbox().width(), top.dbbox().height()))
+with open('build/gds/pasq_core.wiring.json', 'w') as fh:
+    json.dump({'generator': 'layout/core.py', 'corner': 'tt',
+               'devices': {d: {k: (round(v, 5) if isinstance(v, float) else v)
+                               for k, v in f.items() if k not in ('loss', 'e')} for d, f in fig.items()},
+               'phi_e_mv': round(phi_e * 1e3, 4), 'phi_b_mv': round(phi_b * 1e3, 4),
+               'offset_pct': round(off, 5)},
+              fh, indent=1)
+
+D.write('build/gds/pasq_core.gds')
+bb = top.dbbox()
+print('pasq_core: %.1f x %.1f um' % (bb.width(), bb.height()))

@@ -147,16 +147,6 @@ def net_capacitance(c, net, partner=None):
     return total
 
 
-def top_estimate(net):
-    """The top's wire estimate on net (circuit/pasq.sp, `cparasitic c=...`), farads."""
-    total = 0.0
-    for line in open(os.path.join(ROOT, 'circuit', 'pasq.sp')):
-        t = line.lower().split()
-        if len(t) >= 5 and t[0].startswith('x') and t[3] == 'cparasitic' and net in t[1:3]:
-            total += spice_number(t[4].split('=')[1])
-    return total
-
-
 SCALE = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}
 
 

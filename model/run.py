@@ -364,13 +364,11 @@ def poles(p, unit_caps, pas, cells, vdd):
     f_d = 1 / (two_pi * r_d * c_d)
     # collector node, a side: R_L against the quad collectors, the load strips, the follower
     # (Cmu, and Cpi bootstrapped by its ~0.95 gain), the drawn wiring of the core and of the
-    # output stage (each extraction's capacitors on cp; none on a schematic) and the top's
-    # estimate
+    # output stage (each extraction's capacitors on cp; none on a schematic)
     out = blocks.cell(cells, 'pasq_out')
     c_c = (p['n_q1'] * (cmu + ccs) + p['n_q3'] * c2['cc'] + pas['crl']
            + p['n_f'] * (cmu + 0.05 * c100['cpi'])
-           + blocks.net_capacitance(core, 'cp', 'cn') + blocks.net_capacitance(out, 'cp', 'cn')
-           + blocks.top_estimate('cp'))
+           + blocks.net_capacitance(core, 'cp', 'cn') + blocks.net_capacitance(out, 'cp', 'cn'))
     f_c = 1 / (two_pi * p['r_l'] * c_c)
     # X emitters: half of R_X against 2 C_Z plus the emitters' wiring gives a zero, and a pole
     # where the pair's own r_e takes over
