@@ -7,11 +7,12 @@
 #   make gds                           build/gds/: pasq_core.gds (layout/core.py, with the core's
 #                                      wiring figures in pasq_core.wiring.json), pasq_tails.gds,
 #                                      pasq_out.gds and the macro pasq.gds (never committed)
-#   make core-png                      docs/core-layout.png, the drawn core
+#   make layout-png                    docs/core-layout.png and docs/pasq-layout.png, the drawn
+#                                      core and the macro
 #   make model-records                 the model's records outside CI (fine-grid linearity to
 #                                      +-1.25 FS, the error surface): docs/model-records.md
 #   make plots                         the datasheet's plots, docs/plots/*.png, from the last
-#                                      sign-off run of signoff/pasq.toml, and the drawn core
+#                                      sign-off run of signoff/pasq.toml, and the drawn core and macro
 #   make crossings                     each block's shortest bench at the range crossings, outside
 #                                      CI (crossings/crossings.toml; logs in build/crossings/)
 PYTHON ?= python3
@@ -35,7 +36,7 @@ sim: gds
 tails: gds
 	signoff sim signoff/pasq.toml tails --corner $(CORNER) --samples 0
 
-.PHONY: gds core-png
+.PHONY: gds layout-png
 
 # Each block's script writes its GDS; layout/pasq.py reads the three and places them.
 gds:
@@ -44,13 +45,14 @@ gds:
 	$(PYTHON_EXE) layout/out.py
 	$(PYTHON_EXE) layout/pasq.py
 
-core-png: gds
-	$(PYTHON_EXE) layout/core_png.py build/gds/pasq_core.gds docs/core-layout.png
+layout-png: gds
+	$(PYTHON_EXE) layout/png.py build/gds/pasq_core.gds docs/core-layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/pasq.gds docs/pasq-layout.png
 
 # The datasheet's plots (docs/plots.py, python3 with numpy and matplotlib) from the files the
 # benches wrote in build/signoff/pasq/spec/ (make signoff first), and the drawn core.
 .PHONY: plots
-plots: core-png
+plots: layout-png
 	$(PYTHON) docs/plots.py --spec build/signoff/pasq/spec --out docs/plots
 
 # The crossings of the specification's ranges (docs/crossings.md records the figures): the dc

@@ -77,7 +77,7 @@ others) takes what its units give. A unit's terminal is the kit cell's metal: it
           net (mean of them: the tops of its columns' strips); X: its R_X head; Y: its R_Y head.
   rb_ohm  the same for the base wiring, divided by the device's base current: quad, from the
           sense points to the unit's base; X from its R_B head, Y from its pin. A diode's from
-          the vcc pin to its base contact, divided by the device's whole current (the brief's
+          the vcc pin to its base contact, divided by the device's whole current (the diode's
           base-collector wiring, whose drop the diode's V_BE loses; here its base path carries
           only base current, the collector's drop being outside the junction).
   spread  each unit's current follows its lost V_BE (emitter drop plus base drop): dI/I =

@@ -17,7 +17,7 @@ edge (cp, cn pins; the core sits to the left) to the right edge (outp, outn):
   HBT array, 8 columns x 4 rows: dummies      R_CM, R_F (vl to fc), the MIM
   round it, level-shift diodes in columns     (vcc over fc), under the arrays
   1-2 and followers in 3-6 (rows 2-3); R_O    TopMetal1 vcc strap, full width
-  in the array's top-right corner             eo1, eo2 leads down to the bottom
+  in the array's top-right corner             eo1, eo2 wires down to the bottom
 
 Matching. R_L: above the axis each side's strips alternate O T T O T O O T along x (O = own,
 cp; T = other, cn), so O and T share one centroid and one second moment in x; the mirror below
@@ -53,10 +53,10 @@ Wire currents (mA, the largest DC at full overdrive, each drawn with kit.ALLOW =
 asserted and printed by wire() and via()): R_L a side 3.6 (a strip 0.45; half a side's strips,
 1.8, cross the axis), R_CM 4.5 (3.6 and R_F's ~0.9), a follower side 2.7 (0.34 a unit: the 1 kOhm
 load at a high output and the 0.25 mA sink), R_O 0.9 a strip, the level shift 5.5 (0.69 a diode),
-vcc the sum, ~10; eo leads 0.25 (the sink); bases ~0.03 (drawn for 0.05).
+vcc the sum, ~10; eo wires 0.25 (the sink); bases ~0.03 (drawn for 0.05).
 
 Pins (top cell): cp, cn on the left edge (M3, 2 x 2 um, mirrored); outp, outn on the right edge
-(M2, on R_O's output bars); eo1, eo2 on the bottom edge (M4; both leads run the same length, eo2's
+(M2, on R_O's output bars); eo1, eo2 on the bottom edge (M4; both wires run the same length, eo2's
 on above its tap as far as eo1's tap, since eo1's must cross the axis); vcc at both ends of the
 TopMetal1 strap on the axis (3 x 11 um); gnd on the bottom dummy ring (M1, 6.7 um).
 """
@@ -84,7 +84,7 @@ I_FU = I_FOL / 8      # a follower unit
 I_LS = 5.5            # the level shift: both followers
 I_DU = I_LS / 8       # a diode unit
 I_RO = I_FOL / 3      # an R_O strip (it carries the load's part, under I_FOL)
-I_SINK = 0.25         # eo leads: the keep-alive sink
+I_SINK = 0.25         # eo wires: the keep-alive sink
 I_VCC = 10.0
 I_BASE = 0.05         # a side's base current, with margin
 
@@ -120,7 +120,7 @@ YFEED = YH + 2 * 7.11   # base feed (cp, M3): on the boundary between the two fo
                         # just its two units
 WTM = 5.5               # TopMetal1 vcc strap: +-WTM about the axis
 XO = XH + 7 * 6.7 - 0.68        # R_O strips' body, left end, in the array's top-right corner
-XE = (XO - 1.67, XO - 0.47)     # eo1, eo2 leads (M4), on R_O's input plate
+XE = (XO - 1.67, XO - 0.47)     # eo1, eo2 wires (M4), on R_O's input plate
 ROWS = 4
 
 
@@ -412,13 +412,13 @@ d.place(cap, XM, -9.0)
 # vcc: TopMetal1 along the axis, the whole width (the MIM's top plate is part of it)
 wire('TM1', 0, -WTM, XRIGHT, WTM, I_VCC, 'vcc', 'axis strap', top)
 
-# eo leads (M4) to the bottom edge: each taps its side's R_O bar plate (Metal2) through Via2 and
+# eo wires (M4) to the bottom edge: each taps its side's R_O bar plate (Metal2) through Via2 and
 # Via3, and both run the same length (eo2's runs on above its tap as far as eo1's tap), so that
-# the two sinks' leads are alike.
+# the two sinks' wires are alike.
 ytap = y4 - 1.9
 for s, x, name in ((1, XE[0], 'eo1'), (-1, XE[1], 'eo2')):
     d.stack(x, s * ytap, 'M2', 'M4', 2, 1)
-    wire('M4', x - 0.2, -YTOP, x + 0.2, ytap, I_SINK, name, 'lead to the sink', top)
+    wire('M4', x - 0.2, -YTOP, x + 0.2, ytap, I_SINK, name, 'wire to the sink', top)
 
 # ---- pins, in the top cell ----
 d.pin('M3', 'cp', 1.0, YO0 + WO - 1.0, 2.0, 2.0)
