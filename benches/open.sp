@@ -62,8 +62,9 @@ end
 * Y at -1.25, 0, +1.25 FS. With no load current through the followers R_F carries none, so
 * this is the one state where nothing holds the load drop: vce_lowref_open_v, every HBT group.
 let vlmax = 0
-foreach ir 0 5e-6 open
-  if $ir eq open
+* (ir = -1 stands for the pin open)
+foreach ir 0 5e-6 -1
+  if $ir < 0
     alter iiref dc = 0
     alter riref = 1e12
   else

@@ -6,7 +6,8 @@
 * The blocks' subcircuits come from their own files, included here, so that this file is the
 * whole cell's schematic (the macro's LVS reference); a configuration that lists a block
 * supplies it and drops these copies. The wiring between the blocks is drawn by layout/pasq.py
-* and extracted with the macro (signoff/pasq_macro.toml, signoff/pasq.toml): no wire estimate.
+* and extracted with the macro in signoff/pasq_macro.toml; signoff/pasq.toml joins the three
+* blocks' extractions by this file's ideal wires. No wire estimate.
 .include pasq_core.sp
 .include pasq_tails.sp
 .include pasq_out.sp

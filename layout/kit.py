@@ -32,7 +32,9 @@ RCUT = {'V1': 9.0, 'V2': 9.0, 'V3': 9.0, 'V4': 9.0, 'TV1': 2.2, 'TV2': 1.1, 'CO'
 TOPENC = {'TV1': 0.42, 'TV2': 0.5}  # upper metal's least enclosure of a TopVia1 / TopVia2 cut, um
 CUT = {'V1': (0.19, 0.41), 'V2': (0.19, 0.41), 'V3': (0.19, 0.41), 'V4': (0.19, 0.41),
        'TV1': (0.42, 0.84), 'TV2': (0.9, 1.96)}  # size and least pitch, um
-ALLOW = 1.10                       # current allowance over the largest DC current (C5)
+# current allowance over the largest DC current, for the reference's tolerance (design review,
+# "Review of the drawn core", C5)
+ALLOW = 1.10
 
 
 def snap(v):

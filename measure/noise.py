@@ -86,12 +86,12 @@ SUM_TOL = 1e-3              # X-referred parts against inoise_total
 TOTAL_TOL = 0.02            # own integral over the sweep against onoise_total
 SHARE_Y = ("p1", "0")
 BLOCKS = ["xsource", "ysource", "loads", "iref", "r_b", "r_x", "x_pair", "r_y", "y_pair",
-          "bleeds", "diodes", "quad", "r_cm", "r_l", "followers", "r_o", "level_shift",
+          "bleeds", "diodes", "quad", "r_cm", "r_l", "r_f", "followers", "r_o", "level_shift",
           "tails", "other"]
 FIXTURE = {"rxp": "xsource", "rxn": "xsource", "ryp": "ysource", "ryn": "ysource",
            "rlp": "loads", "rln": "loads", "riref": "iref"}
 # pasq_out's and the schematic core's instances, by name prefix (first match)
-OUT_NAMES = [("xrcm", "r_cm"), ("xrl", "r_l"), ("xro", "r_o"), ("xf", "followers"),
+OUT_NAMES = [("xrcm", "r_cm"), ("xrl", "r_l"), ("xrf", "r_f"), ("xro", "r_o"), ("xf", "followers"),
              ("xls", "level_shift")]
 CORE_NAMES = {"xx": [("xrb", "r_b"), ("xrx", "r_x"), ("xq", "x_pair"), ("xbl", "bleeds")],
               "xy": [("xry", "r_y"), ("xq", "y_pair"), ("xbl", "bleeds")],
@@ -180,16 +180,19 @@ def devices(totals, prefix):
             if not any(c == "_" and name[:i] in parts for i, c in enumerate(name))}
 
 
-def core_devices(path):
-    """{instance: (model, nets)} of pasq_core's own device lines in cells.spice (the extracted core)."""
+def core_devices(path, cell="pasq_core", required=True):
+    """{instance: (model, nets)} of one cell's own device lines in cells.spice (pasq_core: the
+    extracted core, which must be there; pasq_out: extracted or schematic, {} if absent)."""
     try:
         with open(path) as fh:
             text = fh.read()
     except OSError as e:
         raise Fail(f"cannot read {path}: {e.strerror}")
-    m = re.search(r"^\.subckt\s+pasq_core\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
+    m = re.search(r"^\.subckt\s+" + cell + r"\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
     if not m:
-        raise Fail(f"{path}: no subcircuit pasq_core")
+        if not required:
+            return {}
+        raise Fail(f"{path}: no subcircuit {cell}")
     out = {}
     for line in m.group(1).splitlines():
         tokens = [t for t in line.split() if "=" not in t]
@@ -225,6 +228,30 @@ def core_block(model, nets):
     return None
 
 
+def out_block(model, nets):
+    """The block of one device of pasq_out, from its model and nets (its extraction numbers the
+    devices, so names do not say)."""
+    ends = set(nets[:2])
+    if model == "rppd":
+        if ends == {"vl", "vcc"}:
+            return "r_cm"
+        if ends == {"vl", "fc"}:
+            return "r_f"
+        if "vl" in ends and ends & {"cp", "cn"}:
+            return "r_l"
+    if model == "rsil":
+        return "r_o"
+    if model.startswith("npn13g2") and len(nets) >= 3:
+        c, b, e = nets[:3]
+        if c == b == "vcc" and e == "fc":
+            return "level_shift"
+        if c == "fc" and b in ("cp", "cn"):
+            return "followers"
+    if model.startswith("cap_"):
+        return "other"
+    return None
+
+
 def by_name(name, table):
     for pre, block in table:
         if name.startswith(pre):
@@ -232,8 +259,9 @@ def by_name(name, table):
     return None
 
 
-def block_of(source, core):
-    """The block of one noise source, e.g. 'q.xdut.xcore.x19.qnpn13g2' or 'rxp'."""
+def block_of(source, core, out=None):
+    """The block of one noise source, e.g. 'q.xdut.xcore.x19.qnpn13g2' or 'rxp'; out holds
+    pasq_out's devices by instance (core_devices)."""
     parts = source.split(".")
     if len(parts) == 1:
         return FIXTURE.get(parts[0], "other")
@@ -245,6 +273,11 @@ def block_of(source, core):
     if path[1] == "xtails":
         return "tails"
     if path[1] == "xout":
+        if len(path) > 2 and out and path[2] in out:
+            block = out_block(*out[path[2]])
+            if block is None:
+                raise Fail(f"{source}: a device of the output stage that fits no block")
+            return block
         return (by_name(path[2], OUT_NAMES) if len(path) > 2 else None) or "other"
     if path[1] == "xcore":
         if len(path) == 2:              # a device drawn into pasq_core itself (extraction's)
@@ -261,7 +294,7 @@ def block_of(source, core):
     return "other"
 
 
-def shares(totals, core, what):
+def shares(totals, core, what, out=None):
     """{block: % of the output noise power} from one noise2 listing."""
     on_all, in_all = totals["onoise_total"], totals["inoise_total"]
     on = devices(totals, "onoise_total_")
@@ -282,9 +315,9 @@ def shares(totals, core, what):
     p_osdi_x = sum(xn[k] ** 2 for k in osdi)
     power = {b: 0.0 for b in BLOCKS}
     for k in builtin:
-        power[block_of(k, core)] += on[k] ** 2
+        power[block_of(k, core, out)] += on[k] ** 2
     for k in osdi:
-        power[block_of(k, core)] += max(left, 0.0) * (xn[k] ** 2 / p_osdi_x if p_osdi_x > 0 else 0.0)
+        power[block_of(k, core, out)] += max(left, 0.0) * (xn[k] ** 2 / p_osdi_x if p_osdi_x > 0 else 0.0)
     return {b: 100 * p / on_all ** 2 for b, p in power.items()}
 
 
@@ -313,6 +346,7 @@ def measure(directory):
     figures.append(("xnoise_uv_0", integral(f0, x0) * 1e6))
     figures.append(("snr_fs_db_p1", 20 * math.log10(Z1_RMS_V / integral(f1, on1))))
     core = core_devices(os.path.join(directory, "cells.spice"))
+    out = core_devices(os.path.join(directory, "cells.spice"), "pasq_out", required=False)
     for tag in SHARE_Y:
         path = os.path.join(directory, f"noise_{tag}.txt")
         totals = read_totals(path)
@@ -321,7 +355,7 @@ def measure(directory):
         if abs(own / totals["onoise_total"] - 1) > TOTAL_TOL:
             raise Fail(f"{path}: onoise_total {totals['onoise_total']:.4g} V, the spectrum "
                        f"integrates to {own:.4g} V over the same sweep")
-        for block, pct in shares(totals, core, path).items():
+        for block, pct in shares(totals, core, path, out).items():
             figures.append((f"share_pct_{block}_{tag}", round(pct, 2)))
     return figures
 

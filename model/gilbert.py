@@ -149,17 +149,22 @@ PARAMS = {
 }
 
 
-def load_params(path):
-    """The parameter file the block runs wrote (JSON); refuses a missing, garbled or short one."""
+def read_json(path, what, hint=""):
+    """The JSON in one file; a missing or garbled file is a ValueError naming what it is."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError as e:
-        raise ValueError(f"cannot read parameter file {path}: {e.strerror}")
+        raise ValueError(f"cannot read {what} {path}: {e.strerror}{hint}")
     try:
-        p = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as e:
-        raise ValueError(f"garbled parameter file {path}: {e}")
+        raise ValueError(f"garbled {what} {path}: {e}")
+
+
+def load_params(path):
+    """The parameter file the block runs wrote (JSON); refuses a missing, garbled or short one."""
+    p = read_json(path, "parameter file")
     if not isinstance(p, dict):
         raise ValueError(f"garbled parameter file {path}: not a table of parameters")
     for name in PARAMS:
@@ -178,15 +183,7 @@ def load_wiring(path, beta):
     A quad device's base wiring carries only its base current, rb / (beta + 1); a diode's base
     and collector are one node, whose wiring to vcc carries its whole current, rb. Refuses a
     missing or garbled file, or a device missing or not a finite non-negative resistance."""
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise ValueError(f"cannot read wiring file {path}: {e.strerror} (make gds writes it)")
-    try:
-        w = json.loads(text)
-    except json.JSONDecodeError as e:
-        raise ValueError(f"garbled wiring file {path}: {e}")
+    w = read_json(path, "wiring file", " (make gds writes it)")
     dev = w.get("devices") if isinstance(w, dict) else None
     if not isinstance(dev, dict):
         raise ValueError(f"garbled wiring file {path}: no table of devices")

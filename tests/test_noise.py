@@ -302,3 +302,32 @@ def test_core_device_in_no_block_fails(tmp_path):
 
 def test_cells_without_the_core_fail(tmp_path):
     assert "pasq_core" in fails(write_all(tmp_path, cells="* nothing\n"))
+
+
+def test_extracted_output_stage_by_nets(tmp_path):
+    # the extraction numbers pasq_out's devices: its R_L strip is X0, classed by its nets
+    cells = CELLS.replace("xrlp1 vl cp gnd rppd w=2u l=4.35u b=0", "X0 cp vl gnd rppd l=4.35u w=2u b=0")
+    text = listing(sweep_total()).replace("n.xdut.xout.xrlp1.nr1", "n.xdut.xout.x0.nr1")
+    got = figures(write_all(tmp_path, cells=cells, totals={"p1": text}))
+    assert got["share_pct_r_l_p1"] == pytest.approx(50.0, abs=0.01)
+    assert got["share_pct_other_p1"] == 0.0
+
+
+@pytest.mark.parametrize("line, block", [
+    ("X0 vl vcc gnd rppd l=6.3u w=10u b=0", "r_cm"),
+    ("X0 vl fc gnd rppd l=7.45u w=2u b=0", "r_f"),
+    ("X0 cn vl gnd rppd l=4.35u w=2u b=0", "r_l"),
+    ("X0 eo1 outp gnd rsil l=4u w=1u b=0", "r_o"),
+    ("X0 fc cn eo2 gnd npn13g2 nx=1", "followers"),
+    ("X0 vcc vcc fc gnd npn13g2 nx=1", "level_shift")])
+def test_output_stage_blocks(tmp_path, line, block):
+    cells = CELLS.replace("xrlp1 vl cp gnd rppd w=2u l=4.35u b=0", line)
+    text = listing(sweep_total()).replace("n.xdut.xout.xrlp1.nr1", "n.xdut.xout.x0.nr1")
+    got = figures(write_all(tmp_path, cells=cells, totals={"p1": text}))
+    assert got[f"share_pct_{block}_p1"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_output_stage_device_in_no_block_fails(tmp_path):
+    cells = CELLS.replace("xrlp1 vl cp gnd rppd w=2u l=4.35u b=0", "X0 n1 n2 gnd rppd l=4u w=2u b=0")
+    text = listing(sweep_total()).replace("n.xdut.xout.xrlp1.nr1", "n.xdut.xout.x0.nr1")
+    assert "fits no block" in fails(write_all(tmp_path, cells=cells, totals={"p1": text}))

@@ -8,7 +8,10 @@ pair's currents into the quad's base voltages, so the quad stays linear and its 
 is free of kT/q (B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response",
 IEEE JSSC 1968, sections II and VII). sg13_hv NMOS cascode mirrors make the tails from a
 100 uA reference; rppd loads and emitter followers drive the outputs. 3.3 V +-5 %, -40 to 85 C.
-The core is drawn and every row is judged on its extracted netlist.
+The whole cell is drawn: the core, the tails and the output stage each by its own short
+klayout.db script, and the macro pasq (166.1 x 244.6 um, 40,610 um2) that places and wires
+them. Every row is judged on the three blocks' extracted netlists, and the macro signs off
+whole (DRC, LVS, the row bw on its extraction).
 
 ## Block diagram
 
@@ -29,147 +32,188 @@ The core is drawn and every row is judged on its extracted netlist.
 | pasq_quad.sp | inverted diode pair (Kd = 12 units a diode, anodes at vcc) and cross-coupled quad (Kq = 18 units a device); Kq/Kd = I_E/I_B, so diode and quad units run at one current density |
 | pasq_core.sp | the three above: the matching-critical cell, drawn common-centroid by layout/core.py |
 | pasq_tails.sp | sg13_hv NMOS wide-swing cascode mirrors from iref: 2.4 mA (X, at the centre of R_X), 2 x 1.8 mA (Y), 2 x 0.25 mA (follower keep-alive) |
-| pasq_out.sp | R_CM (171 Ohm) and R_L (75 Ohm, eight rppd strips a side) loads, Ke = 8 unit followers whose collectors share one diode-connected level shift (8 units, 0.5 pF bypass), R_O 12 Ohm (three rsil strips) |
-| pasq.sp | top: `pasq xp xn yp yn outp outn iref vcc gnd`, with the estimated wire loads outside the core (`* wire estimate`) |
+| pasq_out.sp | R_CM (171 Ohm) and R_L (75 Ohm, eight rppd strips a side) loads, Ke = 8 unit followers whose collectors share one diode-connected level shift (8 units, 0.5 pF bypass), R_F 1 kOhm from the load node to the level shift (a load drop that needs no tail: the quad stays under 1.5 V with the reference off), R_O 12 Ohm (three rsil strips) |
+| pasq.sp | top: `pasq xp xn yp yn outp outn iref vcc gnd`; includes the three blocks' files, so it is the whole cell's schematic (the macro's LVS reference); no wire estimates, the wiring between the blocks is drawn and extracted |
 
 Input full scales (datasheet constants, typed once in benches/fullscale.sp): Vx_FS = 0.70 V and
 Vy_FS = 0.52 V differential. X must come from a resistor-loaded stage (common mode VCC - 0.95 V):
 an emitter follower cannot reach VCC - 0.60 V, where X = +1 FS needs the pin. Y comes from a
 supply-referenced source at VCC - 1.49 V.
 
-The drawn core (layout/core.py, `make gds`; docs/core-layout.png): one 8 x 12 array at the kit
-cell's pitch holds the quad's four devices (columns Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1) and the diodes at the
-columns' ends, each device point-symmetric about the array's centre, in a ring of dummy units;
-the X and Y pairs are cross-coupled (X1 X2 X2 X1) in rings of their own; R_X, R_Y, R_B and the
-bleeds are mirrored about the arrays' axis; every unit has one strap pattern, and every wire is
-sized for its largest DC current (the kit's technology LEF). 67.0 x 181.8 um.
+### The drawn cell (`make gds`; docs/core-layout.png, docs/pasq-layout.png)
+
+| block | script | size (um) | matching drawn |
+|---|---|---|---|
+| pasq_core | layout/core.py | 67.0 x 170.5 | one 8 x 12 array at the kit cell's pitch holds the quad (columns Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1) and the diodes, each device point-symmetric, in a ring of dummies; X and Y pairs cross-coupled; resistors mirrored about the axis. Wiring matched as well as devices: one strap for every unit, the quad's emitters on TopMetal2 strips to bars tapped at their centre by the Y collectors, the quad's bases sensed (Kelvin) on tracks that carry base current only; the script prints each device's wiring resistance, phi_E and phi_B of the wiring and the wiring's offset, and writes them for the model |
+| pasq_tails | layout/tails.py | 110.8 x 59.0 | every output built from one unit finger (mirror W 14 u L 1 u, cascode W 6 u L 0.5 u); the two Y mirrors common-centroid about the reference, their cascodes Y1 Y2 Y2 Y1; every source returning alike (the script solves the return network and prints each mirror's source offset); bias lines shielded |
+| pasq_out | layout/out.py | 68.6 x 74.9 | one side drawn once and mirrored about the axis; R_L strips interleaved O T T O T O O T so both sides share one centroid; followers and level shift in dummy-ringed arrays; collector-node metal kept short and apart (28.3 fF on cp, extracted) |
+| pasq (macro) | layout/pasq.py | 166.1 x 244.6 | the stage mirrored beside the core so that cp and cn run as mirror images on Metal3 (0.830 Ohm each, no via, no crossover); the tails under the core with tx under ex; every wire sized for its DC current with a 10 % allowance, and the script prints the table |
+
+The ports of the macro: xp xn yp yn and iref on the left edge, outp outn on the right edge, vcc
+the TopMetal2 strap along the top, gnd the TopMetal2 strap along the bottom, each labelled on
+its metal in the top cell pasq.
 
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 839e00d (later commits change only documents), 2026-12-24, 405 s for test and
-sign-off on this 8-core machine, read from build/signoff/pasq/spec/ and the benches' logs
-there. The core in every run is its extracted netlist (build/signoff/pasq/netlists/
-pasq_core.spice, capacitance only: the kit's extraction gives no wire resistance); pasq_tails
-and pasq_out, which are not drawn, are their schematics with the top's wire estimates.
-(signoff's own table writes "met on the schematic" for these rows, since two of the three
-cells are schematic.) `signoff run signoff/pasq_core.toml`: DRC zero errors, LVS match, bw met
-on the extracted core at tt, slow_hot and fast_cold, the strap fault caught by LVS: SIGNOFF
-PASS. `signoff run signoff/pasq.toml`: every row met, both planted circuit faults caught by the
-row nl (diode_short 2.39-4.14 % FS, xtail_half 4.56-10.96 % FS over the corners): SIGNOFF PASS.
-The datasheet (docs/datasheet.md) holds these figures with the model's, the noise estimate and
-the curves (the plots from the run on commit bfe8550, whose figures are the same in every row).
+commit 746b79a (later commits change only documents, the outside-CI open bench and the pending
+list), 2026-12-24, 1885 s for test and sign-off on this 8-core machine, read from
+build/signoff/*/spec/ and the benches' logs there. All five configurations end SIGNOFF PASS:
+
+| configuration | what it judges | result |
+|---|---|---|
+| signoff/pasq.toml (kind models) | every locked row at its corners and under mismatch, on the three drawn blocks' extractions (capacitance only) joined by circuit/pasq.sp; the planted circuit faults | every row met; diode_short caught by nl (2.38-4.11 % FS over the corners), xtail_half by nl (4.56-10.94 % FS): SIGNOFF PASS |
+| signoff/pasq_core.toml (analog) | DRC, LVS, extraction and bw of the core; fault core_strap | DRC zero, LVS match, bw 18.41 / 14.42 / 24.31 GHz (tt / slow_hot / fast_cold), 11,426 um2, fault caught by LVS: SIGNOFF PASS |
+| signoff/pasq_tails.toml (analog) | the same for the tails, with the row function; fault tails_ytrack | function 0.15 / 3.79 / 4.65 % FS, 6,537 um2, fault caught by LVS: SIGNOFF PASS |
+| signoff/pasq_out.toml (analog) | the same for the output stage, with the row bw; fault out_crossover | bw 23.06 / 17.29 / 32.13 GHz, 5,135 um2, fault caught by LVS: SIGNOFF PASS |
+| signoff/pasq_macro.toml (analog) | the whole macro: DRC, LVS against circuit/pasq.sp, its extraction (the wiring between the blocks included) in the fixture for the row bw; fault macro_ex_via | bw 15.87 / 12.50 / 20.73 GHz, flat_db 0.19 / 0.65 / 0.29 dB, 40,610 um2, fault caught by LVS: SIGNOFF PASS |
+
+The rows, from signoff/pasq.toml (the source column: "extracted" is the three drawn blocks'
+extractions):
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| nl, peak nonlinearity over +-0.8 FS | <= 2.0 % FS | 0.44 % FS (tt 0.29) | fast_cold | extracted core |
-| nl_mismatch, mean + 3 sigma | <= 3.0 % FS | 1.34 % FS | tt, 30 samples | extracted core |
-| offset_mismatch, mean -+ 3 sigma | +-3 % FS | -2.18 / +2.24 % FS | tt, 30 samples | extracted core |
-| vce_max, every DC point to 1.25 FS | <= 1.5 V | 1.405 V | slow_hot at 85 C, 3.135 V | extracted core |
-| feedthrough_mismatch, in-phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.06 / +1.26 % | tt, 30 samples | extracted core |
-| feedthrough_stretch | +-1.0 % (-40 dB) | 1.26 %: missed (stretch, gates nothing) | tt, 30 samples | extracted core |
-| bw, X -3 dB at Y = +-1 (first crossing) | >= 8 GHz | 13.7 GHz (tt 17.7) | slow_hot | extracted core |
-| bw_stretch | >= 12 GHz | 13.7 GHz: met | slow_hot | extracted core |
-| power | <= 36 mW | 33.3 mW | tt | extracted core |
-| function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.05 % FS | tt | extracted core |
-| function | <= 20 % FS | 4.5 % FS | fast_cold | extracted core |
-| model_nl, model against transistors on nl | <= 0.3 points | 0.007 points (model 0.281, transistors 0.288 % FS) | tt | model against extracted |
+| nl, peak nonlinearity over +-0.8 FS | <= 2.0 % FS | 0.42 % FS (tt 0.29) | fast_cold | extracted |
+| nl_mismatch, mean + 3 sigma | <= 3.0 % FS | 1.46 % FS | tt, 30 samples | extracted |
+| offset_mismatch, mean -+ 3 sigma | +-3 % FS | -2.48 / +2.29 % FS | tt, 30 samples | extracted |
+| vce_max, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (a reference-off point) | ss process, -40 C, 3.135 V | extracted |
+| feedthrough_mismatch, in-phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.03 / +1.28 % | tt, 30 samples | extracted |
+| feedthrough_stretch | +-1.0 % (-40 dB) | 1.28 %: missed (stretch, gates nothing) | tt, 30 samples | extracted |
+| bw, X -3 dB at Y = +-1 (first crossing) | >= 8 GHz | 12.8 GHz (tt 16.3); the macro's own extraction 12.5 GHz | slow_hot | extracted |
+| bw_stretch | >= 12 GHz | 12.8 GHz: met (12.5 on the macro) | slow_hot | extracted |
+| power | <= 36 mW | 33.1 mW | tt | extracted |
+| function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.08 % FS | tt | extracted |
+| function | <= 20 % FS | 4.5 % FS | fast_cold | extracted |
+| model_nl, model against transistors on nl | <= 0.3 points | 0.013 points (fast_cold; tt 0.007: model 0.281, transistors 0.288 % FS) | fast_cold | model against extracted |
 
-The aims beyond the rows and the benches' other figures, from the same run (extracted core):
+The aims beyond the rows and the benches' other figures, from the same run (extracted):
 
 | figure | aim | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| flat_db, largest gain error 10 MHz-8 GHz at Y = +-1 | <= 1.0 dB | 0.22 | 0.41 | 0.52 | 0.37 |
-| peak_db (X response) | | 0.22 | 0.10 | 0.52 | 0.37 |
-| nl_fs_pct, nonlinearity over +-1 FS | <= 2.0 % FS | 0.82 | 0.49 | 0.47 | 1.99 |
+| flat_db, largest gain error 10 MHz-8 GHz at Y = +-1 | <= 1.0 dB | 0.22 | 0.56 | 0.50 | 0.34 |
+| flat_db on the macro's extraction (pasq_macro.toml) | <= 1.0 dB | 0.19 | 0.65 | | 0.29 |
+| peak_db (X response) | | 0.22 | 0.11 | 0.50 | 0.34 |
+| nl_fs_pct, nonlinearity over +-1 FS | <= 2.0 % FS | 0.81 | 0.49 | 0.47 | 1.95 |
 | fs_mv, output at X = Y = +-1 (ideal 200) | | 192 | 171 | 192 | 210 |
-| zin_dm_ohm, least Re(Zin) differential, 10 MHz-100 GHz | > -200 (with the source) | +329 | +366 | +360 | +310 |
-| zin_cm_ohm, least Re(Zin) a pin, common mode | > -100 (with the source) | -72 | -39 | -19 | -56 |
-| bw_small_ghz, bw at Y = +-0.27 | | 17.7 | 13.7 | 18.5 | 23.6 |
-| peak_small_db, at Y = +-0.27 | | 0.22 | 0.10 | 0.53 | 0.39 |
-| dnode_ghz (diode-node pole) | | 19.7 | 14.9 | 21.2 | 27.7 |
-| cnode_ghz (collector-node pole) | | 11.5 | 9.5 | 10.0 | 14.0 |
-| nl_x_pct / nl_y_pct | | 0.24 / 0.29 | 0.14 / 0.20 | 0.10 / 0.18 | 0.44 / 0.42 |
-| dr_pct (ohmic, X(X^2-1)/4) | | 0.039 | 0.046 | 0.067 | 0.003 |
+| zin_dm_ohm, least Re(Zin) differential, 10 MHz-100 GHz | > -200 (with the source) | +238 | +260 | +259 | +219 |
+| zin_cm_ohm, least Re(Zin) a pin, common mode | > -100 (with the source) | -42 | -35 | -5 | -23 |
+| bw_small_ghz, bw at Y = +-0.27 | | 16.3 | 12.8 | 17.0 | 21.3 |
+| dnode_ghz (diode-node pole) | | 18.9 | 14.4 | 20.5 | 26.6 |
+| cnode_ghz (collector-node pole) | | 10.3 | 8.6 | 9.0 | 12.2 |
+| dr_pct (ohmic, X(X^2-1)/4) | | 0.046 | 0.049 | 0.074 | 0.016 |
 | cx_pct (X converter residue) | | 0.28 | 0.19 | 0.16 | 0.43 |
-| scale (1 is ideal) | | 1.015 | 0.888 | 0.992 | 1.163 |
-| drop_min_v | | 0.63 | 0.70 | 0.68 | 0.57 |
+| scale (1 is ideal) | | 1.014 | 0.888 | 0.991 | 1.161 |
+| drop_min_v | | 0.66 | 0.72 | 0.71 | 0.61 |
+| vce_lowref_v, worst Vce with the reference off or low | <= 1.5 V (in vce_max) | 1.263 | 1.138 | 1.421 | 1.409 |
 
-The margin aim (20 % of each limit) holds for every row but power (7.5 %, the cost of linearity
-to full scale: design notes) and offset_mismatch (25 % of the limit left at its worse side).
-Where an aim misses at a crossing of the ranges (flat_db at two crossings, the common-mode
-port at one), docs/crossings.md says so with its figure. The scale factor follows the rppd
-sheet resistance, since the reference current is external and fixed (0.89 at slow_hot, 1.16 at
-fast_cold).
+The core's wiring (layout/core.py's print in `make gds`: the drawn stretches at tt with the
+kit's sheet and via resistances; the extraction gives the HBTs' nets no resistance, so this
+stands in, signoff/pending core-wire-resistance), against the design review's reading of the
+first drawn core:
+
+| figure | aim | first drawn core (the review's reading) | now |
+|---|---|---|---|
+| phi_E - phi_B of the wiring | <= 0.5 mV | ~7.5 mV (phi_E ~8, phi_B ~0.5) | 0.317 mV (1.526 / 1.209) |
+| the wiring's systematic offset at X = Y = 0 | <= 0.05 % FS | 0.32 % FS | 0.0000 % FS |
+| ohmic error in the model's loop equation, Y = 0.8 | | ~0.5 % FS | dr_wired_model_pct 0.016 % FS (model, tt, the CI run; 0.026 at slow_hot) |
+| largest unit-current spread of a device | <= 2 % | quad units 1.4-6.7 mV apart (~20 %) | 0.68 % (X pair; quad 0.09 %) |
+
+The margin aim (20 % of each limit) holds for every row but power (8.1 % left, the cost of
+linearity to full scale: design notes) and offset_mismatch (17.4 % left at its worse side,
+-2.48 % FS; 25 % on the first drawn core with the other blocks as schematics: design notes).
+The bandwidth stretch row keeps 4 % on the macro. Where an aim misses at a crossing of the
+ranges (flat_db at two crossings, bw_stretch at one), docs/crossings.md says so with its figure.
+The scale factor follows the rppd sheet resistance, since the reference current is external
+and fixed (0.89 at slow_hot, 1.16 at fast_cold).
 
 ## Commands
 
 The sign-off tool `signoff` (installed on the machine, `signoff help`) is a tool this project
-needs: it runs the benches at every corner and under mismatch, checks the drawn core's DRC and
-LVS, extracts it, and holds each figure to the specification. Its last line is the verdict,
-and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in
-signoff/pending.
+needs: it runs the benches at every corner and under mismatch, checks each drawn block's and
+the macro's DRC and LVS, extracts them, and holds each figure to the specification. Its last
+line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
+failed stands in signoff/pending.
 
+- While designing: `make sim BENCH=fn CORNER=tt` (one bench at one corner with its 30 mismatch
+  samples where the bench has them; needs the tools below and builds the layouts first), and
+  `make test` (pytest; needs python3 with numpy, scipy and pytest).
 - Test command (what CI runs, after installing what it uses): `make test signoff`
   - `make test`: pytest on the measurement scripts (measure/transfer.py, measure/response.py,
-    measure/phasor.py, measure/noise.py), the model's known answers (model/) and the plot
-    script's derivative, statistics and failures (docs/plots.py).
+    measure/phasor.py, measure/noise.py), the model's known answers (model/, the Cell path
+    included) and the plot script's derivative, statistics and failures (docs/plots.py).
   - `make signoff`: `make gds`, then `signoff run` whole on each configuration in signoff/:
-    pasq_core.toml (kind analog: DRC, LVS, extraction, the bw row on the extracted core, the
-    layout's planted fault) and pasq.toml (kind models: every locked row, on the extracted core).
-- `make gds`: build/gds/pasq_core.gds from layout/core.py (never committed); `make core-png`:
-  docs/core-layout.png.
+    pasq.toml (kind models: every locked row on the three drawn blocks' extractions, the two
+    planted circuit faults), pasq_core.toml, pasq_tails.toml, pasq_out.toml and pasq_macro.toml
+    (kind analog: DRC, LVS, extraction, the block's locked row on its extraction, the layout's
+    planted fault).
+  - Needs: ngspice and signoff on the PATH, PDK_ROOT (default /opt/pdk) and PYTHON_EXE, a
+    Python with the klayout module (default /opt/eda/bin/python3), make and patch.
+- `make gds`: build/gds/ (never committed) from layout/core.py, tails.py, out.py and pasq.py,
+  each printing its size, its wires against their currents and its wiring figures;
+  `make layout-png`: docs/core-layout.png and docs/pasq-layout.png.
 - `make plots`: the datasheet's plots in docs/plots/ (transfer curves, their derivatives, X
-  response, offset under mismatch) from the last `make signoff` (build/signoff/pasq/spec/,
-  extracted core), and docs/core-layout.png; python3 with numpy and matplotlib, outside CI.
+  response, offset under mismatch) from the last `make signoff` (build/signoff/pasq/spec/), and
+  the layout pictures; python3 with numpy and matplotlib, outside CI.
 - `make model-records CORNER=tt`: the model's records too long for CI (linearity over +-1.25 FS
   on a fine grid, the error surface over X and Y), docs/model-records.md.
-- While designing: `make sim BENCH=dc CORNER=tt` (one bench at one corner); `make tails CORNER=tt`
-  (the tail mirrors' block deck); `signoff sim signoff/pasq.toml alive --schematic --samples 0
-  --corner tt` (least current of each HBT group at overdrive, schematic only); `signoff sim
-  signoff/pasq.toml noise --corner tt --samples 0` (the noise estimate from .noise, extracted
-  core) and `... rnoise ...` (rppd's thermal noise against sqrt(4kTR)); no row uses these
-  benches, so `signoff run` does not run them.
-- Outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, the
-  open-output case and the X port with 1 nH a side; crossings/crossings.toml, figures in
-  docs/crossings.md).
-- CI: `bash .ci/run`.
+- Outside CI: `make tails CORNER=tt` (the tail mirrors' block deck); `signoff sim
+  signoff/pasq.toml alive --schematic --samples 0 --corner tt` (least current of each HBT group
+  at overdrive, schematic only); `signoff sim signoff/pasq.toml noise --corner tt --samples 0`
+  (the noise estimate from .noise) and `... rnoise ...` (rppd's thermal noise against
+  sqrt(4kTR)); no row uses these benches, so `signoff run` does not run them. `make crossings`
+  (each block's shortest bench at the crossings of the ranges, the open-output bench, the
+  supply ramp with the reference late, the X port with 1 nH a side; crossings/crossings.toml,
+  figures in docs/crossings.md).
+- CI: `bash .ci/run` (prints signoff/pending last).
 
 ## What is where
 
-- circuit/: one block a file, hand-written SPICE, each size's reason beside the device.
-- layout/: core.py (the drawn core, klayout.db) and core_png.py (its picture).
+- circuit/: one block a file, hand-written SPICE, each size's reason beside the device; pasq.sp
+  the top, which includes the three blocks.
+- layout/: one short klayout.db script a drawn block: core.py (the core, its wiring figures in
+  build/gds/pasq_core.wiring.json), tails.py, out.py, and pasq.py (the macro, which reads the
+  three blocks' GDS); kit.py (the kit's layers, rules, current limits, sheet and via
+  resistances and the drawing primitives the four share: wires sized for current, via stacks,
+  pins); png.py (a picture of a GDS).
 - benches/: plain ngspice decks. fullscale.sp (the input full scales), fixture.sp (sources and
-  loads of the specification, shared), dc.sp (rows nl, nl_mismatch, offset_mismatch, vce_max),
-  ac.sp (bw), ft.sp (feedthrough_mismatch), fn.sp (function_tt, function, power), tails.sp
-  (block deck), alive.sp (bleeds, schematic), noise.sp (the noise estimate, no row), rnoise.sp
-  (rppd's thermal noise in .noise against sqrt(4kTR), no row), open.sp and ring.sp (outside
-  CI). fixture.sp includes harness.sp (the top between its sources and loads) and sources.sp
-  (the supply and the X and Y sources), which the model's block and whole-circuit runs share.
+  loads of the specification, shared), dc.sp (rows nl, nl_mismatch, offset_mismatch, vce_max,
+  with the low-reference points), ac.sp (bw), ft.sp (feedthrough_mismatch), fn.sp
+  (function_tt, function, power), tails.sp (block deck), alive.sp (bleeds, schematic), noise.sp
+  (the noise estimate, no row), rnoise.sp (rppd's thermal noise in .noise against sqrt(4kTR),
+  no row), open.sp, ramp.sp and ring.sp (outside CI). fixture.sp includes harness.sp (the top
+  between its sources and loads) and sources.sp (the supply and the X and Y sources), which the
+  model's block and whole-circuit runs share.
 - model/: the model of Gilbert's error terms. gilbert.py (the equations: sections III, IV, VII,
-  and PASQ's cell built from them), blocks.py (the block runs' decks and fits), run.py (the
-  command bench `model`: block runs, parameters in the run folder's params.json, the
-  whole-circuit DC run, nl_err_pts), records.py (`make model-records`).
+  and PASQ's cell built from them, with the drawn wiring's resistances), blocks.py (the block
+  runs' decks and fits), run.py (the command bench `model`: block runs, parameters in the run
+  folder's params.json, the whole-circuit DC run, nl_err_pts; `--schematic` runs it before a
+  layout), records.py (`make model-records`).
 - measure/: post scripts, product code with tests in tests/.
-- signoff/: pasq.toml (kind models) and pasq_core.toml (kind analog), each including its locked
-  limits (pasq.limits.toml, pasq_core.limits.toml, unchanged copies); pending (every row, part
-  and fault not yet met or built, with its reason).
+- signoff/: pasq.toml (kind models) and pasq_core.toml, pasq_tails.toml, pasq_out.toml,
+  pasq_macro.toml (kind analog), each including its locked limits (the *.limits.toml files,
+  unchanged copies); pending (every item not yet met or built, with its reason).
 - crossings/: the crossings' configuration (outside CI).
-- tests/faults/: planted faults (patches, each a deliberate test bug): core_strap (layout,
-  fails LVS in pasq_core.toml), diode_short and xtail_half (circuits, each fails the row nl in
-  pasq.toml; the model sees both).
+- tests/faults/: planted faults (patches, each a deliberate test bug): core_strap,
+  tails_ytrack, out_crossover and macro_ex_via (layouts, each fails LVS in its configuration),
+  diode_short and xtail_half (circuits, each fails the row nl in pasq.toml; the model sees
+  both).
 - docs/: datasheet.md, review.md (the review findings and what covers them), design-notes.md
   (each design failure, its cause and fix, and each trade), crossings.md, model-records.md
-  (generated by `make model-records`), core-layout.png, plots.py and plots/ (the datasheet's
-  plots, generated by `make plots`).
+  (generated by `make model-records`), core-layout.png and pasq-layout.png (generated by `make
+  layout-png`), plots.py and plots/ (the datasheet's plots, generated by `make plots`).
 
 ## Not done yet
 
-Nothing of the specification is pending: signoff/pending holds one find in ngspice 45 (its
-per-device noise summary for the kit's OSDI devices), which measure/noise.py works round. Open
-beyond it: the stretch
-row feedthrough_stretch (-40 dB) is missed (1.26 % against 1.0 %, it gates nothing); power keeps
-7.5 % of margin and offset_mismatch 25 %, short of the 20 % margin aim only for power; the
-model's bandwidth estimate runs above the ac bench's (datasheet); noise is an estimate from
-.noise, and noise entering through Y is not estimated. Later work is the four-tap equalizer
-built from this cell, with its weight-update loop.
+signoff/pending holds three items, none a row of the specification: core-wire-resistance
+(tool: the extraction gives the HBTs' nets no resistance, so the core's wiring resistance is
+simulated nowhere; layout/core.py's printed figures and the model's ohmic error with them stand
+in); ngspice-osdi-noise-summary (a find in ngspice 45's per-device noise summary, which
+measure/noise.py works round); and open-output-reference-off (with the outputs open and the
+reference off the quad reaches 1.545 V at slow_cold, outside CI: R_F needs load current; a
+clamp that the tails' bias turns off is the mend not yet built). Open beyond them: the stretch
+row feedthrough_stretch (-40 dB) is missed (1.28 % against 1.0 %, it gates nothing); power keeps
+8.1 % of margin and offset_mismatch 17.4 %, short of the 20 % margin aim; flat_db misses its
+aim at two crossings and bw_stretch at one (docs/crossings.md); the model's bandwidth estimate
+runs above the ac bench's (datasheet); noise is an estimate from .noise, and noise entering
+through Y is not estimated. Later work is the four-tap equalizer built from this cell, with its
+weight-update loop.

@@ -1,13 +1,18 @@
 # PASQ corner crossings
 
 Each block's shortest bench at the crossings of the specification's ranges, run once outside
-CI on the design of commit bc9a565 with the drawn core extracted (capacitance only): `make
-crossings` on a clean clone, 2026-12-24, which runs, for each crossing CORNER of
-crossings/crossings.toml, `signoff sim crossings/crossings.toml BENCH --corner CORNER
---samples 0` for BENCH = dc (the core and the output stage), tails (the tail mirrors' block
-deck) and ac; the open-output bench at slow_cold and fast_cold; and the ring bench at tt and
-fast_cold. Nothing here gates CI. Every block works at every crossing and no row misses, so no
-crossing stands in signoff/pending; the aims that miss are marked.
+CI on the design of commit 746b79a with the three drawn blocks (core, tails, output stage)
+extracted (capacitance only) and joined by circuit/pasq.sp: 2026-12-24, each run `signoff sim
+crossings/crossings.toml BENCH --corner CORNER --samples 0`, the runs that `make crossings`
+makes (here bench by bench, in parallel), logs in build/crossings/. For each crossing CORNER of
+crossings/crossings.toml: BENCH = dc (the core and the output stage, with the low-reference
+points), tails (the tail mirrors' block deck) and ac; the open-output bench at slow_cold and
+fast_cold (its reference-off section as in the commit after 746b79a, which mends an ngspice
+keyword in it); the supply ramp at slow_cold and fast_cold; and the ring bench at tt,
+fast_cold and ff_lovdd_hot. Nothing here gates CI. Every block works at every crossing and no
+binding row misses. Marked: the aims that miss, the stretch row bw_stretch at one crossing, and
+one state outside the rows (the outputs open with the reference off), which stands in
+signoff/pending.
 
 | crossing | process (MOS, HBT) | res, cap | vdd | temp |
 |---|---|---|---|---|
@@ -18,16 +23,20 @@ crossing stands in signoff/pending; the aims that miss are marked.
 | ff_rcwcs_cold | ff, bcs | wcs | 3.465 V | -40 C |
 | ff_rcwcs_hot | ff, bcs | wcs | 3.465 V | 85 C |
 
-## dc bench (rows nl <= 2.0 % FS and vce_max <= 1.5 V; aim nl_fs_pct <= 2.0 % FS)
+## dc bench (rows nl <= 2.0 % FS and vce_max <= 1.5 V, the low-reference points included; aim nl_fs_pct <= 2.0 % FS)
 
-| crossing | nl_pct | nl_fs_pct | fs_mv | scale | vce_max_v | drop_min_v |
-|---|---|---|---|---|---|---|
-| ss_hivdd_cold | 0.18 | 0.47 | 191.7 | 0.987 | 1.384 | 0.683 |
-| ff_lovdd_hot | 0.45 | 1.51 | 189.6 | 1.042 | 1.341 | 0.577 |
-| ss_rcbcs_cold | 0.39 | 1.77 | 204.8 | 1.124 | 1.316 | 0.560 |
-| ss_rcbcs_hot | 0.39 | 1.33 | 181.8 | 0.991 | 1.341 | 0.575 |
-| ff_rcwcs_cold | 0.20 | 0.52 | 198.0 | 1.023 | 1.381 | 0.683 |
-| ff_rcwcs_hot | 0.22 | 0.55 | 178.2 | 0.926 | 1.406 | 0.709 |
+| crossing | nl_pct | nl_fs_pct | fs_mv | scale | vce_max_v | vce_lowref_v | drop_min_v |
+|---|---|---|---|---|---|---|---|
+| ss_hivdd_cold | 0.18 | 0.47 | 191.6 | 0.986 | 1.420 | 1.420 | 0.717 |
+| ff_lovdd_hot | 0.45 | 1.50 | 189.5 | 1.042 | 1.341 | 1.121 | 0.607 |
+| ss_rcbcs_cold | 0.38 | 1.74 | 204.7 | 1.122 | 1.431 | 1.431 | 0.610 |
+| ss_rcbcs_hot | 0.39 | 1.32 | 181.7 | 0.990 | 1.341 | 1.150 | 0.610 |
+| ff_rcwcs_cold | 0.20 | 0.52 | 197.9 | 1.022 | 1.402 | 1.402 | 0.714 |
+| ff_rcwcs_hot | 0.22 | 0.55 | 178.2 | 0.926 | 1.406 | 1.107 | 0.723 |
+
+vce_lowref_v is the largest Vce over the points with the reference at 0, 5, 14 and 50 uA behind
+its 1 MOhm and with the pin open (design review "Review of the drawn core", C2). Cold, the
+worst point of the run is one of them (1.431 V at ss_rcbcs_cold); R_F holds it under 1.5 V.
 
 ## tails block deck (output current over iref_in; compliance ratios)
 
@@ -38,43 +47,59 @@ crossing stands in signoff/pending; the aims that miss are marked.
 | ss_rcbcs_cold | 18.02 | 24.03 | 2.511 | 0.995 | 0.998 | 0.998 | 1.359 |
 | ss_rcbcs_hot | 18.05 | 24.06 | 2.519 | 0.989 | 0.996 | 0.997 | 1.327 |
 | ff_rcwcs_cold | 18.02 | 24.03 | 2.508 | 0.995 | 0.998 | 0.999 | 1.340 |
-| ff_rcwcs_hot | 18.04 | 24.05 | 2.512 | 0.991 | 0.998 | 0.999 | 1.308 |
+| ff_rcwcs_hot | 18.04 | 24.05 | 2.511 | 0.991 | 0.998 | 0.999 | 1.308 |
 
-## ac bench (row bw >= 8 GHz; aims flat_db <= 1.0 dB, Re(Zin) + source > 0)
+## ac bench (row bw >= 8 GHz, stretch bw_stretch >= 12 GHz; aims flat_db <= 1.0 dB, Re(Zin) + source > 0)
 
 | crossing | bw_ghz | peak_db | flat_db | bw_small_ghz | zin_dm_ohm | zin_cm_ohm | dnode_ghz | cnode_ghz |
 |---|---|---|---|---|---|---|---|---|
-| ss_hivdd_cold | 18.9 | 0.56 | 0.56 | 19.0 | +360 | -5 | 21.3 | 10.0 |
-| ff_lovdd_hot | 16.8 | 0.02 | 0.25 | 16.9 | +304 | **-140** | 19.2 | 13.4 |
-| ss_rcbcs_cold | 17.2 | 0.04 | 0.32 | 17.3 | +326 | -62 | 21.8 | 12.2 |
-| ss_rcbcs_hot | 12.7 | 0.01 | **1.09** | 12.7 | +338 | -82 | 15.4 | 11.7 |
-| ff_rcwcs_cold | 24.5 | 1.36 | **1.28** | 24.6 | +345 | -11 | 26.9 | 11.4 |
-| ff_rcwcs_hot | 18.3 | 0.70 | 0.70 | 18.3 | +327 | -84 | 18.7 | 10.9 |
+| ss_hivdd_cold | 17.4 | 0.54 | 0.54 | 17.4 | +259 | +7 | 20.6 | 9.0 |
+| ff_lovdd_hot | 15.4 | 0.03 | 0.35 | 15.5 | +217 | -87 | 18.4 | 11.8 |
+| ss_rcbcs_cold | 15.9 | 0.03 | 0.41 | 15.9 | +234 | -35 | 21.0 | 10.9 |
+| ss_rcbcs_hot | **11.9** | 0.00 | **1.23** | 11.9 | +245 | -68 | 14.8 | 10.5 |
+| ff_rcwcs_cold | 22.2 | 1.25 | **1.23** | 22.2 | +248 | +9 | 25.8 | 10.1 |
+| ff_rcwcs_hot | 16.8 | 0.67 | 0.67 | 16.8 | +240 | -47 | 17.9 | 9.7 |
 
-Marked, the aims missed at a crossing (each recorded, none a row):
-- flat_db at ss_rcbcs_hot (1.09 dB, the response falls: slow HBTs with the zero moved up by low
-  R_X C_Z) and ff_rcwcs_cold (1.28 dB, peaking: fast HBTs with the zero moved down by high R_X
-  C_Z). C_Z tracks the MIM's and rppd's corners, the poles the HBTs'; a C_Z of 28 fF would trade
-  the second for a 0.89 dB droop at slow_hot (design notes, C_Z and R_B).
-- zin_cm_ohm at ff_lovdd_hot (-140 Ohm a pin, so -40 Ohm with the source's 100 Ohm): the port's
-  common-mode resistance; where it is negative the pin is a ~9 fF capacitance, and the ring
-  bench below settles.
+Marked, what misses at a crossing (each recorded; no binding row):
+- flat_db at ss_rcbcs_hot (1.23 dB, the response falls: slow HBTs with the zero moved up by low
+  R_X C_Z) and ff_rcwcs_cold (1.23 dB, peaking: fast HBTs with the zero moved down by high R_X
+  C_Z). C_Z tracks the MIM's and rppd's corners, the poles the HBTs'; on the first drawn core
+  these were 1.09 and 1.28 dB (design notes, C_Z and R_B).
+- bw at ss_rcbcs_hot is 11.9 GHz: the binding row's 8 GHz holds, the stretch row's 12 GHz (which
+  gates nothing and is judged at the locked corners, 12.5 GHz worst there) does not at this
+  crossing. It was 12.7 GHz with the first drawn core and the output stage's schematic; the
+  matched core wiring and the drawn stage's collector-node metal cost it (design notes).
+- zin_cm_ohm at ff_lovdd_hot is -87 Ohm a pin (-140 on the first drawn core), so +13 Ohm with
+  the source's 100 Ohm; the ring bench below settles there.
 
 ## open-output bench (design review R4; 1 MOhm loads)
 
-| corner | vce_max_v (every HBT) | vce_f_max_v (followers) | drop_min_v |
-|---|---|---|---|
-| slow_cold | 1.383 | 0.936 | 0.676 |
-| fast_cold | 1.310 | 0.788 | 0.565 |
+| corner | vce_max_v (every HBT) | vce_f_max_v (followers) | drop_min_v | vce_lowref_open_v (reference off or low as well) |
+|---|---|---|---|---|
+| slow_cold | 1.383 | 0.969 | 0.702 | **1.545** |
+| fast_cold | 1.310 | 0.841 | 0.604 | **1.531** |
 
-With the outputs open the followers' largest Vce is 0.94 V (1.57 V on the first circuit); the
-1.38 V is the X pair's, as with the loads.
+With the outputs open and the reference on, the followers' largest Vce is 0.97 V (1.57 V on the
+first circuit); the 1.38 V is the X pair's, as with the loads. With the outputs open and the
+reference off or at 5 uA (or the pin open) the quad reaches 1.545 V: no load current flows, so
+R_F carries none and nothing holds the load drop. The specification's rows hold the outputs
+loaded, and every loaded point meets 1.5 V; this state stands in signoff/pending
+(open-output-reference-off) with the figure, and the datasheet's operating conditions name it.
+
+## supply ramp (design review "Review of the drawn core", C2; 0 to 3.465 V in 10 us, the reference from 15 us, X = Y = +1 FS, loads as in the fixture)
+
+| corner | vce_max_v | vce_noref_max_v (before the reference) | vce_q_max_v (quad) | vce_end_v (reference on) |
+|---|---|---|---|---|
+| slow_cold | 1.408 | 1.408 | 1.408 | 1.321 |
+| fast_cold | 1.401 | 1.401 | 1.401 | 1.310 |
 
 ## ring bench (design review R3; 1 nH a side, a 0.5 FS differential step with a 35 ps edge at 1 ns, a 50 mV common-mode step at 4 ns, Y = +1)
 
 | corner | pin peak (V, final 0.175) | output step (V) | output p-p 1-2 ns after the edge | same, 2.5-3 ns after | common-mode p-p 1-2 ns after its step |
 |---|---|---|---|---|---|
-| tt | 0.186 | 0.0499 | 2.3 uV | 1.1 uV | 0 (below the 0.1 uV print) |
-| fast_cold | 0.187 | 0.0561 | 47 uV | 21 uV | 0 |
+| tt | 0.188 | 0.0499 | 10.7 uV | 4.9 uV | 0 (below the 0.1 uV print) |
+| fast_cold | 0.190 | 0.0561 | 28.7 uV | 12.8 uV | 0 |
+| ff_lovdd_hot | 0.190 | 0.0507 | 3.5 uV | 1.6 uV | 0 |
 
-The port settles: the ringing after the edge is microvolts and decays in both modes.
+The port settles at every corner run, ff_lovdd_hot included (the crossing where its common-mode
+resistance is least): the ringing after the edge is microvolts and decays in both modes.

@@ -7,13 +7,25 @@ equalizer in a linear optical receiver. The circuit is Gilbert's diode-linearize
 sections II and VII) on npn13G2 HBTs, with sg13_hv NMOS cascode tails, rppd loads and emitter
 followers, on 3.3 V.
 
-Where a figure comes from: "extracted" is the whole circuit with the drawn core's extraction
-(capacitance only) and pasq_tails and pasq_out as schematics with the top's wire estimates;
-"model" is the Python model of Gilbert's error terms (model/), with parameters from block runs
-at the same corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a
-line says otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit
-839e00d (2026-12-24, empty HOME; 405 s for test and sign-off on this 8-core machine),
-read from build/signoff/pasq/spec/.
+Where a figure comes from: "extracted" is the whole circuit with the three drawn blocks'
+extractions (core, tails, output stage; capacitance only) joined by the top's ideal wires;
+"macro" is the whole drawn cell's extraction, the wiring between the blocks included; "model" is
+the Python model of Gilbert's error terms (model/), with parameters from block runs at the same
+corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a line says
+otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit 746b79a
+(2026-12-24, empty HOME; 1885 s for test and sign-off on this 8-core machine), read from
+build/signoff/*/spec/.
+
+## The macro
+
+| | |
+|---|---|
+| cell | pasq (one GDS top cell, built by `make gds` from layout/core.py, tails.py, out.py, pasq.py) |
+| size | 166.1 x 244.6 um, 40,610 um2 (core 67.0 x 170.5, tails 110.8 x 59.0, output stage 68.6 x 74.9) |
+| metals | Metal1 to TopMetal2; the vcc and gnd straps on TopMetal2 along the top and bottom edges |
+| pins | xp xn yp yn iref on the left edge, outp outn on the right edge (labelled on their metal), vcc and gnd the straps |
+| sign-off | DRC zero errors, LVS match against circuit/pasq.sp, row bw on its extraction: 15.87 / 12.50 / 20.73 GHz at tt / slow_hot / fast_cold, flat_db 0.19 / 0.65 / 0.29 dB; a planted layout fault caught (signoff/pasq_macro.toml, SIGNOFF PASS) |
+| picture | docs/pasq-layout.png |
 
 ## Pins
 
@@ -21,7 +33,7 @@ read from build/signoff/pasq/spec/.
 |---|---|---|
 | xp, xn | in | X, differential; full scale Vx_FS = 0.70 V; common mode VCC - 0.95 V |
 | yp, yn | in | Y (the tap weight), differential; full scale Vy_FS = 0.52 V; common mode VCC - 1.49 V |
-| outp, outn | out | Z, differential, +-200 mV at Z = +-1, common mode about VCC - 1.59 V (tt) |
+| outp, outn | out | Z, differential, +-200 mV at Z = +-1, common mode 1.673 V, VCC - 1.63 V (tt, extracted, an op of the CI run's dc deck) |
 | iref | in | 100 uA reference current into the pin (V(iref) about 1.33 V at tt) |
 | vcc, gnd | supply | 3.3 V +-5 % |
 
@@ -31,7 +43,7 @@ read from build/signoff/pasq/spec/.
 |---|---|---|---|---|
 | supply VCC | 3.135 | 3.3 | 3.465 | V |
 | temperature | -40 | 27 | 85 | C |
-| reference current | | 100 | | uA, from a source of 1 MOhm or more |
+| reference current | | 100 | | uA, from a source of 1 MOhm or more; off or low is allowed with the outputs loaded (below) |
 | X full scale Vx_FS | | 0.70 | | V differential (X = +-1) |
 | Y full scale Vy_FS | | 0.52 | | V differential (Y = +-1) |
 | X common mode | | VCC - 0.95 | | V |
@@ -43,9 +55,17 @@ Sources it is specified with: X from a resistor-loaded stage on the same supply 
 VCC - 1.49 V). **What may not drive X:** an emitter follower. X = +1 FS needs the positive pin
 at about VCC - 0.60 V, which a follower from VCC cannot reach; X must come from a
 resistor-loaded stage (or any source that reaches VCC - 0.6 V with about 100 Ohm). The X port's
-common-mode input resistance is negative (least -72 Ohm a pin at tt, extracted), so the
+common-mode input resistance is negative (least -42 Ohm a pin at tt, extracted), so the
 source's own 100 Ohm a side is part of the specification: a source of under 80 Ohm a side, or
 one with more than about 1 nH of series inductance, is outside it.
+
+**The reference off or low.** With the outputs loaded (1 kOhm), the cell may sit with the
+reference current off, low or the pin open (a supply ramp ahead of the reference, a tap switched
+off): R_F keeps a load drop and no HBT passes 1.421 V (extracted, the dc bench's low-reference
+points; 1.408 V during a supply ramp with the reference late, outside CI). **With the outputs
+open as well** (no load current) the quad reaches 1.545 V at slow_cold (open bench, outside CI):
+keep the outputs loaded, or the reference on, whenever the supply is up (pending in
+signoff/pending as open-output-reference-off).
 
 ## Rows of the specification
 
@@ -55,46 +75,53 @@ tt (3.3 V, 27 C), slow_hot (ss, 3.135 V, 85 C, passives and HBTs wcs), slow_cold
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| nl, peak nonlinearity, X and Y over +-0.8 FS at seven values of the other | <= 2.0 % FS | 0.44 % FS (tt 0.29) | fast_cold | extracted |
-| nl_mismatch, mean + 3 sigma of 30 samples | <= 3.0 % FS | 1.34 % FS | tt | extracted |
-| offset_mismatch, untrimmed, mean -+ 3 sigma | +-3 % FS | -2.18 / +2.24 % FS | tt | extracted |
-| vce_max, every HBT, every DC point to 1.25 FS | <= 1.5 V | 1.405 V | slow_hot at 85 C, 3.135 V | extracted |
-| feedthrough_mismatch, 1 GHz full-scale X at Y = 0, in phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.06 / +1.26 % | tt | extracted |
-| feedthrough_stretch (gates nothing) | +-1.0 % (-40 dB) | 1.26 %: missed | tt | extracted |
-| bw, X -3 dB at Y = +-1, first crossing | >= 8 GHz | 13.7 GHz (tt 17.7, slow_cold 18.5, fast_cold 23.6) | slow_hot | extracted |
-| bw_stretch (gates nothing) | >= 12 GHz | 13.7 GHz: met | slow_hot | extracted |
-| power, loads included | <= 36 mW | 33.3 mW | tt | extracted |
-| function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.05 % FS | tt | extracted |
+| nl, peak nonlinearity, X and Y over +-0.8 FS at seven values of the other | <= 2.0 % FS | 0.42 % FS (tt 0.29) | fast_cold | extracted |
+| nl_mismatch, mean + 3 sigma of 30 samples | <= 3.0 % FS | 1.46 % FS | tt | extracted |
+| offset_mismatch, untrimmed, mean -+ 3 sigma | +-3 % FS | -2.48 / +2.29 % FS | tt | extracted |
+| vce_max, every HBT, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (reference off; 1.405 V with it on) | ss process, -40 C, 3.135 V | extracted |
+| feedthrough_mismatch, 1 GHz full-scale X at Y = 0, in phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.03 / +1.28 % | tt | extracted |
+| feedthrough_stretch (gates nothing) | +-1.0 % (-40 dB) | 1.28 %: missed | tt | extracted |
+| bw, X -3 dB at Y = +-1, first crossing | >= 8 GHz | 12.8 GHz (tt 16.3, slow_cold 17.0, fast_cold 21.3); macro 12.5 GHz (tt 15.9, fast_cold 20.7) | slow_hot | extracted; macro |
+| bw_stretch (gates nothing) | >= 12 GHz | 12.8 GHz: met (macro 12.5) | slow_hot | extracted; macro |
+| power, loads included | <= 36 mW | 33.1 mW | tt | extracted |
+| function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.08 % FS | tt | extracted |
 | function, the same at every corner | <= 20 % FS | 4.5 % FS | fast_cold | extracted |
-| model_nl, model against transistors on nl | <= 0.3 points | 0.007 points | tt | model against extracted |
+| model_nl, model against transistors on nl | <= 0.3 points | 0.013 points (tt 0.007) | fast_cold | model against extracted |
 
-`signoff run signoff/pasq.toml`: SIGNOFF PASS (rows and planted faults); `signoff run
-signoff/pasq_core.toml`: SIGNOFF PASS (DRC zero errors, LVS match, bw on the extracted core,
-the layout's planted fault).
+`signoff run` on each configuration, the same CI run, each SIGNOFF PASS: signoff/pasq.toml (the
+rows above and the two planted circuit faults); pasq_core.toml, pasq_tails.toml,
+pasq_out.toml and pasq_macro.toml (each drawn block and the macro: DRC zero errors, LVS match,
+its locked row on its extraction, its planted layout fault). The blocks' rows: core bw 18.41 /
+14.42 / 24.31 GHz, tails function 0.15 / 3.79 / 4.65 % FS, output stage bw 23.06 / 17.29 /
+32.13 GHz at tt / slow_hot / fast_cold (each block extracted, the other two their schematics).
 
 ## Aims beyond the rows (printed, never at a row's cost)
 
-From the same run, extracted core.
+From the same run, extracted.
 
 | figure | aim | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| flat response: largest gain error 10 MHz-8 GHz at Y = +-1 (dB) | <= 1.0 | 0.22 | 0.41 | 0.52 | 0.37 |
-| full-scale linearity: nl over +-1 FS (% FS) | <= 2.0 | 0.82 | 0.49 | 0.47 | 1.99 |
+| flat response: largest gain error 10 MHz-8 GHz at Y = +-1 (dB) | <= 1.0 | 0.22 | 0.56 | 0.50 | 0.34 |
+| the same on the macro (dB) | <= 1.0 | 0.19 | 0.65 | | 0.29 |
+| full-scale linearity: nl over +-1 FS (% FS) | <= 2.0 | 0.81 | 0.49 | 0.47 | 1.95 |
 | output at X = Y = +-1 (mV, ideal 200) | | 192 | 171 | 192 | 210 |
-| X port, least Re(Zin) differential, 10 MHz-100 GHz (Ohm) | > -200 with the source | +329 | +366 | +360 | +310 |
-| X port, least Re(Zin) a pin, common mode (Ohm) | > -100 with the source | -72 | -39 | -19 | -56 |
-| bandwidth at small Y (Y = +-0.27) (GHz) | | 17.7 | 13.7 | 18.5 | 23.6 |
-| peaking at small Y (dB) | | 0.22 | 0.10 | 0.53 | 0.39 |
+| X port, least Re(Zin) differential, 10 MHz-100 GHz (Ohm) | > -200 with the source | +238 | +260 | +259 | +219 |
+| X port, least Re(Zin) a pin, common mode (Ohm) | > -100 with the source | -42 | -35 | -5 | -23 |
+| bandwidth at small Y (Y = +-0.27) (GHz) | | 16.3 | 12.8 | 17.0 | 21.3 |
+| peaking at small Y (dB) | | 0.23 | 0.12 | 0.51 | 0.35 |
+| the core's wiring: phi_E - phi_B (mV, layout/core.py's print, tt) | <= 0.5 | 0.317 | | | |
+| the core's wiring: systematic offset (% FS, layout/core.py's print, tt) | <= 0.05 | 0.0000 | | | |
 
-Margins: every row keeps 20 % of its limit but power (7.5 %, the cost of linearity to full
-scale) and offset under mismatch (25 % at its worse side). At the crossings of the ranges
-(outside CI, docs/crossings.md) no row misses; flat response misses its aim at two crossings
-(1.09 dB at ss with bcs passives, hot; 1.28 dB at ff with wcs passives, cold).
+Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
+scale) and offset under mismatch (17.4 % at its worse side; design notes). At the crossings of
+the ranges (outside CI, docs/crossings.md) no binding row misses; flat response misses its aim
+at two crossings (1.23 dB at ss with bcs passives, hot, and at ff with wcs passives, cold), and
+bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
 
 ## Scale factor over the corners, and why
 
-Z = k X Y with k (the dc bench's least-squares scale) 1.015 at tt, 0.888 at slow_hot, 0.992
-at slow_cold and 1.163 at fast_cold (extracted). The output at full scale is about
+Z = k X Y with k (the dc bench's least-squares scale) 1.014 at tt, 0.888 at slow_hot, 0.991
+at slow_cold and 1.161 at fast_cold (extracted). The output at full scale is about
 2 I_E u_x u_y R_L, where u_x and u_y are the converters' current splits. The tails are set by
 the external 100 uA reference through sg13_hv mirrors and hardly move; the load R_L follows
 the kit's rppd sheet resistance (-10 % at bcs, +10 % at wcs), and the converters' degeneration,
@@ -114,27 +141,40 @@ gamma1 and gamma2 (section III). It fits V = p0 + p1 2 atanh(u) + p2 u to each c
 (p1 = n kT/q, p2 = I_T (R + r_e + R_s/(beta + 1))), solves the loop equation with each device's
 own ohmic resistance (section IV, eq. 20), adds the loads and followers, and takes nl by the dc
 bench's definition. In the same command it runs the whole circuit on the same fourteen curves.
+It also reads the drawn core's wiring resistances (build/gds/pasq_core.wiring.json, from
+layout/core.py: each device's mean emitter and base wiring resistance, which the extraction
+leaves out) and prints the same figures with them added to each device's own (the *_wired_*
+figures); `--schematic` runs it on the schematic, before a layout.
 
 | corner | nl_model_pct (model) | nl_tran_pct (extracted) | nl_err_pts | scale, model | gamma1, gamma2 |
 |---|---|---|---|---|---|
 | tt | 0.281 | 0.288 | 0.007 | 1.021 | 1.000, 1.000 |
 | slow_hot | 0.193 | 0.196 | 0.003 | 0.895 | 1.000, 1.000 |
 | slow_cold | 0.171 | 0.175 | 0.004 | 0.996 | 1.000, 1.000 |
-| fast_cold | 0.433 | 0.440 | 0.007 | 1.165 | 1.000, 1.000 |
+| fast_cold | 0.433 | 0.420 | 0.013 | 1.165 | 1.000, 1.000 |
 
-At tt the model gives phi_E = 5.34 mV and phi_B = 5.37 mV (Kq/Kd = I_E/I_B puts them equal),
-an ohmic term of 0.012 % FS by eq. 28, and a converter fit that holds to 0.002 % of its range;
-the X converter's residue is the largest part of nl, as the dc bench's cx_pct shows.
+| corner | phi_E, phi_B (mV), devices alone | the same with the drawn wiring | ohmic term dr (% FS), alone / wired | nl with the wiring (% FS) |
+|---|---|---|---|---|
+| tt | 5.339, 5.372 | 6.645, 6.602 | 0.012 / 0.016 | 0.281 |
+| slow_hot | 6.816, 6.860 | 8.163, 8.080 | 0.014 / 0.026 | 0.192 |
+| slow_cold | 7.197, 7.229 | 8.490, 8.447 | 0.016 / 0.021 | 0.171 |
+| fast_cold | 3.758, 3.783 | 5.047, 5.021 | 0.012 / 0.013 | 0.417 |
+
+Kq/Kd = I_E/I_B puts phi_E and phi_B equal, and the drawn wiring keeps them within 0.09 mV
+(Gilbert, section IV, eq. 28: no ohmic distortion when they are equal); the wiring's
+systematic offset in the model is zero at every corner. The converter fit holds to 0.003 % of
+its range; the X converter's residue is the largest part of nl, as the dc bench's cx_pct shows.
 
 The model's bandwidth estimate (poles of the diode and collector nodes, the X emitters' zero
 from C_Z against R_X and its pole, the input and the followers; section VII) is printed as
-bw_model_ghz beside the ac bench's bw_ghz: 23.7 / 18.1 / 25.5 / 33.1 GHz at tt / slow_hot /
-slow_cold / fast_cold against the ac bench's 17.7 / 13.7 / 18.5 / 23.6 GHz. Its collector-node
-pole, the one that limits, is 11.3 GHz at tt against the ac bench's cnode_ghz 11.5. The
+bw_model_ghz beside the ac bench's bw_ghz: 22.5 / 17.3 / 24.3 / 31.4 GHz at tt / slow_hot /
+slow_cold / fast_cold against the ac bench's 16.3 / 12.8 / 17.0 / 21.3 GHz. Its collector-node
+pole, the one that limits, is 10.0 GHz at tt against the ac bench's cnode_ghz 10.3. The
 estimate runs high because it takes each node as one pole and leaves out the HBTs' excess
 phase; it is a guide to which node limits, not a figure of the specification.
 
-Records too long for CI come from the model: `make model-records` (docs/model-records.md): at
+Records too long for CI come from the model: `make model-records` (docs/model-records.md, a run
+on the first drawn core named there): at
 tt, nl over +-1.0 FS on a fine grid is 0.90 % FS and over +-1.25 FS 4.8 % FS (the converters
 saturating), and Z - k X Y stays within 0.53 % FS over |X|, |Y| <= 0.8 (model).
 
@@ -142,34 +182,40 @@ saturating), and Z - k X Y stays within 0.53 % FS over |X|, |Y| <= 0.8 (model).
 
 | fault (tests/faults/) | the slip | row it fails (the CI run) | what the model sees (model bench at tt on a patched copy) |
 |---|---|---|---|
-| diode_short | the dn diode drawn and netlisted with 8 units, not 12 (LVS still matches) | nl: 2.39 to 4.14 % FS over the four corners (4.14 at fast_cold) | gamma1 = gamma2 = 1.50 |
-| xtail_half | the X tail's mirror with 24 fingers, sized for one side's 1.2 mA | nl: 4.56 to 10.96 % FS over the four corners (10.96 at fast_cold) | I_tx 1.2 mA, phi_B 2.76 mV against phi_E 5.34 mV |
+| diode_short | the dn diode drawn and netlisted with 8 units, not 12 (LVS still matches) | nl: 2.38 to 4.11 % FS over the four corners (4.11 at fast_cold) | gamma1 = gamma2 = 1.50 (an earlier run, design notes) |
+| xtail_half | the X tail's mirror with 24 fingers, sized for one side's 1.2 mA | nl: 4.56 to 10.94 % FS over the four corners (10.94 at fast_cold) | I_tx 1.2 mA, phi_B 2.76 mV against phi_E 5.34 mV (an earlier run, design notes) |
 | core_strap (pasq_core.toml) | a quad unit loses its emitter strap | lvs | |
+| tails_ytrack (pasq_tails.toml) | a Y mirror finger's drain dropped on the other Y track (38 and 34 fingers) | lvs | |
+| out_crossover (pasq_out.toml) | the Via2 array of cp's crossover left out: four cp strips hang loose | lvs | |
+| macro_ex_via (pasq_macro.toml) | the Via2 stack of the macro's ex wire left out: the X tail no longer reaches R_X's centre | lvs | |
 
 ## Noise (estimates from .noise)
 
 Every figure here is an estimate from ngspice .noise, small-signal at X = 0, with the
 fixture's source, load and reference resistors noisy: `signoff sim signoff/pasq.toml noise
---corner C --samples 0`, pasq_core its extracted layout, run on commit 49de7af, whose circuit
-this datasheet's commit does not change. First,
+--corner C --samples 0`, the three drawn blocks extracted, run on 2026-12-24 on commit
+746b79a's design with measure/noise.py as committed after it (which classes the extracted
+output stage's devices by their nets). First,
 the kit's rppd does make thermal noise in .noise: one R_L strip (597 Ohm at tt) gives
 3.146 nV/sqrt(Hz) against sqrt(4kTR) = 3.146 nV/sqrt(Hz) (ratio 1.000 at tt and at slow_hot;
 `signoff sim signoff/pasq.toml rnoise --corner tt --samples 0`). Both decks use Sparse 1.3:
-ngspice 45 refuses .noise under KLU.
+ngspice 45 refuses .noise under KLU (the rnoise figures are from a run on the first drawn core;
+the bench holds one strip in its own deck).
 
 | estimate from .noise | tt | slow_hot |
 |---|---|---|
-| output noise density at 1 GHz, Y = +1 / -1 / 0 (nV/sqrt(Hz), differential) | 5.11 / 5.11 / 3.49 | 5.37 / 5.37 / 3.89 |
-| output noise 10 MHz-8 GHz, Y = +1 / -1 / 0 (uV rms) | 426 / 426 / 293 | 435 / 435 / 319 |
-| X-referred at 1 GHz, Y = +-1 (nV/sqrt(Hz), at the X source) | 17.9 | 21.3 |
-| X-referred 10 MHz-8 GHz, Y = +-1 (mV rms) | 1.47 | 1.72 |
-| X-referred at Y = 0, through the Y = +1 gain (nV/sqrt(Hz) at 1 GHz; mV rms) | 12.2; 1.01 | 15.4; 1.26 |
-| SNR of a full-scale output sine (141 mV rms) against the band's noise, Y = +1 (dB) | 50.4 | 50.2 |
+| output noise density at 1 GHz, Y = +1 / -1 / 0 (nV/sqrt(Hz), differential) | 5.11 / 5.11 / 3.49 | 5.36 / 5.36 / 3.88 |
+| output noise 10 MHz-8 GHz, Y = +1 / -1 / 0 (uV rms) | 421 / 420 / 290 | 429 / 428 / 315 |
+| X-referred at 1 GHz, Y = +-1 (nV/sqrt(Hz), at the X source) | 17.9 | 21.2 |
+| X-referred 10 MHz-8 GHz, Y = +-1 (mV rms) | 1.45 | 1.70 |
+| X-referred at Y = 0, through the Y = +1 gain (nV/sqrt(Hz) at 1 GHz; mV rms) | 12.2; 1.00 | 15.4; 1.25 |
+| SNR of a full-scale output sine (141 mV rms) against the band's noise, Y = +1 (dB) | 50.5 | 50.4 |
 
-At Y = +-1 the diode pair (39 % of the output noise power at tt) and the quad (37 %) set the
+At Y = +-1 the diode pair (38.5 % of the output noise power at tt) and the quad (37.2 %) set the
 floor: the linearizing diodes divide X by u = I_B R_X / (kT/q), about 26, so their shot noise
-counts at X multiplied by u. The loads R_L give 9 %, the followers 4 %, R_B 4 %, R_X 3 %. At
-Y = 0 the quad (69 %) and R_L (19 %) remain. Noise that enters through Y reaches the output only
+counts at X multiplied by u. The loads R_L give 8.8 %, the followers 4.3 %, R_B 4.0 %, R_X
+2.7 %, R_O 1.8 %, R_F and R_CM nothing (common mode). At Y = 0 the quad (68 %), R_L (19 %) and
+the followers (9 %) remain. Noise that enters through Y reaches the output only
 multiplied by an X signal and is not in these figures. ngspice 45's per-device totals for the
 kit's OSDI resistors are wrong (they sum past the total); the shares above split the OSDI
 devices' remainder by their input-referred totals, and were checked by making one resistor
@@ -177,8 +223,9 @@ group noiseless at a time (design notes).
 
 ## Thermal tail
 
-The npn13G2 model self-heats. At fast_cold the X gain at Y = +1 rises 0.029 dB from 10 MHz
-to 50 MHz (the ac bench's xgain, extracted, the CI run): (0.031 dB at 100 MHz, 0.044 dB at 1 GHz). The units' junction temperature follows
+The npn13G2 model self-heats. At fast_cold the X gain at Y = +1 rises 0.018 dB from 10 MHz
+to 50 MHz (the ac bench's xgain.dat, extracted, the CI run): 0.019 dB at 100 MHz, 0.034 dB at
+1 GHz. The units' junction temperature follows
 the signal current below a few tens of MHz and the gain follows it, so the low-frequency gain
 sits on a small slow step. An equalizer adapting its taps sees it as a gain error of that size
 below ~50 MHz; Gilbert's section VI gives the cure that PASQ keeps: equal dissipation in the
@@ -193,8 +240,8 @@ inner and outer pairs at balance.
   needs no start-up.
 - **A stack sized by the npn13G2's 1.5 V collector-emitter limit**: diodes at VCC, the quad's
   collectors one load drop below it, the loads dropping at least 0.45 V, the X common mode set
-  high (VCC - 0.95 V) and Y at VCC - 1.49 V, so that no HBT sees more than 1.405 V at any
-  corner, supply and temperature end (vce_max).
+  high (VCC - 0.95 V) and Y at VCC - 1.49 V, so that no HBT sees more than 1.421 V at any
+  corner, supply and temperature end, the reference off included (vce_max).
 - **Inverted diodes with their anodes at VCC** (Gilbert's Fig. 8, the "inverted" pair): the X
   pair's collectors pull the diodes' cathodes, so the quad's bases sit a Vbe under VCC with no
   bias network, and the quad copies the inverted ratio of the X currents.
@@ -207,6 +254,13 @@ inner and outer pairs at balance.
 - **The followers' level shift**: the followers' collectors sit one Vbe under VCC (a
   diode-connected npn13G2, bypassed), so that a follower's Vce is about the load drop with or
   without a load; with its collector at VCC an open output reached 1.57 V.
+- **R_F, from the load node to the followers' level shift**: a load drop that the output loads'
+  current keeps whether or not the tails run, so that the quad stays under 1.5 V with the
+  reference off or low (1.421 V worst, extracted; without it 1.535 V).
+- **Wiring matched as well as devices**: the quad's emitters return on TopMetal2 bars tapped at
+  their centre and its bases are sensed on tracks that carry base current only, so that the
+  wiring adds alike to phi_E and phi_B (0.317 mV apart, layout/core.py's print) and gives no
+  systematic offset; a width sized for current is not one sized for matching.
 - **rppd loads split into R_CM and R_L**: R_CM carries the whole quad current and sets the
   common drop, R_L only the signal, so the loads' mismatch gives only 0.13 V x dR/R of offset.
 - **Common-centroid units with equal emitter and base resistance ratios by geometry**: every
@@ -226,16 +280,19 @@ inner and outer pairs at balance.
 
 ## Curves
 
-Made by `make plots` from the sign-off run named in each plot's footnote (extracted core): the CI
-run on commit bfe8550, which gave every row the figure of the run named above.
+Made by `make plots` from the sign-off run named in each plot's footnote (extracted; the
+footnote's "extracted core" is the three drawn blocks extracted): the CI run on commit 746b79a
+named above, on its clean clone; the layout pictures by `make layout-png` from the same commit.
 
 - Transfer curves at the seven Y values (tt): docs/plots/transfer.png
 - Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt): docs/plots/slope.png
 - X response at Y = +-1 at each corner: docs/plots/xresponse.png
 - Output offset of the 30 mismatch samples (tt): docs/plots/offset.png
-- The drawn core, 67.0 x 181.8 um: docs/core-layout.png
+- The drawn core, 67.0 x 170.5 um: docs/core-layout.png
+- The macro, 166.1 x 244.6 um: docs/pasq-layout.png
 
 ![transfer](plots/transfer.png)
 ![slope](plots/slope.png)
 ![X response](plots/xresponse.png)
 ![offset](plots/offset.png)
+![macro](pasq-layout.png)

@@ -267,3 +267,121 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   makes 0 exact.
 - Vectors made with `let` inside an analysis's plot are gone once the next analysis runs: the ac
   bench keeps its per-Y results in vectors made before the first analysis.
+
+## The core's wiring broke phi_E = phi_B, and its emitter-node buses gave an offset
+- Failure (design review, "Review of the drawn core", C1 and C3; the review's figures, read
+  from the first drawn core's stretches with the kit's sheet resistances, nothing simulated):
+  each quad column's Metal5 emitter track was tapered to the current-density limit, so every
+  unit pitch dropped ~1.4 mV and units sat 1.4-6.7 mV above their bus; the wiring added ~8 mV
+  to phi_E and ~0.5 mV to phi_B, an ohmic error of ~0.5 % FS by the model's loop equation
+  against Gilbert's condition phi_E = phi_B (section IV, eq. 28). On the qa and qb buses Q1's
+  landings sat 0.88 mV above the Y collector taps, Q2's 0.59, Q3's 0.33, Q4's 0.11: 0.32 % FS
+  of systematic offset, since Q1 and Q3 both collect at cp.
+- Cause: widths sized for electromigration, not for matching; the quad's bases sensed the diode
+  net where diode current flowed; the Y collectors tapped each bus at one end.
+- Fix (layout/core.py, its header says how): one strap pattern for every unit, quad and diode
+  alike; the quad's emitters on a 3 um TopMetal2 strip a column (0.026 Ohm a pitch) to a bar that
+  joins each pair's two columns, the Y collector tapping the bar's centre, equally far from both
+  devices; the quad's bases on a Metal4 track a column that carries base current only, landing
+  at the top of its column's diode strip (Kelvin sensing); each column's diodes feeding their
+  own X unit, so the strips' ties carry only bleed and base current; the diodes' base and
+  collector trunks joined only at the vcc pin; every wire 10 % over its largest DC current
+  (kit.ALLOW; the review's C5 found tracks exactly at the limit).
+- Figures (layout/core.py's print in `make gds`: each net's drawn stretches solved at X = Y = 0,
+  tt, the kit's typical sheet and via resistances; not extracted, since the extraction gives the
+  HBTs' nets no resistance): phi_E of the wiring 1.526 mV, phi_B 1.209 mV, difference 0.317 mV
+  (aim 0.5; the review's first core ~7.5); each quad device 0.350 Ohm of emitter and 7.49 Ohm of
+  base wiring, all four alike; diodes 0.381 Ohm; largest unit-current spread 0.68 % (the X
+  pair; the quad 0.09 %); wiring offset 0.0000 % FS (aim 0.05; the review's first core 0.32).
+  The model with these resistances (`signoff sim signoff/pasq.toml model --corner tt --samples
+  0`, 2026-12-24, block runs on the extracted blocks):
+  phi_E 6.645 mV, phi_B 6.602 mV with the wiring (5.339 / 5.372 without), ohmic term
+  dr_wired_model_pct 0.016 % FS, nl 0.2810 % FS with the wiring against 0.2811 without.
+- Trade: the Kelvin base tracks and the TopMetal2 strips add wiring capacitance. The core's
+  extracted wiring capacitance rose from 386.8 to 458.6 fF (the sum over its nets, signoff
+  extract); at tt the X bandwidth went from 17.7 GHz (the CI run on commit 839e00d: the first
+  core extracted, the output stage a schematic with wire estimates) to 16.25 GHz (all three
+  blocks drawn and extracted, so not the core's wiring alone), dnode_ghz from 19.7 to 18.9 GHz (`signoff sim signoff/pasq.toml
+  ac --corner tt --samples 0`, 2026-12-24), within the row's 8 GHz and the stretch row's 12 GHz at every corner (README).
+  The core became 67.0 x 170.5 um (was 67.0 x 181.8).
+
+## The quad passed 1.5 V with the reference current off or low
+- Failure (design review, "Review of the drawn core", C2; the review's operating-point deck at
+  slow_cold, X = Y = 0): 1.529 V with the reference source off, 1.535 V at ~5 uA, 1.501 V at
+  ~14 uA, 1.487 V with the pin open. A supply ramp ahead of the reference, or a tap of the
+  equalizer switched off by its reference, is in this state.
+- Cause: the load drop is the quad's own current through R_CM and R_L; with the tails off it
+  vanishes, and the quad's Vce is Vbe_d + Vbe_q at bleed current.
+- Fix: R_F, an rppd from the load node vl to the followers' collector node fc (circuit/
+  pasq_out.sp). The 1 kOhm output loads draw ~2 mA a side through the followers whatever the
+  tails do, and R_F takes part of it through R_CM: a drop that needs no tail. The dc bench
+  holds the review's cases as points (reference 0, 5, 14, 50 uA behind its 1 MOhm, then the pin
+  open, at both supply and both temperature ends), kept out of the fits, and prints their worst
+  Vce as vce_lowref_v; they count in the row vce_max. benches/ramp.sp (outside CI) ramps the
+  supply from 0 to 3.465 V with the reference arriving late.
+- Attempts (each worst Vce over the low-reference points, slow_cold): without R_F 1.535 V
+  (schematic); R_F 1.5 kOhm 1.457 V (dc bench on the extracted core of the time), and the ramp
+  bench at slow_cold 1.446 V at its worst, 1.321 V at its end; R_F 1 kOhm 1.421 V (dc bench,
+  schematic core, on a copy). Kept: 1 kOhm. In operation it carries ~0.2 mA (34 mV more drop
+  at slow_cold) and no power of its own, since the current is the followers'.
+- What R_F can't hold: with the outputs open and the reference off, no load current flows, R_F
+  carries nothing, and the quad goes back to Vbe_d + Vbe_q at bleed current. The open bench
+  prints that state (vce_lowref_open_v, docs/crossings.md); it is outside the specification's
+  rows (which hold the outputs loaded) and is written in the datasheet's operating conditions.
+
+## The output stage's first cut loaded the collector nodes
+- Failure: the first cut of layout/out.py extracted 36 fF on cp (signoff extract, pasq_out
+  alone); cp and cn set the X bandwidth with R_L.
+- Fix: the stage's collector-node metal cut to what layout/out.py's header now describes: one
+  0.3 um base feed along the boundary between the two follower rows, each column's base track
+  joining just its two units and none under the fc bus; cp and cn metal 1 um apart on a side
+  (the cp-cn capacitance counts twice in the differential signal); the links that cross the
+  other bus 0.6 um. Extracted: 28.3 fF on cp (pasq_out alone), cn its mirror image. Row bw on
+  the extracted stage (signoff/pasq_out.toml, the CI run on commit 746b79a): 23.06 / 17.29 /
+  32.13 GHz at tt / slow_hot / fast_cold.
+
+## The macro: the collector nodes as mirror images, and what the inter-block wiring costs
+- layout/pasq.py places the stage right of the core, mirrored about the core's axis, so that cp
+  and cn run from the core's right edge to the stage's left edge on Metal3 as mirror images
+  (0.830 Ohm each, no via, no crossover), and the tails under the core with tx under ex. The
+  wires between blocks that carry tail currents (ey1, ey2, eo1, eo2) differ in length (197.6 /
+  167.4 um, 235.8 / 219.1 um, printed by `make gds`); they are in series with the tails'
+  current sources, so their resistance changes no current, only headroom (the tails'
+  compliance is in docs/crossings.md).
+- The extracted macro (signoff/pasq_macro.toml, the whole drawn cell's extraction in the
+  fixture; the CI run on commit 746b79a) gives bw 15.87 / 12.50 / 20.73 GHz at tt / slow_hot /
+  fast_cold against the blocks' 16.25 / 12.80 / 21.26 GHz with ideal wires between them (the
+  same run's signoff/pasq.toml) and 16.25 GHz at tt (`signoff sim signoff/pasq.toml ac --corner tt
+  --samples 0`, 2026-12-24): the wiring between the blocks, mostly cp and cn, costs ~0.4 GHz at
+  tt; flat_db 0.19 / 0.65 / 0.29 dB (aim 1.0).
+
+## Offset under mismatch kept less margin with the whole cell drawn
+- Seen: offset_mismatch, 30 seeded samples at tt, -2.48 / +2.29 % FS (the CI run on commit
+  746b79a: three drawn blocks extracted) against -2.18 / +2.24 % FS (the CI run on commit
+  839e00d: the first drawn core, the other blocks schematics). The limit (+-3 % FS) holds; the
+  20 % margin aim (2.4 % FS) misses by 0.08 % FS at the negative side.
+- Cause, as far as the runs show: the samples' standard deviation rose from 0.74 to 0.80 % FS and
+  their mean moved from +0.03 to -0.09 % FS. From 30 samples a standard deviation is known to
+  about 13 % and a mean to about 0.15 % FS, so the change is within what the run resolves; the
+  wiring's own systematic offset is 0.0000 % FS (layout/core.py's print). No design change was
+  made for it: Kq went to 18 for this row once (above), and the next step, larger quad units
+  or more of them, costs the collector-node pole that bw_stretch now keeps with 4 % to spare.
+
+## The outputs open with the reference off: R_F holds nothing (pending)
+- Seen: benches/open.sp (1 MOhm loads) with the reference off, at 5 uA or the pin open:
+  vce_lowref_open_v 1.545 V at slow_cold and 1.531 V at fast_cold (`signoff sim
+  crossings/crossings.toml open --corner slow_cold --samples 0`, 2026-12-24, extracted blocks).
+- Cause: R_F's drop is the output loads' current; open outputs draw none, and the tails, which
+  would set the other drop, are off. The quad's Vce is Vbe_d + Vbe_q at bleed current, as on the
+  first circuit.
+- Mends weighed, none built: a resistor from the load node to gnd or larger bleeds (~0.3 mA for
+  the ~50 mV needed at slow_cold, ~1 mW always, leaving power 5 % of margin); a clamp on the
+  load node that the tails' bias turns off (an sg13_hv NMOS from vl to gnd, its gate held low
+  by an inverter on the mirror gate b, ~3 uA when the reference runs): no power in operation, a
+  new device group in pasq_out and its layout. The state is outside the specification's rows,
+  which hold the outputs loaded; it stands in signoff/pending (open-output-reference-off) and
+  the datasheet's operating conditions name it.
+- With the output stage extracted, measure/noise.py put R_L, the followers and R_O in "other":
+  the extraction numbers pasq_out's devices (X0, X1, ...), and the script knew them by their
+  schematic names. It now classes them by model and nets, as it does the extracted core's, and
+  fails on a device of the stage that fits no block (tests/test_noise.py).
