@@ -66,7 +66,7 @@ build/signoff/*/spec/ and the benches' logs there. All five configurations end S
 | signoff/pasq_core.toml (analog) | DRC, LVS, extraction and bw of the core; fault core_strap | DRC zero, LVS match, bw 18.41 / 14.42 / 24.31 GHz (tt / slow_hot / fast_cold), 11,426 um2, fault caught by LVS: SIGNOFF PASS |
 | signoff/pasq_tails.toml (analog) | the same for the tails, with the row function; fault tails_ytrack | function 0.15 / 3.79 / 4.65 % FS, 6,537 um2, fault caught by LVS: SIGNOFF PASS |
 | signoff/pasq_out.toml (analog) | the same for the output stage, with the row bw; fault out_crossover | bw 23.06 / 17.29 / 32.13 GHz, 5,135 um2, fault caught by LVS: SIGNOFF PASS |
-| signoff/pasq_macro.toml (analog) | the whole macro: DRC, LVS against circuit/pasq.sp, its extraction (the wiring between the blocks included) in the fixture for the row bw; fault macro_ex_via | bw 15.87 / 12.50 / 20.73 GHz, flat_db 0.19 / 0.65 / 0.29 dB, 40,610 um2, fault caught by LVS: SIGNOFF PASS |
+| signoff/pasq_macro.toml (analog) | the whole macro: DRC, LVS against circuit/pasq.sp, its extraction (the wiring between the blocks included) in the fixture for the row bw; fault macro_ex_via | bw 15.87 / 12.50 / 20.73 GHz, flat_db 0.19 / 0.65 / 0.29 dB, 40,610 um2, fault caught by LVS: SIGNOFF PASS; outside CI, tt without mismatch: in-phase feedthrough 0.0044 %, function error 0.11 % FS on the macro (design notes) |
 
 The rows, from signoff/pasq.toml (the source column: "extracted" is the three drawn blocks'
 extractions):
@@ -134,8 +134,9 @@ the macro's DRC and LVS, extracts them, and holds each figure to the specificati
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
 failed stands in signoff/pending.
 
-- While designing: `make sim BENCH=fn CORNER=tt` (one bench at one corner with its 30 mismatch
-  samples where the bench has them; needs the tools below and builds the layouts first), and
+- While designing: `make sim BENCH=fn CORNER=tt` (one bench at one corner; it needs the tools
+  below and builds the layouts first; `signoff sim signoff/pasq.toml BENCH --corner C --samples
+  0` runs a bench without mismatch samples), and
   `make test` (pytest; needs python3 with numpy, scipy and pytest).
 - Test command (what CI runs, after installing what it uses): `make test signoff`
   - `make test`: pytest on the measurement scripts (measure/transfer.py, measure/response.py,

@@ -25,6 +25,7 @@ build/signoff/*/spec/.
 | metals | Metal1 to TopMetal2; the vcc and gnd straps on TopMetal2 along the top and bottom edges |
 | pins | xp xn yp yn iref on the left edge, outp outn on the right edge (labelled on their metal), vcc and gnd the straps |
 | sign-off | DRC zero errors, LVS match against circuit/pasq.sp, row bw on its extraction: 15.87 / 12.50 / 20.73 GHz at tt / slow_hot / fast_cold, flat_db 0.19 / 0.65 / 0.29 dB; a planted layout fault caught (signoff/pasq_macro.toml, SIGNOFF PASS) |
+| outside CI, tt, no mismatch | the whole drawn cell's extraction in the ft and fn benches (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn; 2026-12-24, commit 895b5ac's design): in-phase feedthrough 0.0044 % (0.0038 % on the three blocks with ideal wires between them), function error 0.11 % FS (0.08), power 33.1 mW (33.1) |
 | picture | docs/pasq-layout.png |
 
 ## Pins

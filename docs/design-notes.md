@@ -354,6 +354,13 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   same run's signoff/pasq.toml) and 16.25 GHz at tt (`signoff sim signoff/pasq.toml ac --corner tt
   --samples 0`, 2026-12-24): the wiring between the blocks, mostly cp and cn, costs ~0.4 GHz at
   tt; flat_db 0.19 / 0.65 / 0.29 dB (aim 1.0).
+- The rows other than bw run on the three blocks' extractions (a flat extraction of the macro
+  has none of the hierarchical nodes that the dc bench's probes, the model's block runs and the
+  noise post read). The extraction holds capacitance only, so the wiring between the blocks
+  changes no DC figure; its AC part was run on the macro at tt without mismatch
+  (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn, 2026-12-24):
+  in-phase feedthrough 0.0044 % against 0.0038 % on the blocks with ideal wires (the same
+  command on signoff/pasq.toml), function error 0.11 % FS against 0.08, power 33.1 mW both.
 
 ## Offset under mismatch kept less margin with the whole cell drawn
 - Seen: offset_mismatch, 30 seeded samples at tt, -2.48 / +2.29 % FS (the CI run on commit
