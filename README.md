@@ -56,9 +56,11 @@ its metal in the top cell pasq.
 ## Results
 
 Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 746b79a (later commits change only documents, the outside-CI open bench and the pending
-list), 2026-12-24, 1885 s for test and sign-off on this 8-core machine, read from
-build/signoff/*/spec/ and the benches' logs there. All five configurations end SIGNOFF PASS:
+commit 746b79a, 2026-12-24, 1885 s for test and sign-off on this 8-core machine, read from
+build/signoff/*/spec/ and the benches' logs there. The same command on a clean clone of commit
+fced9a6 (later work: documents, the outside-CI benches, the noise post, a refactor of the
+model's file reading) took 2067 s and gave the same value in every configuration's
+values.csv and the same fault figures. All five configurations end SIGNOFF PASS:
 
 | configuration | what it judges | result |
 |---|---|---|

@@ -6,7 +6,8 @@ status now. "Extracted" means the three drawn blocks' extracted netlists (capaci
 joined by circuit/pasq.sp, as signoff/pasq.toml runs them; "the macro" is the whole drawn cell's
 extraction in signoff/pasq_macro.toml. "The CI run" is `bash .ci/run` on a clean clone of
 commit 746b79a, 2026-12-24, empty HOME, all five configurations SIGNOFF PASS (figures read from
-build/signoff/*/spec/ and the benches' logs). Crossing figures are in docs/crossings.md.
+build/signoff/*/spec/ and the benches' logs; the CI run on commit fced9a6 gave the same values).
+Crossing figures are in docs/crossings.md.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -28,4 +29,4 @@ build/signoff/*/spec/ and the benches' logs). Crossing figures are in docs/cross
 | C2 | the quad passes 1.5 V with the reference off or low | `dc` bench points with the reference at 0, 5, 14, 50 uA and the pin open at both supply and both temperature ends of every corner (row vce_max; vce_lowref_v printed); benches/ramp.sp at slow_cold and fast_cold, outside CI | mended by R_F (1 kOhm, vl to fc; three attempts in design notes): vce_lowref_v 1.421 V worst, extracted, the CI run; 1.431 V worst at the crossings; ramp 1.408 / 1.401 V at slow_cold / fast_cold. Not mended with the outputs also open: 1.545 V (open bench, slow_cold), pending open-output-reference-off |
 | C3 | the emitter-node buses give a 0.32 % FS systematic offset | layout/core.py prints the wiring offset at X = Y = 0 from its stretches (aim 0.05 % FS); the model prints offset_wired_pct | mended: the Y collectors tap each pair's bar at its centre; 0.0000 % FS printed (emitter drops alone 0.0000), model offset_wired_pct 0 at every corner (the CI run) |
 | C4 | two of the five blocks, and the cell, not drawn | layout/tails.py, layout/out.py, layout/pasq.py; signoff/pasq_tails.toml, pasq_out.toml, pasq_macro.toml (DRC, LVS, extraction, the locked row, a planted layout fault each); every row of signoff/pasq.toml on the three drawn blocks | done: all SIGNOFF PASS in the CI run; tails function 0.15 / 3.79 / 4.65 % FS, output stage bw 23.06 / 17.29 / 32.13 GHz, macro bw 15.87 / 12.50 / 20.73 GHz (tt / slow_hot / fast_cold), 166.1 x 244.6 um |
-| C5 | lesser: Cell untested; model without the wiring term; model not on the schematic; tails' ey pins at their buses' ends; ring bench not at ff_lovdd_hot; tracks at the current limit; power margin | tests/test_model.py tests Cell and its loop share (Z(0) = -0.19, common point u_x = 0.19); model/run.py's wiring term and `--schematic`; the core's ey1, ey2 feeds at each bar's centre on the arrays' axis; ring bench at ff_lovdd_hot (crossings); kit.ALLOW = 10 % on every wire and via of the four scripts; power | done but power: tests pass; the model runs on the schematic (`signoff sim signoff/pasq.toml model --schematic --samples 0 --corner tt`, 2026-12-24 on commit 746b79a's design: nl_err 0.007 points, nl 0.281 % FS model, 0.288 transistors); the ey feeds' two sides differ by 30 uV (layout/core.py's comment); the ring settles at ff_lovdd_hot; power keeps 8.1 % of its limit, under the 20 % aim (a trade in design notes) |
+| C5 | lesser: Cell untested; model without the wiring term; model not on the schematic; tails' ey pins at their buses' ends; ring bench not at ff_lovdd_hot; tracks at the current limit; power margin | tests/test_model.py tests Cell and its loop share (Z(0) = -0.19, common point u_x = 0.19); model/run.py's wiring term and `--schematic`; the tails' ty1, ty2 pins symmetric about the Y cascodes' axis (layout/tails.py) and the core's ey1, ey2 feeds at each bar's centre on the arrays' axis; ring bench at ff_lovdd_hot (crossings); kit.ALLOW = 10 % on every wire and via of the four scripts; power | done but power: tests pass; the model runs on the schematic (`signoff sim signoff/pasq.toml model --schematic --samples 0 --corner tt`, 2026-12-24 on commit 746b79a's design: nl_err 0.007 points, nl 0.281 % FS model, 0.288 transistors); the Y mirrors' source returns differ by 0.17 uV, ty1 - ty2 0.0001 % of the Y current (layout/tails.py's print in `make gds`), the core's ey feeds' two sides by 30 uV (layout/core.py's comment); the ring settles at ff_lovdd_hot; power keeps 8.1 % of its limit, under the 20 % aim (a trade in design notes) |
