@@ -62,6 +62,39 @@ def r_via(via, n):
     return RCUT[via] / n
 
 
+class Sized:
+    """One block's table of sized wires and via arrays: each checked against its largest DC
+    current with ALLOW (an AssertionError if it falls short), recorded, and printed."""
+
+    def __init__(self):
+        self.rows = []  # (net, what, layer or via level, mA, drawn um or cuts, needed um or cuts)
+
+    def wire(self, net, what, layer, i, w):
+        """A wire w um wide on layer for i mA; returns w."""
+        need = wid(i, layer)
+        assert w >= need - 1e-9, (net, what, w, need)
+        self.rows.append((net, what, layer, i, w, need))
+        return w
+
+    def cuts(self, net, what, via, i, n):
+        """n cuts of one via level for i mA; returns n."""
+        need = ncuts(i, via)
+        assert n >= need, (net, what, n, need)
+        self.rows.append((net, what, via, i, n, need))
+        return n
+
+    def print(self, title):
+        """One line for each kind of record (net, what, layer), at its least margin."""
+        print(title)
+        worst = {}
+        for row in self.rows:
+            key = row[:3]
+            if key not in worst or row[4] - row[5] < worst[key][4] - worst[key][5]:
+                worst[key] = row
+        for net, what, layer, i, w, need in worst.values():
+            print('  %-5s %-44s %-4s %5.2f mA  %6.2f >= %.2f' % (net, what, layer, i, w, need))
+
+
 class Draw:
     """One layout with one top cell, drawn in um."""
 

@@ -153,7 +153,7 @@ for sh in list(dum.shapes(d.ly.layer(6, 0)).each()):
         dum.shapes(d.ly.layer(8, 0)).insert(b.enlarged(50, 50))
 
 # ---- records: every sized stretch and via array, for the printed table and the sums ----
-WIRES = []   # (net, what, layer, mA, width, limit width)
+WIRES = kit.Sized()
 
 
 def wire(layer, x1, y1, x2, y2, i, net, what, cell=half, along=None):
@@ -162,10 +162,8 @@ def wire(layer, x1, y1, x2, y2, i, net, what, cell=half, along=None):
     dx, dy = abs(x2 - x1), abs(y2 - y1)
     along = along or ('x' if dx >= dy else 'y')
     length, w = (dx, dy) if along == 'x' else (dy, dx)
-    need = kit.wid(i, layer)
-    assert w >= need - 1e-9, (net, what, w, need)
+    WIRES.wire(net, what, layer, i, w)
     d.box(layer, x1, y1, x2, y2, cell=cell)
-    WIRES.append((net, what, layer, i, w, need))
     return kit.r_wire(layer, length, w)
 
 
@@ -177,8 +175,7 @@ def land(x, y, lo, hi, nx, ny, cell=half):
 
 def via(v, x, y, nx, ny, i, net, what, cell=half, pitch=None):
     """An nx x ny array of one via level for i mA; returns its resistance."""
-    n = nx * ny
-    assert n >= kit.ncuts(i, v), (net, what, n)
+    n = WIRES.cuts(net, what, v, i, nx * ny)
     if pitch is None:
         d.cuts(v, x, y, nx, ny, cell)
     else:  # wider pitch in x (V1.b1: arrays of more than 3 x 3 cuts)
@@ -187,7 +184,6 @@ def via(v, x, y, nx, ny, i, net, what, cell=half, pitch=None):
             for b in range(ny):
                 d.rect(v, x + (a - (nx - 1) / 2) * pitch, y + (b - (ny - 1) / 2) * kit.CUT[v][1],
                        size, size, cell)
-    WIRES.append((net, what, v, i, n, kit.ncuts(i, v)))
     return kit.r_via(v, n)
 
 
@@ -292,7 +288,7 @@ for (c, r), kind in units.items():
         d.box('M1', x - 1.925, y + 1.01, x + XC + 0.4, y + 1.01 + h, cell=half)
         d.box('M1', x - 1.925, y - 1.49, x - 1.45, y + 1.01 + h, cell=half)
         d.stack(x + XC, y + YC, 'M1', 'TM1', 2, 1, half)
-        WIRES.append(('vcc', 'diode unit, Via1..Via4', 'V1', I_DU, 2, kit.ncuts(I_DU)))
+        WIRES.cuts('vcc', 'diode unit, Via1..Via4', 'V1', I_DU, 2)
         via('V2', x, y - 0.01, 2, 2, I_DU, 'fc', 'diode emitter, Via2')
         d.rect('M3', x, y - 0.01, 0.8, 0.72, half)
         via('V3', x, y - 0.01, 2, 2, I_DU, 'fc', 'diode emitter, Via3')
@@ -304,7 +300,7 @@ for c in range(1, 7):
     if c <= 2:  # diode column: emitter track (M4) down to the fc bus
         wire('M4', x - 0.5, YFC - 0.5, x + 0.5, y3, 2 * I_DU, 'fc', 'diode emitter track')
         land(x, YFC, 'M4', 'M5', 2, 2)
-        WIRES.append(('fc', 'diode column onto the fc bus, Via4', 'V4', 2 * I_DU, 4, kit.ncuts(2 * I_DU)))
+        WIRES.cuts('fc', 'diode column onto the fc bus, Via4', 'V4', 2 * I_DU, 4)
         continue
     # follower column: emitter track on Metal2 from the row-2 unit's pad up to the eo bus
     r1 = wire('M2', x - 0.6, y2, x + 0.6, y3, I_FU, 'eo1', 'emitter track, row 2 to 3')
@@ -317,7 +313,7 @@ for c in range(1, 7):
     land(x + XB, YFEED, 'M3', 'M4', 2, 1)
     wire('M4', x + XC - 0.25, YFC - 0.4, x + XC + 0.25, y3 + YC, 2 * I_FU, 'fc', 'collector track')
     land(x + XC, YFC, 'M4', 'M5', 2, 2)
-    WIRES.append(('fc', 'collector track onto the fc bus, Via4', 'V4', 2 * I_FU, 4, kit.ncuts(2 * I_FU)))
+    WIRES.cuts('fc', 'collector track onto the fc bus, Via4', 'V4', 2 * I_FU, 4)
 
 # fc bus (M5) in row 1, over the diode and follower columns, and down into the MIM's bottom plate
 wire('M5', col_x(1) - 0.6, YFC - WFC / 2, col_x(6) + XC + 0.5, YFC + WFC / 2, I_LS, 'fc', 'fc bus')
@@ -348,8 +344,7 @@ for side, (xa, xb) in (('in', (XO - 2.43, XO - 0.07)), ('out', (XO + 4.07, XRIGH
     rb = kit.r_wire('M1', 1.2, 1.8)
     R['ro'].append(('R_O %s bar: Via1 array' % side, rv, 1.0))
     R['ro'].append(('R_O %s bar: Metal1 from a head' % side, rb, 1 / 3))
-    WIRES.append(('eo1' if side == 'in' else 'outp', 'R_O bar at a head (M1, 1.8 um pitch)', 'M1', I_RO, 1.8,
-                  kit.wid(I_RO, 'M1')))
+    WIRES.wire('eo1' if side == 'in' else 'outp', 'R_O bar at a head (M1, 1.8 um pitch)', 'M1', I_RO, 1.8)
 
 # ================= the top cell: the axis and the two halves =================
 d.place(half, 0, 0)
@@ -400,7 +395,7 @@ for s in (1, -1):
         d.box(m, XCM + 6.43, yc - 2.015, XCM + 7.43, yc + 2.015)
     for k in range(5):
         d.rect('TV1', XCM + 6.93, s * (0.915 + 0.84 * k), 0.42, 0.42)
-    WIRES.append(('vcc', 'R_CM vcc head, TopVia1', 'TV1', I_CM / 2, 5, kit.ncuts(I_CM / 2, 'TV1')))
+    WIRES.cuts('vcc', 'R_CM vcc head, TopVia1', 'TV1', I_CM / 2, 5)
 # R_F's fc head: 4 cuts a level up to Metal5, on to the MIM's bottom plate (Metal5)
 LF = float(RF['l'].rstrip('u'))  # R_F's body length along x
 via('V1', XF + LF + 0.28, 0, 1, 4, I_RF, 'fc', 'R_F fc head, Via1', top)
@@ -436,14 +431,7 @@ d.write('build/gds/pasq_out.gds')
 # ---- figures ----
 bb = top.dbbox()
 print('pasq_out: %.1f x %.1f um (%.0f um2)' % (bb.width(), bb.height(), bb.width() * bb.height()))
-print('wires and vias (mA with kit.ALLOW; drawn against needed, um or cuts):')
-seen = set()
-for net, what, layer, i, w, need in WIRES:
-    if (net, what, layer) in seen:
-        continue
-    seen.add((net, what, layer))
-    worst = min((x for x in WIRES if x[:3] == (net, what, layer)), key=lambda x: x[4] - x[5])
-    print('  %-5s %-44s %-4s %5.2f mA  %6.2f >= %.2f' % (net, what, layer, worst[3], worst[4], worst[5]))
+WIRES.print('wires and vias (mA with kit.ALLOW; drawn against needed, um or cuts):')
 
 
 def total(terms):

@@ -66,7 +66,7 @@ GAP = 9.0                  # between the core's bottom edge and the tails' top e
 XL, XR_PAD = -12.0, 10.0   # left boundary; right margin beyond the stage
 Y_TOP_GAP = 3.0            # between the highest block or route and the vcc strap
 W_STRAP = 3.0              # vcc and gnd straps, TopMetal2
-WIRES = []                 # (net, what, layer, mA, drawn um, needed um)
+WIRES = kit.Sized()        # every wire, checked against its current
 
 
 def read_block(name):
@@ -106,9 +106,7 @@ def pin(ports, net, k=0):
 
 def seg(layer, x1, y1, x2, y2, w, net, what, i):
     """A straight wire of width w from (x1, y1) to (x2, y2), run on w/2 past each end."""
-    need = kit.wid(i, layer)
-    assert w >= need - 1e-9, (net, what, w, need)
-    WIRES.append((net, what, layer, i, w, need))
+    WIRES.wire(net, what, layer, i, w)
     if abs(x1 - x2) < 1e-9:
         d.box(layer, x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
     else:
@@ -283,12 +281,7 @@ os.makedirs(GDS, exist_ok=True)
 d.write(os.path.join(GDS, 'pasq.gds'))
 bb = top.dbbox()
 print('pasq: %.1f x %.1f um (%.0f um2)' % (bb.width(), bb.height(), bb.width() * bb.height()))
-print('wires (mA with kit.ALLOW; drawn against needed, um):')
-seen = {}
-for net, what, layer, i, w, need in WIRES:
-    seen.setdefault((net, what), (layer, i, w, need))
-for (net, what), (layer, i, w, need) in seen.items():
-    print('  %-5s %-32s %-4s %5.2f mA  %5.2f >= %.2f' % (net, what, layer, i, w, need))
+WIRES.print('wires (mA with kit.ALLOW; drawn against needed, um):')
 print('cp, cn: %.3f / %.3f Ohm of Metal3 each, mirror images' % (res['cp'], res['cn']))
 print('ey1, ey2: %.1f / %.1f um; eo1, eo2: %.1f / %.1f um' % (ey_len['ey1'], ey_len['ey2'],
                                                               eo_len['eo1'], eo_len['eo2']))

@@ -79,7 +79,7 @@ GAP, GAPT = 1.0, 1.68             # between two islands; with a substrate tie be
 d = kit.Draw('pasq_tails')
 ly, top = d.ly, d.top
 GP, TGO = ly.layer(5, 0), ly.layer(44, 0)
-widths = []                       # (wire, mA, layer, drawn um, needed um), printed at the end
+widths = kit.Sized()              # every sized wire, printed at the end
 
 
 def poly(x1, y1, x2, y2):
@@ -93,11 +93,7 @@ def tgo(x1, y1, x2, y2):
 
 def sized(what, i, layer, w):
     """Record a wire's drawn width against kit.wid (its current with the 10 % allowance)."""
-    need = wid(i, layer)
-    assert w >= need - 1e-9, (what, w, need)
-    if what not in [row[0] for row in widths]:
-        widths.append((what, i, layer, w, need))
-    return w
+    return widths.wire('', what, layer, i, w)
 
 
 def ptap(x, y, h, up=None):
@@ -480,9 +476,7 @@ bb = top.dbbox()
 print('pasq_tails: %.2f x %.2f um = %.0f um2; gate area %.0f um2 (mirrors %.0f, cascodes %.0f)' % (
     bb.width(), bb.height(), bb.width() * bb.height(), sum(FING.values()) * (WM * LM + WC * LC),
     sum(FING.values()) * WM * LM, sum(FING.values()) * WC * LC))
-print('wires at full current (kit.wid, +10 %):')
-for w in widths:
-    print('  %-48s %5.2f mA  %-3s %6.2f um  (needs %.2f)' % w)
+widths.print('wires at full current (kit.wid, +10 %; drawn against needed, um):')
 vs = source_returns()
 ref = np.mean(vs['c'])
 print('source returns at full current (mean source potential of the fingers; current error '

@@ -437,12 +437,16 @@ def measure():
     i_e = 2 * (alpha * p['i_ty'] + p['i_bly'])
     phi_e = i_e * p['r_unit'] / p['n_q1']
     phi_b = i_b * p['r_unit'] * (1 / p['n_d1'] + 1 / p['n_d2']) / 2  # the diodes' mean
+
+    def dr(pe, pb):  # eq. 28's ohmic term at its peak, Y = 1, in % FS
+        return 100 * abs(pe - pb) / vt * 0.0962
+
     figures = [
         ('nl_model_pct', nl_m), ('nl_tran_pct', nl_t), ('nl_err_pts', abs(nl_m - nl_t)),
         ('nl_x_model_pct', nl_mx), ('nl_y_model_pct', nl_my),
         ('gamma1', p['gamma1']), ('gamma2', p['gamma2']),
         ('phi_e_mv', 1e3 * phi_e), ('phi_b_mv', 1e3 * phi_b),
-        ('dr_model_pct', 100 * abs(phi_e - phi_b) / vt * 0.0962),
+        ('dr_model_pct', dr(phi_e, phi_b)),
         ('x_fit_pct', 100 * fits['x'][3] / 2), ('y_fit_pct', 100 * fits['y'][3] / 2),
         ('scale_model', scale_m),
     ]
@@ -452,11 +456,11 @@ def measure():
         wired = gilbert.Cell(p, wiring)
         model['vod'] = np.array([wired.vod(x * vxfs, y * vyfs) for x, y in zip(d['xin'], d['yin'])])
         nl_w = peak_nl(model)[0]
-        phi_e_w = i_e * (p['r_unit'] / p['n_q1'] + sum(wiring[k] for k in ('q1', 'q2', 'q3', 'q4')) / 4)
-        phi_b_w = i_b * (p['r_unit'] * (1 / p['n_d1'] + 1 / p['n_d2']) / 2 + (wiring['d1'] + wiring['d2']) / 2)
+        phi_e_w = phi_e + i_e * sum(wiring[k] for k in ('q1', 'q2', 'q3', 'q4')) / 4
+        phi_b_w = phi_b + i_b * (wiring['d1'] + wiring['d2']) / 2
         figures += [
             ('nl_wired_model_pct', nl_w), ('phi_e_wired_mv', 1e3 * phi_e_w), ('phi_b_wired_mv', 1e3 * phi_b_w),
-            ('dr_wired_model_pct', 100 * abs(phi_e_w - phi_b_w) / vt * 0.0962),
+            ('dr_wired_model_pct', dr(phi_e_w, phi_b_w)),
             ('offset_wired_pct', 100 * (wired.vod(0.0, 0.0) - cell.vod(0.0, 0.0)) / FS_V),
         ]
     return figures

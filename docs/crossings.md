@@ -7,8 +7,9 @@ crossings/crossings.toml BENCH --corner CORNER --samples 0`, the runs that `make
 makes (here bench by bench, in parallel), logs in build/crossings/. For each crossing CORNER of
 crossings/crossings.toml: BENCH = dc (the core and the output stage, with the low-reference
 points), tails (the tail mirrors' block deck) and ac; the open-output bench at slow_cold and
-fast_cold (its reference-off section as in the commit after 746b79a, which mends an ngspice
-keyword in it); the supply ramp at slow_cold and fast_cold; and the ring bench at tt,
+fast_cold (its reference-off sweeps, the same X and Y points as with the reference on, run
+again on the bench as committed after 746b79a, which folds both into one loop: the same
+figures to 0.1 mV); the supply ramp at slow_cold and fast_cold; and the ring bench at tt,
 fast_cold and ff_lovdd_hot. Nothing here gates CI. Every block works at every crossing and no
 binding row misses. Marked: the aims that miss, the stretch row bw_stretch at one crossing, and
 one state outside the rows (the outputs open with the reference off), which stands in
