@@ -176,7 +176,7 @@ failed stands in signoff/pending.
 - layout/: one short klayout.db script a drawn block: core.py (the core, its wiring figures in
   build/gds/pasq_core.wiring.json), tails.py, out.py, and pasq.py (the macro, which reads the
   three blocks' GDS); kit.py (the kit's layers, rules, current limits, sheet and via
-  resistances and the drawing primitives the four share: wires sized for current, via stacks,
+  resistances and the drawing primitives the four share: the table of wires checked against their current, via stacks,
   pins); png.py (a picture of a GDS).
 - benches/: plain ngspice decks. fullscale.sp (the input full scales), fixture.sp (sources and
   loads of the specification, shared), dc.sp (rows nl, nl_mismatch, offset_mismatch, vce_max,
