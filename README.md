@@ -207,16 +207,16 @@ failed stands in signoff/pending.
 
 ## Not done yet
 
-signoff/pending holds three items, none a row of the specification: core-wire-resistance
+signoff/pending holds six items, none a binding row of the specification: core-wire-resistance
 (tool: the extraction gives the HBTs' nets no resistance, so the core's wiring resistance is
 simulated nowhere; layout/core.py's printed figures and the model's ohmic error with them stand
 in); ngspice-osdi-noise-summary (a find in ngspice 45's per-device noise summary, which
-measure/noise.py works round); and open-output-reference-off (with the outputs open and the
+measure/noise.py works round); open-output-reference-off (with the outputs open and the
 reference off the quad reaches 1.545 V at slow_cold, outside CI: R_F needs load current; a
-clamp that the tails' bias turns off is the mend not yet built). Open beyond them: the stretch
-row feedthrough_stretch (-40 dB) is missed (1.28 % against 1.0 %, it gates nothing); power keeps
-8.1 % of margin and offset_mismatch 17.4 %, short of the 20 % margin aim; flat_db misses its
-aim at two crossings and bw_stretch at one (docs/crossings.md); the model's bandwidth estimate
-runs above the ac bench's (datasheet); noise is an estimate from .noise, and noise entering
-through Y is not estimated. Later work is the four-tap equalizer built from this cell, with its
-weight-update loop.
+clamp that the tails' bias turns off is the mend not yet built); feedthrough-stretch (the
+stretch row, -40 dB, missed: 1.28 % against 1.0 %, it gates nothing); margin-aims (power keeps
+8.1 % of its limit and offset_mismatch 17.4 %, short of the 20 % margin aim); crossing-aims
+(flat_db at two crossings and bw_stretch at one, docs/crossings.md). Open beyond them: the
+model's bandwidth estimate runs above the ac bench's (datasheet); noise is an estimate from
+.noise, and noise entering through Y is not estimated. Later work is the four-tap equalizer
+built from this cell, with its weight-update loop.
