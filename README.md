@@ -59,7 +59,8 @@ Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean
 commit 746b79a, 2026-12-24, 1885 s for test and sign-off on this 8-core machine, read from
 build/signoff/*/spec/ and the benches' logs there. The same command on a clean clone of commit
 fced9a6 (later work: documents, the outside-CI benches, the noise post, a refactor of the
-model's file reading) took 2067 s and gave the same value in every configuration's
+model's file reading) took 2067 s, and on commit 4f584af (the layout scripts' shared wire table,
+GDS unchanged; the pending list) 2197 s; both gave the same value in every configuration's
 values.csv and the same fault figures. All five configurations end SIGNOFF PASS:
 
 | configuration | what it judges | result |

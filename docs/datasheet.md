@@ -14,7 +14,7 @@ the Python model of Gilbert's error terms (model/), with parameters from block r
 corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a line says
 otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit 746b79a
 (2026-12-24, empty HOME; 1885 s for test and sign-off on this 8-core machine), read from
-build/signoff/*/spec/; the CI run on commit fced9a6 (2067 s) gave the same values.
+build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197 s) gave the same values.
 
 ## The macro
 

@@ -6,7 +6,7 @@ status now. "Extracted" means the three drawn blocks' extracted netlists (capaci
 joined by circuit/pasq.sp, as signoff/pasq.toml runs them; "the macro" is the whole drawn cell's
 extraction in signoff/pasq_macro.toml. "The CI run" is `bash .ci/run` on a clean clone of
 commit 746b79a, 2026-12-24, empty HOME, all five configurations SIGNOFF PASS (figures read from
-build/signoff/*/spec/ and the benches' logs; the CI run on commit fced9a6 gave the same values).
+build/signoff/*/spec/ and the benches' logs; the CI runs on commits fced9a6 and 4f584af gave the same values).
 Crossing figures are in docs/crossings.md.
 
 | id | finding | covered by | status |
