@@ -7,11 +7,11 @@
 #   make gds                           build/gds/: pasq_core.gds (layout/core.py, with the core's
 #                                      wiring figures in pasq_core.wiring.json), pasq_tails.gds,
 #                                      pasq_out.gds and the macro pasq.gds (never committed)
-#   make layout-png                    docs/core-layout.png and docs/pasq-layout.png, the drawn
+#   make layout-png                    doc/core-layout.png and doc/pasq-layout.png, the drawn
 #                                      core and the macro
 #   make model-records                 the model's records outside CI (fine-grid linearity to
-#                                      +-1.25 FS, the error surface): docs/model-records.md
-#   make plots                         the datasheet's plots, docs/plots/*.png, from the last
+#                                      +-1.25 FS, the error surface): doc/model-records.md
+#   make plots                         the datasheet's plots, doc/plots/*.png, from the last
 #                                      sign-off run of signoff/pasq.toml, and the drawn core and macro
 #   make crossings                     each block's shortest bench at the range crossings, outside
 #                                      CI (crossings/crossings.toml; logs in build/crossings/)
@@ -46,16 +46,16 @@ gds:
 	$(PYTHON_EXE) layout/pasq.py
 
 layout-png: gds
-	$(PYTHON_EXE) layout/png.py build/gds/pasq_core.gds docs/core-layout.png
-	$(PYTHON_EXE) layout/png.py build/gds/pasq.gds docs/pasq-layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/pasq_core.gds doc/core-layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/pasq.gds doc/pasq-layout.png
 
-# The datasheet's plots (docs/plots.py, python3 with numpy and matplotlib) from the files the
+# The datasheet's plots (doc/plots.py, python3 with numpy and matplotlib) from the files the
 # benches wrote in build/signoff/pasq/spec/ (make signoff first), and the drawn core.
 .PHONY: plots
 plots: layout-png
-	$(PYTHON) docs/plots.py --spec build/signoff/pasq/spec --out docs/plots
+	$(PYTHON) doc/plots.py --spec build/signoff/pasq/spec --out doc/plots
 
-# The crossings of the specification's ranges (docs/crossings.md records the figures): the dc
+# The crossings of the specification's ranges (doc/crossings.md records the figures): the dc
 # bench with no samples (core and output stage), the tails' block deck and the ac bench at each
 # crossing, the open-output case (bench open) and the supply ramp with the reference arriving
 # late (bench ramp) at the locked slow_cold and fast_cold corners, and the X port with 1 nH a
@@ -81,5 +81,5 @@ MODEL_RUN := build/signoff/pasq.sim.model/spec/model/$(CORNER)
 .PHONY: model-records
 model-records: gds
 	signoff sim signoff/pasq.toml model --corner $(CORNER) --samples 0
-	$(PYTHON) model/records.py $(MODEL_RUN)/params.json --out docs/model-records.md \
+	$(PYTHON) model/records.py $(MODEL_RUN)/params.json --out doc/model-records.md \
 	  --run "signoff sim signoff/pasq.toml model --corner $(CORNER) --samples 0"

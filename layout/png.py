@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """A picture of one drawn cell: python layout/png.py GDS PNG (make layout-png writes
-docs/core-layout.png from build/gds/pasq_core.gds and docs/pasq-layout.png from the macro)."""
+doc/core-layout.png from build/gds/pasq_core.gds and doc/pasq-layout.png from the macro)."""
 import sys
 
 import klayout.db as db

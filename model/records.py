@@ -4,7 +4,7 @@ a fine grid and the error surface over X and Y.
 
 Reads the parameter file that the model bench wrote at one corner (params.json in its run
 folder, from `signoff sim signoff/pasq.toml model --corner C --samples 0`) and writes a
-Markdown record (docs/model-records.md by default) that says which run it came from. Every
+Markdown record (doc/model-records.md by default) that says which run it came from. Every
 figure there is the model's, not a transistor run's. Fails (exit 1, one line on stderr) on a
 missing or garbled parameter file or a point the model cannot solve.
 """
@@ -46,7 +46,7 @@ def surface(cell, n=51, span=1.25):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument('params')
-    ap.add_argument('--out', default='docs/model-records.md')
+    ap.add_argument('--out', default='doc/model-records.md')
     ap.add_argument('--run', default='', help='the command that made the parameter file')
     a = ap.parse_args()
     try:

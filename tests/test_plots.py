@@ -1,4 +1,4 @@
-"""Tests of docs/plots.py: the derivative, the offset statistics and the loud failure on missing
+"""Tests of doc/plots.py: the derivative, the offset statistics and the loud failure on missing
 data (none of them needs matplotlib, which only the drawing uses)."""
 import subprocess
 import sys
@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "docs" / "plots.py"
-sys.path.insert(0, str(ROOT / "docs"))
+SCRIPT = ROOT / "doc" / "plots.py"
+sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
 

@@ -2,7 +2,7 @@
 """The datasheet's plots, made by `make plots` from the last sign-off run of signoff/pasq.toml.
 
 Reads the files that the project's benches wrote in build/signoff/pasq/spec/ and writes four
-PNGs (about 700 x 450 px) into docs/plots/:
+PNGs (about 700 x 450 px) into doc/plots/:
 
   transfer.png   Z = vod / 0.2 V against X over +-1.25 FS at the seven held Y values, tt
   slope.png      dZ/dX of the same seven curves (central differences): Gilbert's derivative
@@ -265,7 +265,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--spec", default=str(ROOT / "build/signoff/pasq/spec"),
                    help="the sign-off run's spec folder (default: build/signoff/pasq/spec)")
-    p.add_argument("--out", default=str(ROOT / "docs/plots"), help="where the PNGs go")
+    p.add_argument("--out", default=str(ROOT / "doc/plots"), help="where the PNGs go")
     args = p.parse_args(argv)
     try:
         d = gather(Path(args.spec))

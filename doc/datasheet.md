@@ -26,7 +26,7 @@ build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197
 | pins | xp xn yp yn iref on the left edge, outp outn on the right edge (labelled on their metal), vcc and gnd the straps |
 | sign-off | DRC zero errors, LVS match against circuit/pasq.sp, row bw on its extraction: 15.87 / 12.50 / 20.73 GHz at tt / slow_hot / fast_cold, flat_db 0.19 / 0.65 / 0.29 dB; a planted layout fault caught (signoff/pasq_macro.toml, SIGNOFF PASS) |
 | outside CI, tt, no mismatch | the whole drawn cell's extraction in the ft and fn benches (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn; 2026-12-24, commit 895b5ac's design): in-phase feedthrough 0.0044 % (0.0038 % on the three blocks with ideal wires between them), function error 0.11 % FS (0.08), power 33.1 mW (33.1) |
-| picture | docs/pasq-layout.png |
+| picture | doc/pasq-layout.png |
 
 ## Pins
 
@@ -115,7 +115,7 @@ From the same run, extracted.
 
 Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
 scale) and offset under mismatch (17.4 % at its worse side; design notes). At the crossings of
-the ranges (outside CI, docs/crossings.md) no binding row misses; flat response misses its aim
+the ranges (outside CI, doc/crossings.md) no binding row misses; flat response misses its aim
 at two crossings (1.23 dB at ss with bcs passives, hot, and at ff with wcs passives, cold), and
 bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
 
@@ -174,7 +174,7 @@ pole, the one that limits, is 10.0 GHz at tt against the ac bench's cnode_ghz 10
 estimate runs high because it takes each node as one pole and leaves out the HBTs' excess
 phase; it is a guide to which node limits, not a figure of the specification.
 
-Records too long for CI come from the model: `make model-records` (docs/model-records.md, a run
+Records too long for CI come from the model: `make model-records` (doc/model-records.md, a run
 on the first drawn core named there): at
 tt, nl over +-1.0 FS on a fine grid is 0.90 % FS and over +-1.25 FS 4.8 % FS (the converters
 saturating), and Z - k X Y stays within 0.53 % FS over |X|, |Y| <= 0.8 (model).
@@ -285,12 +285,12 @@ Made by `make plots` from the sign-off run named in each plot's footnote (extrac
 footnote's "extracted core" is the three drawn blocks extracted): the CI run on commit 746b79a
 named above, on its clean clone; the layout pictures by `make layout-png` from the same commit.
 
-- Transfer curves at the seven Y values (tt): docs/plots/transfer.png
-- Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt): docs/plots/slope.png
-- X response at Y = +-1 at each corner: docs/plots/xresponse.png
-- Output offset of the 30 mismatch samples (tt): docs/plots/offset.png
-- The drawn core, 67.0 x 170.5 um: docs/core-layout.png
-- The macro, 166.1 x 244.6 um: docs/pasq-layout.png
+- Transfer curves at the seven Y values (tt): doc/plots/transfer.png
+- Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt): doc/plots/slope.png
+- X response at Y = +-1 at each corner: doc/plots/xresponse.png
+- Output offset of the 30 mismatch samples (tt): doc/plots/offset.png
+- The drawn core, 67.0 x 170.5 um: doc/core-layout.png
+- The macro, 166.1 x 244.6 um: doc/pasq-layout.png
 
 ![transfer](plots/transfer.png)
 ![slope](plots/slope.png)

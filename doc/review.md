@@ -7,7 +7,7 @@ joined by circuit/pasq.sp, as signoff/pasq.toml runs them; "the macro" is the wh
 extraction in signoff/pasq_macro.toml. "The CI run" is `bash .ci/run` on a clean clone of
 commit 746b79a, 2026-12-24, empty HOME, all five configurations SIGNOFF PASS (figures read from
 build/signoff/*/spec/ and the benches' logs; the CI runs on commits fced9a6 and 4f584af gave the same values).
-Crossing figures are in docs/crossings.md.
+Crossing figures are in doc/crossings.md.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -20,10 +20,10 @@ Crossing figures are in docs/crossings.md.
 | O4 | "seven equal steps" gave eight curves and no 0 | `dc` bench holds -0.8 .. +0.8 in six steps of 0.26667 with 0 exact; transfer.py refuses six, eight, or no-zero grids (tests/test_transfer.py) | done; tests pass |
 | L1 | the Y pair passed 1.5 V hot at high supply | Y common mode VCC - 1.49 V in benches/fixture.sp; row vce_max at 3.465 V, 85 C | met, extracted, the CI run: vce_max 1.340 V at fast_cold process, 85 C, 3.465 V |
 | L3 | a follower cannot drive the X input to full scale | X source in benches/sources.sp is the resistor-loaded stage's Thevenin equivalent, 100 Ohm a side at VCC - 0.95 V, in every bench | done in the benches; the datasheet's operating conditions say that an emitter follower may not drive X, and why |
-| R1 | the X response rises in band (+2.3 dB at 8 GHz) | `ac` bench prints flat_db (largest gain error 10 MHz-8 GHz at Y = +-1) at every corner; aim <= 1.0 dB | mended (X tail at the centre of R_X, C_Z 31 fF); flat_db 0.22 / 0.56 / 0.50 / 0.34 dB at tt / slow_hot / slow_cold / fast_cold extracted, 0.19 / 0.65 / - / 0.29 on the macro, the CI run; missed at two crossings (1.23 dB, docs/crossings.md) |
+| R1 | the X response rises in band (+2.3 dB at 8 GHz) | `ac` bench prints flat_db (largest gain error 10 MHz-8 GHz at Y = +-1) at every corner; aim <= 1.0 dB | mended (X tail at the centre of R_X, C_Z 31 fF); flat_db 0.22 / 0.56 / 0.50 / 0.34 dB at tt / slow_hot / slow_cold / fast_cold extracted, 0.19 / 0.65 / - / 0.29 on the macro, the CI run; missed at two crossings (1.23 dB, doc/crossings.md) |
 | R2 | full scale sat on the converters' cut-off | `dc` bench prints nl_fs_pct (the fourteen curves fitted over +-1 FS) and fs_mv (output at X = Y = +-1); aim nl_fs_pct <= 2.0 % FS at every corner | mended; nl_fs_pct 0.81 / 0.49 / 0.47 / 1.95 % FS, fs_mv 192 / 171 / 192 / 210 mV, extracted, the CI run; cost: power 33.1 mW (8 % margin) and the Kq-18 collector load (design notes) |
-| R3 | the X port had a negative input resistance | `ac` bench prints zin_dm_ohm and zin_cm_ohm (least Re(Zin), 10 MHz-100 GHz); the ring bench (1 nH a side, a 35 ps edge) outside CI at tt, fast_cold and ff_lovdd_hot | mended: differential +219 to +260 Ohm a pair with no help from the source; common mode -42 to -5 Ohm a pin, positive with the source's 100 Ohm at every locked corner (the CI run) and at every crossing (-87 Ohm worst, ff_lovdd_hot); the port settles with 1 nH a side at all three ring corners (docs/crossings.md) |
-| R4 | an unloaded output broke the 1.5 V limit | benches/open.sp (1 MOhm loads) at slow_cold and fast_cold, outside CI | mended with the reference on: 1.383 V worst, followers 0.97 V (docs/crossings.md); with the reference off as well 1.545 V: pending (see C2) |
+| R3 | the X port had a negative input resistance | `ac` bench prints zin_dm_ohm and zin_cm_ohm (least Re(Zin), 10 MHz-100 GHz); the ring bench (1 nH a side, a 35 ps edge) outside CI at tt, fast_cold and ff_lovdd_hot | mended: differential +219 to +260 Ohm a pair with no help from the source; common mode -42 to -5 Ohm a pin, positive with the source's 100 Ohm at every locked corner (the CI run) and at every crossing (-87 Ohm worst, ff_lovdd_hot); the port settles with 1 nH a side at all three ring corners (doc/crossings.md) |
+| R4 | an unloaded output broke the 1.5 V limit | benches/open.sp (1 MOhm loads) at slow_cold and fast_cold, outside CI | mended with the reference on: 1.383 V worst, followers 0.97 V (doc/crossings.md); with the reference off as well 1.545 V: pending (see C2) |
 | R5 | first crossing, bw at small Y, bleed, R_L and R_O squares, self-heating tail, typed full scales | the ac post script takes the first -3 dB crossing (tests/test_response.py); bw_small_ghz printed; bleeds with benches/alive.sp (schematic only); R_L eight rppd strips of 2.2 squares a side, R_O three rsil strips of 4 squares; full scales typed once (benches/fullscale.sp) | done: bw_small_ghz 12.8 GHz at slow_hot (the CI run); alive bench and thermal tail as recorded in design notes and the datasheet (earlier runs, named there) |
 | C1 | the quad's emitter wiring breaks phi_E = phi_B (~8 mV against ~0.5 mV, ~0.5 % FS ohmic error) | layout/core.py prints each device's mean emitter and base wiring resistance, the unit-current spread and phi_E, phi_B of the wiring from the drawn stretches (`make gds`, every CI run); the model reads them (build/gds/pasq_core.wiring.json) and prints nl, phi_E, phi_B and the ohmic term with the wiring; the unextracted wire resistance is the pending 'tool:' row core-wire-resistance | mended (core wiring rework, design notes): phi_E - phi_B of the wiring 0.317 mV (aim 0.5; 1.526 / 1.209 mV), largest unit spread 0.68 %; model with the wiring, the CI run: dr_wired_model_pct 0.016 % FS at tt, 0.026 at slow_hot; nl 0.2810 % FS with the wiring against 0.2811 without (tt). Printed figure, not simulated on an extraction: signoff's extraction gives the HBTs' nets no resistance (pending, tool:) |
 | C2 | the quad passes 1.5 V with the reference off or low | `dc` bench points with the reference at 0, 5, 14, 50 uA and the pin open at both supply and both temperature ends of every corner (row vce_max; vce_lowref_v printed); benches/ramp.sp at slow_cold and fast_cold, outside CI | mended by R_F (1 kOhm, vl to fc; three attempts in design notes): vce_lowref_v 1.421 V worst, extracted, the CI run; 1.431 V worst at the crossings; ramp 1.408 / 1.401 V at slow_cold / fast_cold. Not mended with the outputs also open: 1.545 V (open bench, slow_cold), pending open-output-reference-off |

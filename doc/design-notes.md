@@ -47,7 +47,7 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   2.4 nV/rtHz of thermal noise a side. 300 Ohm is kept. Trade recorded: the common-mode aim
   (Re(Zin) + 100 Ohm > 0 a pin) is met on the extracted core at tt, slow_hot and fast_cold
   (zin_cm_ohm -72 / -39 / -56 Ohm, the CI run) but missed at the ff_lovdd_hot crossing (-140
-  Ohm, docs/crossings.md). Where it is negative the pin is a ~9 fF capacitance (-j18 kOhm at 1 GHz);
+  Ohm, doc/crossings.md). Where it is negative the pin is a ~9 fF capacitance (-j18 kOhm at 1 GHz);
   with 1 nH a side the port settles (ring bench, below).
 - The ring bench (benches/ring.sp: 1 nH in series with each X source side, a 35 ps edge) at tt
   and fast_cold, extracted (`make crossings`): the output's peak-to-peak 1-2 ns after the edge
@@ -326,7 +326,7 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   at slow_cold) and no power of its own, since the current is the followers'.
 - What R_F can't hold: with the outputs open and the reference off, no load current flows, R_F
   carries nothing, and the quad goes back to Vbe_d + Vbe_q at bleed current. The open bench
-  prints that state (vce_lowref_open_v, docs/crossings.md); it is outside the specification's
+  prints that state (vce_lowref_open_v, doc/crossings.md); it is outside the specification's
   rows (which hold the outputs loaded) and is written in the datasheet's operating conditions.
 
 ## The output stage's first cut loaded the collector nodes
@@ -347,7 +347,7 @@ copy of the design with the one change named, by `signoff sim CONFIG BENCH --cor
   wires between blocks that carry tail currents (ey1, ey2, eo1, eo2) differ in length (197.6 /
   167.4 um, 235.8 / 219.1 um, printed by `make gds`); they are in series with the tails'
   current sources, so their resistance changes no current, only headroom (the tails'
-  compliance is in docs/crossings.md).
+  compliance is in doc/crossings.md).
 - The extracted macro (signoff/pasq_macro.toml, the whole drawn cell's extraction in the
   fixture; the CI run on commit 746b79a) gives bw 15.87 / 12.50 / 20.73 GHz at tt / slow_hot /
   fast_cold against the blocks' 16.25 / 12.80 / 21.26 GHz with ideal wires between them (the
