@@ -1,70 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the noise bench: output and X-referred noise, estimates from .noise.
-
-Every figure is an estimate from ngspice's small-signal .noise at the operating
-point (thermal, shot and flicker noise as the kit's models give them), with the
-fixture's own resistors noisy too. The bench writes, in its run folder:
-
-  noise.dat      wrdata (wr_singlescale, wr_vecnames, appendwrite), one block a
-                 Y value (+1, -1, 0), header `frequency y onoise inoise`:
-                 onoise the differential output density, V/sqrt(Hz); inoise the
-                 same referred to the X source vxd (onoise / |gain|)
-  noise_p1.txt,  ngspice's integrals over the sweep (`print all` of the noise2
-  noise_m1.txt,  plot), `name = value` a line, V rms: onoise_total,
-  noise_0.txt    inoise_total, and for each noise source onoise_total_<source>
-                 and inoise_total_<source>
-  cells.spice    the cells of the run (schematic or extracted), to place each
-                 device of the drawn core in its block
-
-and this prints one figure a line, `name = number` (Y = +1, -1, 0 as p1, m1, 0):
-
-  onoise_1g_nv_<y>   output noise density at 1 GHz, nV/sqrt(Hz)
-  onoise_uv_<y>      output noise integrated over 10 MHz .. 8 GHz, uV rms
-  xnoise_1g_nv_<y>   X-referred density at 1 GHz, nV/sqrt(Hz) (Y = +1, -1)
-  xnoise_uv_<y>      X-referred noise, sqrt of the integral of inoise^2 over
-                     10 MHz .. 8 GHz, uV rms (Y = +1, -1)
-  xnoise_1g_nv_0,    at Y = 0 the X gain is only feedthrough, so the output
-  xnoise_uv_0        noise is referred to X through the full-scale gain, the
-                     gain at Y = +1 (onoise_0 / |g_p1|, |g_p1| = onoise_p1 /
-                     inoise_p1 at each frequency)
-  snr_fs_db_p1       20 log10(0.2 V / sqrt 2 / onoise over the band) at Y = +1:
-                     a full-scale output sine (200 mV peak differential) over
-                     the integrated output noise
-  share_pct_<block>_<y>   each block's share of the output noise power
-                     integrated over the sweep (10 MHz .. 10 GHz), Y = +1 and 0,
-                     in %, rounded to 0.01
-
-A density at 1 GHz is interpolated in log f against log density; the band's
-integral is the trapezoid rule in f on the density squared, 8 GHz interpolated
-the same way. The sweep must start at or below 10 MHz and reach 8 GHz.
-
-The shares: ngspice 45 writes wrong per-source output integrals for the OSDI
-devices (r3_cmc rppd and rhigh, psp103 MOS): close to their X-referred values,
-so that they add up to more than the output total. Its X-referred integrals
-add up to inoise_total and its total and built-in devices' output integrals are
-consistent (design notes). So a built-in device's share (the HBTs, the
-fixture's resistors) is its onoise_total_<source>^2 over onoise_total^2; the
-OSDI devices share what is left, onoise_total^2 less the built-in sum, in
-proportion to their X-referred integrals. Blocks:
-
-  xsource ysource loads iref   the fixture's 100 Ohm, 1 kOhm, 1 kOhm loads, 1 MOhm
-  r_b r_x x_pair               pasq_xvi: base stoppers, R_X, the X pair
-  r_y y_pair bleeds            pasq_yvi's R_Y and pair; both converters' bleeds
-  diodes quad                  pasq_quad
-  r_cm r_l followers r_o level_shift   pasq_out
-  tails                        pasq_tails
-  other                        all else (C_Z's and extraction's resistors, the top's wires)
-
-Checks that end the script (a one-line message on stderr, exit status 1,
-nothing on stdout): a missing or garbled file; a header other than noise.dat's;
-a Y value missing, repeated or unknown; a frequency grid not increasing or out
-of range; a density that is negative, zero at Y = +-1 or not finite; a noise
-integral that is negative or not finite (the kit's trap: a device with negative
-noise); X-referred integrals that do not add up to inoise_total within 0.1 %;
-built-in output integrals above onoise_total; the trapezoid integral over the
-sweep off ngspice's onoise_total by more than 2 %; a device of the drawn core
-that fits no block.
-"""
+# ----------------------------------------------------------------------------------------------
+# noise.py: noise bench's figures, estimates from .noise
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -160,7 +97,7 @@ def read_totals(path):
         v = number(value.strip())
         if not eq or not name.strip() or v is None:
             raise Fail(f"{path}:{n}: garbled line, need 'name = number': {line.strip()[:60]}")
-        if v < 0:
+        if v < 0:  # the kit's trap: a device with negative noise
             raise Fail(f"{path}:{n}: a negative noise integral: {line.strip()[:60]}")
         out[name.strip()] = v
     for need in ("onoise_total", "inoise_total"):
@@ -170,19 +107,14 @@ def read_totals(path):
 
 
 def devices(totals, prefix):
-    """{source: value} of one kind's per-device integrals: each device's own total, not its parts.
-
-    A part is named `<device>_<what>` (`rxp_thermal`, `n.xdut.xout.xrlp1.nr1_body thermal noise`),
-    so a name is a part where a shorter name ends at one of its underscores.
-    """
+    """{source: value} of each device's own total; a part is `<device>_<what>`."""
     parts = {k[len(prefix):]: v for k, v in totals.items() if k.startswith(prefix)}
     return {name: v for name, v in parts.items()
             if not any(c == "_" and name[:i] in parts for i, c in enumerate(name))}
 
 
 def core_devices(path, cell="pasq_core", required=True):
-    """{instance: (model, nets)} of one cell's own device lines in cells.spice (pasq_core: the
-    extracted core, which must be there; pasq_out: extracted or schematic, {} if absent)."""
+    """{instance: (model, nets)} of one cell's device lines in cells.spice."""
     try:
         with open(path) as fh:
             text = fh.read()
@@ -229,8 +161,7 @@ def core_block(model, nets):
 
 
 def out_block(model, nets):
-    """The block of one device of pasq_out, from its model and nets (its extraction numbers the
-    devices, so names do not say)."""
+    """The block of one device of pasq_out, from its model and nets (extraction renumbers)."""
     ends = set(nets[:2])
     if model == "rppd":
         if ends == {"vl", "vcc"}:
@@ -260,8 +191,7 @@ def by_name(name, table):
 
 
 def block_of(source, core, out=None):
-    """The block of one noise source, e.g. 'q.xdut.xcore.x19.qnpn13g2' or 'rxp'; out holds
-    pasq_out's devices by instance (core_devices)."""
+    """The block of one noise source, e.g. 'q.xdut.xcore.x19.qnpn13g2' or 'rxp'."""
     parts = source.split(".")
     if len(parts) == 1:
         return FIXTURE.get(parts[0], "other")
@@ -294,6 +224,9 @@ def block_of(source, core, out=None):
     return "other"
 
 
+# ngspice 45 writes wrong per-source output integrals for the OSDI devices (rppd, rhigh, psp103
+# MOS): the built-in devices' shares are their own, and the OSDI devices share what is left in
+# proportion to their X-referred integrals, which add up (design notes)
 def shares(totals, core, what, out=None):
     """{block: % of the output noise power} from one noise2 listing."""
     on_all, in_all = totals["onoise_total"], totals["inoise_total"]

@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the ft and fn benches, and the phasor of a sampled signal.
-
-phasor(t, v, f, t0, t1) is the complex amplitude C at frequency f of v over
-a window of whole periods, so that v ~ Re(C exp(j 2 pi f t)): a sine
-A sin(2 pi f t + p) gives C = A exp(j (p - pi/2)).
-
-The command line reads ngspice wrdata files (wr_singlescale, wr_vecnames,
-after linearize) with the header `time vx vod` and takes the phasors over the
-last 3 whole periods of each record:
-
-  ft  ft_y0.dat (Y = 0) and ft_y1.dat (Y = +0.8), V0 and V1 the phasors of vod:
-      ft_pct = 100 * 0.8 * Re(V0 / V1)     in-phase X feedthrough, % of FS output
-      ft_db  = 20 log10(0.8 |V0| / |V1|)   its magnitude against FS output
-  fn  fn_yp.dat (Y = +0.8) and fn_yn.dat (Y = -0.8), X at 0.8 FS:
-      A = Re(Vod conj(Vx)) / |Vx|, the output in phase with X, ideal +-0.128 V;
-      err_pct = the larger |A - ideal| in % FS, gain_yp and gain_yn = A / ideal
-
-Any input it cannot measure (missing file, garbled line, wrong header, record
-under 4 periods, no X drive) ends the script with a one-line message on
-stderr, exit status 1, and nothing on stdout.
-"""
+# ----------------------------------------------------------------------------------------------
+# phasor.py: ft and fn figures from the transients' phasors
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys
@@ -40,13 +22,7 @@ HEADER = ["time", "vx", "vod"]
 
 
 def phasor(t, v, f, t0, t1):
-    """Complex amplitude of v at frequency f over [t0, t1], a whole number of periods.
-
-    v is resampled linearly onto a uniform grid of N points, t0 + k (t1 - t0) / N
-    for k = 0 .. N-1, at least 64 a period and no coarser than the record (on a
-    uniform record whose points fall on that grid this returns the samples
-    themselves); the result is (2/N) sum v exp(-j 2 pi f t).
-    """
+    """C with v ~ Re(C exp(j 2 pi f t)) over [t0, t1], a whole number of periods."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -65,7 +41,7 @@ def phasor(t, v, f, t0, t1):
     per_period = max(MIN_POINTS_PER_PERIOD, math.ceil((t.size - 1) / (span * f) - 1e-6))
     n = whole * per_period
     grid = t0 + (t1 - t0) * np.arange(n) / n
-    samples = np.interp(grid, t, v)
+    samples = np.interp(grid, t, v)  # uniform, >= 64 points a period
     return 2.0 / n * np.sum(samples * np.exp(-2j * np.pi * f * grid))
 
 

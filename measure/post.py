@@ -1,9 +1,6 @@
-"""Shared by the post scripts (transfer.py, response.py, phasor.py, noise.py): how they fail and report.
-
-A post script measures what a bench wrote and prints one figure a line, `name = number`. Any
-input it cannot measure ends it with a one-line message on stderr, exit status 1 and nothing
-on stdout; so does a figure that is not a finite number.
-"""
+# ----------------------------------------------------------------------------------------------
+# post.py: shared failure and report of the post scripts
+# ----------------------------------------------------------------------------------------------
 import argparse
 import math
 import os
@@ -46,9 +43,7 @@ def text_rows(path):
 
 
 def header_blocks(path, header, width):
-    """The blocks of an ngspice wrdata file (wr_vecnames, appendwrite): lists of rows of floats,
-    each block begun by a header line. header(tokens) returns a message when a header line is
-    wrong, else None; each row must hold width finite numbers."""
+    """Blocks of a wrdata file, each a list of rows; header(tokens) names a bad header."""
     blocks = []
     for n, line, tokens, values in text_rows(path):
         if all(v is None for v in values):
@@ -68,10 +63,7 @@ def header_blocks(path, header, width):
 
 
 def report(script, measure):
-    """Run measure(), a list of (name, value); print the figures, or fail in one line.
-
-    Returns the exit status: 0 with every figure printed, 1 with nothing on stdout.
-    """
+    """Print measure()'s figures and return 0, or fail in one line and return 1."""
     try:
         figures = measure()
         for name, value in figures:
@@ -86,7 +78,7 @@ def report(script, measure):
 
 
 def folder_main(script, description, measure, argv=None):
-    """Main of a post script that reads a folder of the bench's files: --dir, or $SIGNOFF_DIR."""
+    """Main of a post script that reads --dir or $SIGNOFF_DIR."""
     parser = Parser(description=description)
     parser.add_argument("--dir", help="folder of the bench's files (default: $SIGNOFF_DIR)")
 

@@ -1,47 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the ac bench: X response, X port impedance and the core's node poles.
-
-Reads four ngspice wrdata files (wr_singlescale, wr_vecnames, appendwrite),
-each a block a sweep: a header line of column names, then rows of numbers;
-the first column is the frequency in Hz, the column y the Y value in FS:
-
-  xgain.dat  frequency y g_re g_im zdm_re zdm_im   Y = +1, -1, +0.27, -0.27
-  xcm.dat    frequency y zcm_re zcm_im             Y = +1, -1, +0.27, -0.27
-  dnode.dat  frequency y zd_re zd_im               Y = +1, -1
-  cnode.dat  frequency y zc_re zc_im               Y = +1, -1
-
-and prints one figure a line, `name = number`:
-
-  bw_ghz         the lower over Y = +1 and -1 of the first frequency at which
-                 |g| falls 3 dB (a factor 1/sqrt 2) below |g| at 10 MHz
-  peak_db        the larger over Y = +-1 of the highest |g| over the sweep
-                 relative to |g| at 10 MHz, in dB; 0 where it only falls
-  flat_db        the largest | |g| in dB - |g(10 MHz)| in dB | over
-                 10 MHz .. 8 GHz, at Y = +1 and -1
-  bw_small_ghz,  bw_ghz and peak_db at Y = +0.27 and -0.27
-  peak_small_db
-  zin_dm_ohm     the least Re(Zdm) over 10 MHz .. 100 GHz and all four Y
-  zin_cm_ohm     the least Re(Zcm) (per pin) over 10 MHz .. 100 GHz and all four Y
-  dnode_ghz,     the first frequency at which |Z| of the diode nodes, then of
-  cnode_ghz      the collector nodes, falls 3 dB below its 10 MHz value; the
-                 lower over Y = +-1
-
-bw_ghz and peak_db are the specification's (section "Figures and how they
-are measured"); flat_db, zin_dm_ohm, zin_cm_ohm and the small-Y pair answer
-the design review "Review of the first circuit", R1, R3 and R5.
-
-A crossing lies between two grid points and is interpolated linearly in
-log frequency against magnitude in dB; the value at 10 MHz (or 8 GHz) is
-interpolated the same way where the grid has no point there. Points below
-10 MHz do not count.
-
-Any input it cannot measure (missing file, garbled line, header other than
-the file's, a Y value missing, repeated or not one of the file's, a block
-whose y is not constant, a frequency grid not increasing, starting above
-10 MHz, short of 8 GHz for the gain or of 100 GHz for the impedances, a
-response that never falls 3 dB, no gain at 10 MHz) ends the script with a
-one-line message on stderr, exit status 1, and nothing on stdout.
-"""
+# ----------------------------------------------------------------------------------------------
+# response.py: ac bench's X response, port impedance and node poles
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys
@@ -58,7 +18,7 @@ Y_TOL = 1e-6                    # a block's y matches its Y value to this
 DROP_DB = -20 * math.log10(math.sqrt(2))   # -3.0103 dB, a factor 1/sqrt 2
 Y_LARGE = (1.0, -1.0)
 Y_SMALL = (0.27, -0.27)
-FILES = {  # name: (columns after the frequency, Y values, the highest frequency it must reach)
+FILES = {  # name: (columns after frequency, Y values, top frequency needed)
     "xgain.dat": (("y", "g_re", "g_im", "zdm_re", "zdm_im"), Y_LARGE + Y_SMALL, F_ZIN),
     "xcm.dat": (("y", "zcm_re", "zcm_im"), Y_LARGE + Y_SMALL, F_ZIN),
     "dnode.dat": (("y", "zd_re", "zd_im"), Y_LARGE, None),
@@ -67,13 +27,7 @@ FILES = {  # name: (columns after the frequency, Y values, the highest frequency
 
 
 def read_sweeps(path, names, yvalues, f_top):
-    """The blocks of one wrdata file, as {Y value: {column name: array}}.
-
-    Every header must name the frequency and then exactly `names`; each block
-    must hold one y, one of `yvalues`, and every Y value exactly one block; the
-    frequency must increase, start at or below 10 MHz and reach f_top (or at
-    least 8 GHz where f_top is None).
-    """
+    """{Y value: {column: array}} of one wrdata file, a block for each of yvalues."""
     want = ["frequency"] + list(names)
     blocks = header_blocks(path, lambda t: None if t == want else f"header is not '{' '.join(want)}'",
                            len(names) + 1)
@@ -111,6 +65,7 @@ def db(mag):
     return 20 * np.log10(mag)
 
 
+# crossings: linear in log f against dB; points below 10 MHz do not count
 def from_ref(f, mag, what):
     """(log10 f, dB relative to 10 MHz) from 10 MHz up, the 10 MHz point interpolated if needed."""
     lf = np.log10(f)
@@ -188,6 +143,7 @@ def measure(directory):
         pole[name] = min(first_fall(col["f"], np.hypot(col[z + "_re"], col[z + "_im"]),
                                     f"{name}: Y = {v:+g}: |Z|")
                          for v, col in s[name].items())
+    # flat, zin and the small-Y pair: design review, "Review of the first circuit", R1, R3, R5
     figures = [
         ("bw_ghz", bw / 1e9),
         ("peak_db", pk),

@@ -1,64 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the dc bench: transfer accuracy of the multiplier core.
-
-Reads transfer.dat (ngspice wrdata with wr_singlescale, wr_vecnames and
-appendwrite: blocks, each a header line of column names then rows of
-numbers) and prints one figure a line, `name = number`:
-
-  nl_pct, nl_x_pct, nl_y_pct  peak |residual| of vod from each curve's own
-                              best straight line against its swept input,
-                              over |swept| <= 0.8, in % FS
-  nl_fs_pct                   the same over |swept| <= 1.0, each of the
-                              fourteen curves with its own line, in % FS
-  fs_mv                       the output at X = Y = +-1: the least of
-                              vod * sign(X Y) over the four kind-2 points
-                              (X, Y) = (+-1, +-1), in mV (ideal 200)
-  offset_pct                  vod at X = Y = 0, in % FS
-  scale                       least-squares k in vod = k * 0.2 V * X * Y
-  da_pct, dr_pct, cx_pct      Gilbert's error split of each X curve against
-                              the core's own input ratio xc, in % FS
-  vce_max_v                   largest vce_* over all rows, the reference's
-                              low settings and open pin included
-  drop_min_v                  smallest drop_* over the rows at the nominal
-                              reference (kinds 0, 1, 2)
-  vce_lowref_v                largest vce_* over the rows with the reference
-                              source at 0, 5, 14 or 50 uA (kind 3) or the
-                              pin open (kind 4): the design review "Review of
-                              the drawn core", C2
-
-nl_fs_pct and fs_mv answer the design review "Review of the first circuit",
-R2; the others are the specification's (section "Figures and how they are
-measured"). The least device currents at overdrive (the review's R5) are not
-measured here but by benches/alive.sp, on the schematic only.
-
-The split follows B. Gilbert, "A Precise Four-Quadrant Multiplier with
-Subnanosecond Response", IEEE JSSC 1968: section III, emitter-area mismatch,
-an error D_A ~ x(1-x)(1-gamma), parabolic in X; section IV, ohmic
-resistances, D_R = (q/kT)(y phi_E - phi_B) Delta(X) with
-Delta(X) = X(X^2-1)/4, peaking at +-0.096 at X = +-0.577, zero at 0 and +-1.
-Each X curve is fitted as vod = c0 + c1*xc + c2*xc^2 + c3*Delta(xc); the area
-error is c2*xc^2, the ohmic error c3*Delta(xc), each measured as its largest
-deviation from its own best straight line in xc. The input converter's error
-is the residue of xc against the applied X after a straight line, times c1.
-
-The core's own input ratio is x_c = (Ic1 - Ic2)/(Ic1 + Ic2) of the X pair.
-The bench reads it from nets, not devices (the drawn core's extraction
-renumbers its devices): each side's emitter current flows through its half
-of R_X from e1 (e2) to the centre ex, so with vrx1 = V(e1) - V(ex) and
-vrx2 = V(e2) - V(ex),
-    x_c = (vrx1 - vrx2) / (vrx1 + vrx2).
-The halves' resistance cancels (equal by design; their mismatch touches only
-da, dr and cx), and so does alpha as far as both sides share it (beta falls
-a little on the side that carries more current). On the schematic at tt the
-two readings of x_c differ by under 1e-4 at the fit points, and dr read from
-the emitters is 0.040 % FS against 0.038 % FS from the collectors.
-
-Any input it cannot measure (missing file, garbled line, unequal headers,
-missing column, wrong grid, a curve short of +-1, a missing (+-1, +-1) point,
-non-positive vrx1 + vrx2 at a fit point, a reference setting of kind 3 or
-the open pin missing) ends the script with a one-line
-message on stderr, exit status 1, and nothing on stdout.
-"""
+# ----------------------------------------------------------------------------------------------
+# transfer.py: dc bench's transfer accuracy and Gilbert's error split
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
@@ -77,8 +20,7 @@ ZERO_TOL = 1e-6                  # a swept value this close to 0 is the point at
 MIN_FIT_POINTS = 9
 # vrx1, vrx2: drops on the two halves of R_X, V(e1) - V(ex) and V(e2) - V(ex), in volts
 REQUIRED = ("kind", "iref", "xin", "yin", "vod", "vrx1", "vrx2")
-# the reference source's low settings (kind 3, in A) that vce_max must see, and the open pin
-# (kind 4); the other kinds run at the nominal 100 uA
+# kind 3: the reference source's low settings (A); kind 4: the pin open
 LOW_REFS = (0.0, 5e-6, 14e-6, 50e-6)
 REF_TOL = 1e-9
 NOMINAL_REF = 100e-6
@@ -90,11 +32,7 @@ def pct(v):
 
 
 def read_blocks(path):
-    """Read the wrdata file; return (column names, rows as a 2-D array).
-
-    Every header line must equal the first; every other non-blank line must
-    hold as many finite numbers as the header has names.
-    """
+    """(column names, rows) of a wrdata file whose headers all equal the first."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -144,12 +82,7 @@ def columns(header, data):
 
 
 def curves(col, kind, limit=FIT_MAX):
-    """Fit points of the seven curves of one kind (0: X swept, 1: Y swept).
-
-    Returns a list, in order of the held value, of index arrays into the rows,
-    each sorted by the swept input and holding only |swept| <= limit; each
-    curve must reach -limit and +limit and hold the point at 0.
-    """
+    """Row indices of the seven curves of one kind (0: X, 1: Y swept), |swept| <= limit."""
     swept, held = (col["xin"], col["yin"]) if kind == 0 else (col["yin"], col["xin"])
     label = "X" if kind == 0 else "Y"
     rows = np.flatnonzero(col["kind"] == kind)
@@ -204,15 +137,13 @@ def line_residual(x, y):
     return y - a @ coef
 
 
+# B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968:
+# section III, area mismatch, D_A parabolic in X; section IV, ohmic resistances,
+# D_R ~ Delta(X) = X (X^2 - 1) / 4, peaks +-0.096 at X = -+0.577, zeros at 0 and +-1
 def split(xin, xc, vod):
-    """Gilbert's split of one X curve; returns (area, ohmic, converter) errors in volts.
-
-    vod = c0 + c1*xc + c2*xc^2 + c3*xc*(xc^2-1)/4 by least squares; area is the
-    peak deviation of c2*xc^2 from its best line in xc, ohmic likewise for
-    c3*xc*(xc^2-1)/4, converter is peak |c1 * r| with r the residue of xc
-    against its best line in xin.
-    """
+    """(area, ohmic, converter) errors of one X curve, in volts."""
     delta = xc * (xc ** 2 - 1) / 4
+    # vod = c0 + c1 xc + c2 xc^2 + c3 Delta(xc)
     a = np.column_stack([np.ones_like(xc), xc, xc ** 2, delta])
     coef, _, rank, _ = np.linalg.lstsq(a, vod, rcond=None)
     if rank < 4:
@@ -220,7 +151,7 @@ def split(xin, xc, vod):
     _, c1, c2, c3 = coef
     area = np.max(np.abs(line_residual(xc, c2 * xc ** 2)))
     ohmic = np.max(np.abs(line_residual(xc, c3 * delta)))
-    conv = np.max(np.abs(c1 * line_residual(xin, xc)))
+    conv = np.max(np.abs(c1 * line_residual(xin, xc)))  # xc's residue against X, times c1
     return area, ohmic, conv
 
 
@@ -259,6 +190,8 @@ def measure(path):
     scale = np.sum(vod[every] * p) / np.sum(p * p)
 
     area = ohmic = conv = 0.0
+    # x_c = (Ic1 - Ic2)/(Ic1 + Ic2) from the R_X drops, not devices (extraction renumbers them);
+    # R_X cancels. Schematic, tt: within 1e-4 of the collectors' x_c, dr 0.040 vs 0.038 % FS
     for i in xcurves:
         total = col["vrx1"][i] + col["vrx2"][i]  # (R_X / 2) (Ie1 + Ie2)
         if np.any(total <= 0):
@@ -278,8 +211,10 @@ def measure(path):
         ("cx_pct", pct(conv)),
         ("vce_max_v", np.max(vce)),
         ("drop_min_v", np.min(drop[nominal])),
+        # design review, "Review of the first circuit", R2
         ("nl_fs_pct", pct(nl_fs)),
         ("fs_mv", 1e3 * fs),
+        # design review, "Review of the drawn core", C2
         ("vce_lowref_v", np.max(vce[low])),
     ]
     return figures
