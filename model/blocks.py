@@ -1,20 +1,6 @@
-"""The model's block runs: decks, ngspice, and the fits that turn them into parameters.
-
-Every deck is written into the run's folder and simulated there through the corner's header
-($SIGNOFF_HEADER: models, temperature, supply) and the configuration's cells ($SIGNOFF_NETLIST:
-the drawn core's extraction, pasq_tails and pasq_out). Nothing is kept between runs.
-
-  unit.sp      one npn13G2 unit: Vbe against emitter current (n kT/q, I_S, the ohmic
-               resistance, beta) and its capacitances at 100 uA and 2 uA
-  passives.sp  each resistor of the circuit, copied from the netlist by the nets it joins,
-               at its operating voltage; C_Z; the load strips' capacitance at cp
-  tails.sp     pasq_tails from the bench's reference source, drains held at their
-               operating voltages: the tail currents
-  core.sp      the drawn core with ideal tails of those currents and its collectors held:
-               the X converter (Y = 0), the Y converter (X = 0), and the balance of each
-               quad pair with the other input steered to one side (gamma1, gamma2)
-  whole.sp     the whole circuit in the benches' harness: the fourteen nl curves
-"""
+# ----------------------------------------------------------------------------------------------
+# blocks.py: the model's block runs, netlist reading and fits
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -59,9 +45,7 @@ def read_cells(path):
 
 
 def cell(cells, name):
-    """One subcircuit, flattened: a schematic's sub-blocks (pasq_core holds pasq_xvi, pasq_yvi
-    and pasq_quad) are expanded in place, their inner nets named INSTANCE_NET as the
-    extraction names them (xx/b1 becomes xx_b1); an extracted cell is flat already."""
+    """One subcircuit, flattened; inner nets named INSTANCE_NET as extraction names them."""
     if name not in cells:
         raise RunError(f"netlist holds no subcircuit {name}")
     return {'ports': cells[name]['ports'], 'lines': _flat(cells, name, {}, '')}
@@ -136,8 +120,7 @@ def elements(c, model, a, b=None):
 
 
 def net_capacitance(c, net, partner=None):
-    """Extracted wiring capacitance of net in its differential half circuit (farads):
-    every capacitor touching net, the one to its partner net counted twice."""
+    """Extracted capacitance of net in its half circuit (F), partner's counted twice."""
     total = 0.0
     for t in c['lines']:
         if t[0].startswith('c') and len(t) >= 4 and net in t[1:3]:
@@ -191,8 +174,7 @@ class Runner:
         text = open(log).read()
         if rc != 0:
             raise RunError(f"{name}.sp: ngspice exit status {rc} (see {log})")
-        # ngspice's failures; its 'Warning: singular matrix' lines during gmin stepping are
-        # not (the data files' row counts show whether every sweep finished)
+        # gmin stepping's 'Warning: singular matrix' is none (row counts catch short sweeps)
         for bad in ('Error', 'error:', 'simulation(s) aborted', 'Timestep too small',
                     'iteration limit', 'no such vector'):
             if bad in text:
@@ -262,9 +244,7 @@ end
 
 
 def fit_unit(vbe, ic, ib, lo=20e-6, hi=400e-6):
-    """Vbe = nVT ln(Ic/I_S) + r (Ic + Ib) by least squares over lo..hi; beta at 100 uA.
-
-    Returns (nvt, i_s, r, beta)."""
+    """(nvt, i_s, r, beta): Vbe = nVT ln(Ic/I_S) + r (Ic + Ib) over lo..hi, beta at 100 uA."""
     ie = ic + ib
     m = (ie >= lo) & (ie <= hi)
     if np.count_nonzero(m) < 5:
@@ -292,9 +272,7 @@ def fit_converter(v, u):
 
 
 def balance_gamma(x_c, diff):
-    """gamma of a quad pair's loop from its balance: diff (its pair's share 2a - 1, or any
-    quantity of that sign) crosses zero where a = 1/2, i.e. x_c = gamma / (1 + gamma) in
-    PASQ's frame (model/gilbert.py). x_c and diff are sampled along one sweep."""
+    """gamma of a quad pair's loop: diff crosses zero at x_c = gamma / (1 + gamma)."""
     s = np.sign(diff)
     k = np.flatnonzero(s[:-1] * s[1:] < 0)
     if k.size != 1:

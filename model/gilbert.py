@@ -1,25 +1,10 @@
-"""Gilbert's error terms of the diode-linearized multiplier, and PASQ's transfer built from them.
-
-B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968:
-  section II   Z = XY from the four collector currents (eqs. 3-7), X = 2x - 1, Y = 2y - 1;
-  section III  area mismatch: a = gamma x / (1 + x (gamma - 1)) (eq. 9), D_A (eqs. 10-11),
-               two loops gamma1, gamma2 (eqs. 13-15), the common point P (eq. 18);
-  section IV   ohmic resistances: the loop equation (eq. 20), D_R = (q/kT)(y phi_E - phi_B)
-               Delta(X) (eq. 23), Delta(X) = X (X^2 - 1) / 4 (eq. 25);
-  section VII  the poles that set the X bandwidth.
-
-Gilbert's frame (this module's `quad_*`, `z_gilbert`): x is the fraction of the X current in
-the diode whose quad devices Q2 and Q5 carry the fraction a of their pair's current; loop 1 is
-Q1-Q2-Q3-Q4 (the pair fed with y I_E), loop 2 is Q1-Q5-Q6-Q4 (fed with (1 - y) I_E).
-
-PASQ's frame (`Cell`): the diodes are inverted (anodes at vcc), so the quad device whose base
-is at dp carries the share of the diode at dn. With x_c the share of the X current in the dp
-diode and a the share of a pair in its dp-based device,
-    a / (1 - a) = gamma (1 - x_c) / x_c,   gamma = IS_P IS_D1 / (IS_N IS_D2)
-(P, N: the pair's dp- and dn-based devices; D1, D2: the diodes at dp and dn), which is eq. 9
-with Gilbert's x = 1 - x_c. Pair A (emitters at qa, fed by the Y side at yp) has q1 (dp, to
-cp) and q2 (dn, to cn); pair B (qb, fed from yn) has q4 (dp, to cn) and q3 (dn, to cp).
-"""
+# ----------------------------------------------------------------------------------------------
+# gilbert.py: Gilbert's error terms and PASQ's transfer built from them
+# ----------------------------------------------------------------------------------------------
+# B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968,
+# sections II (eqs. 3-7), III (eqs. 9-18), IV (eqs. 20-25) and VII
+# Frames: quad_* and z_gilbert take Gilbert's x; Cell's diodes are inverted, so its x_c (the dp
+# diode's share) is his 1 - x: a/(1 - a) = gamma (1 - x_c)/x_c, gamma = IS_P IS_D1/(IS_N IS_D2)
 import json
 import math
 
@@ -58,17 +43,13 @@ def quad_fraction(x, gamma):
 
 
 def d_a(x, gamma):
-    """The area error a - x of eq. 9, x (1 - x)(gamma - 1) / (1 + x (gamma - 1)) (eqs. 10-11;
-    the paper prints it with (1 - gamma), the share taken on the pair's other device)."""
+    """Area error a - x of eq. 9 (eqs. 10-11; the paper's sign is for the other device)."""
     x = np.asarray(x, dtype=float)
     return x * (1.0 - x) * (gamma - 1.0) / (1.0 + x * (gamma - 1.0))
 
 
 def z_gilbert(X, Y, gamma1=1.0, gamma2=1.0):
-    """Normalized output of the area-mismatched quad, eqs. 3-5 with a1, a2 from eq. 9.
-
-    Z = I_C2 + I_C6 - I_C3 - I_C5 = y (2 a1 - 1) - (1 - y)(2 a2 - 1); Z = XY when gamma = 1.
-    """
+    """Z = y (2 a1 - 1) - (1 - y)(2 a2 - 1) of the area-mismatched quad (eqs. 3-5, 9)."""
     x = (1.0 + np.asarray(X, dtype=float)) / 2.0
     y = (1.0 + np.asarray(Y, dtype=float)) / 2.0
     a1, a2 = quad_fraction(x, gamma1), quad_fraction(x, gamma2)
@@ -76,9 +57,7 @@ def z_gilbert(X, Y, gamma1=1.0, gamma2=1.0):
 
 
 def common_point(gamma1, gamma2):
-    """Eq. 18: the point P(X, Z) through which every transfer curve passes. Its Z is the
-    paper's sign, whose output is taken the other way round from z_gilbert's:
-    z_gilbert(P_X, Y) = -P_Z for every Y."""
+    """Eq. 18's common point P(X, Z), Z in the paper's sign: z_gilbert(P_X, Y) = -P_Z."""
     g = math.sqrt(gamma1 * gamma2)
     return (1.0 - g) / (1.0 + g), (gamma2 - g) / (gamma2 + g)
 
@@ -86,14 +65,10 @@ def common_point(gamma1, gamma2):
 # ---- the loop equation with ohmic terms (eq. 20, each device its own resistance) --------
 
 def loop_share(xc, i_b, i_pair, gamma, nvt, r_d1, r_d2, r_p, r_n):
-    """Share a of a quad pair in its dp-based device, PASQ's frame, with ohmic resistances.
-
-    The loop dp - diodes - pair: with the diode currents x_c i_b (dp) and (1 - x_c) i_b (dn),
-        nVT ln(a/(1-a)) + r_p a i - r_n (1-a) i
-            = nVT ln((1-x_c)/x_c) + nVT ln(gamma) + r_d2 (1-x_c) i_b - r_d1 x_c i_b,
-    Gilbert's eq. 20 with his x = 1 - x_c and R_B, R_E split by device (emitter-referred
-    resistances: r_e + r_b / (beta + 1) of each device). Solved exactly for a in (0, 1).
-    """
+    """Share a of a quad pair in its dp-based device, PASQ's frame, with ohmic resistances."""
+    # eq. 20, x = 1 - x_c, resistances emitter-referred (r_e + r_b / (beta + 1)) by device:
+    #   nVT ln(a/(1-a)) + r_p a i - r_n (1-a) i
+    #       = nVT ln((1-x_c)/x_c) + nVT ln(gamma) + r_d2 (1-x_c) i_b - r_d1 x_c i_b
     rhs = nvt * (math.log((1.0 - xc) / xc) + math.log(gamma)) + (r_d2 * (1.0 - xc) - r_d1 * xc) * i_b
     if i_pair <= 0.0:
         return 1.0 / (1.0 + math.exp(-rhs / nvt))
@@ -108,11 +83,8 @@ def loop_share(xc, i_b, i_pair, gamma, nvt, r_d1, r_d2, r_p, r_n):
 # ---- the converters: emitter-degenerated pairs -------------------------------------------
 
 def converter_volts(u, p0, p1, p2):
-    """Input voltage of a degenerated pair at the emitter-current split u = (I1 - I2)/(I1 + I2):
-        V = p0 + p1 * 2 atanh(u) + p2 * u,
-    p1 = n kT/q, p2 = I_T (R + r_e + R_s / (beta + 1)) (R the degeneration a side, I_T the
-    pair's total current, R_s the source and stopper resistance in the base), p0 the offset.
-    """
+    """V = p0 + p1 2 atanh(u) + p2 u of a degenerated pair, u = (I1 - I2)/(I1 + I2)."""
+    # p1 = n kT/q; p2 = I_T (R + r_e + R_s / (beta + 1)): R a side, R_s in the base
     return p0 + p1 * 2.0 * np.arctanh(u) + p2 * u
 
 
@@ -178,11 +150,7 @@ LOOP = ("q1", "q2", "q3", "q4", "d1", "d2")  # the devices of the translinear lo
 
 
 def load_wiring(path, beta):
-    """The drawn core's wiring resistance in each loop device, emitter-referred (Ohm), from the
-    file that layout/core.py writes beside the GDS: {"devices": {NAME: {"re_ohm", "rb_ohm"}}}.
-    A quad device's base wiring carries only its base current, rb / (beta + 1); a diode's base
-    and collector are one node, whose wiring to vcc carries its whole current, rb. Refuses a
-    missing or garbled file, or a device missing or not a finite non-negative resistance."""
+    """Emitter-referred wiring resistance of each loop device, from the core's wiring file."""
     w = read_json(path, "wiring file", " (make gds writes it)")
     dev = w.get("devices") if isinstance(w, dict) else None
     if not isinstance(dev, dict):
@@ -195,15 +163,13 @@ def load_wiring(path, beta):
                    and v >= 0 for v in vals):
             raise ValueError(f"wiring file {path}: {k} has no finite non-negative re_ohm and rb_ohm")
         re, rb = vals
+        # a quad base carries its base current; a diode's base and collector, its whole current
         out[k] = re + (rb / (beta + 1.0) if k[0] == "q" else rb)
     return out
 
 
 class Cell:
-    """PASQ's DC transfer from its parameters: converters, diodes and quad, loads, followers.
-
-    wiring: optional emitter-referred wiring resistance of each loop device (load_wiring),
-    added to the units' own r_unit / n."""
+    """PASQ's DC transfer from its parameters; wiring adds to each loop device's r_unit / n."""
 
     def __init__(self, p, wiring=None):
         self.p = p
@@ -220,9 +186,7 @@ class Cell:
         ux = converter_split(vx, p["x_p0"], p["x_p1"], p["x_p2"])
         uy = converter_split(vy, p["y_p0"], p["y_p1"], p["y_p2"])
         ie1, ie2 = p["i_tx"] * (1 + ux) / 2, p["i_tx"] * (1 - ux) / 2
-        # The quad's emitters feed the Y collectors and the bleeds of qa and qb; the diodes
-        # feed the X collectors, the bleeds of dp and dn and the quad's bases (dp: q1 and q4,
-        # dn: q2 and q3). Three passes settle the base currents.
+        # base currents of the quad (dp: q1, q4; dn: q2, q3) load the diodes: three passes
         i_qa = a * p["i_ty"] * (1 + uy) + p["i_bly"]
         i_qb = a * p["i_ty"] * (1 - uy) + p["i_bly"]
         ia = ib = 0.5
@@ -236,6 +200,7 @@ class Cell:
             r = self.r
             ia = loop_share(xc, i_b, i_qa, p["gamma1"], p["nvt"], r["d1"], r["d2"], r["q1"], r["q2"])
             ib = loop_share(xc, i_b, i_qb, p["gamma2"], p["nvt"], r["d1"], r["d2"], r["q4"], r["q3"])
+        # pair A (qa): q1 dp to cp, q2 dn to cn; pair B (qb): q4 dp to cn, q3 dn to cp
         i_cp = a * (ia * i_qa + (1 - ib) * i_qb)
         i_cn = a * ((1 - ia) * i_qa + ib * i_qb)
         return i_cp, i_cn
@@ -256,7 +221,7 @@ class Cell:
         """Differential output V(outp) - V(outn) in volts (outp follows cp)."""
         p = self.p
         i_cp, i_cn = self.currents(vx, vy)
-        # follower base currents load cp and cn as well: one pass with the first estimate
+        # follower base currents load cp and cn too
         vc = [p["vdd"] - p["r_cm"] * (i_cp + i_cn) - p["r_l"] * i for i in (i_cp, i_cn)]
         for _ in range(2):
             vo = [self.follower(v) for v in vc]

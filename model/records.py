@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Records too long for CI, from the model (`make model-records`): linearity over +-1.25 FS on
-a fine grid and the error surface over X and Y.
-
-Reads the parameter file that the model bench wrote at one corner (params.json in its run
-folder, from `signoff sim signoff/pasq.toml model --corner C --samples 0`) and writes a
-Markdown record (doc/model-records.md by default) that says which run it came from. Every
-figure there is the model's, not a transistor run's. Fails (exit 1, one line on stderr) on a
-missing or garbled parameter file or a point the model cannot solve.
-"""
+# ----------------------------------------------------------------------------------------------
+# records.py: the model's long records, linearity and error surface
+# ----------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys
@@ -44,7 +38,7 @@ def surface(cell, n=51, span=1.25):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="The model's records too long for CI.")
     ap.add_argument('params')
     ap.add_argument('--out', default='doc/model-records.md')
     ap.add_argument('--run', default='', help='the command that made the parameter file')

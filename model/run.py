@@ -1,43 +1,7 @@
 #!/usr/bin/env python3
-"""The model bench (command of signoff/pasq.toml's bench `model`), one corner a run.
-
-Simulates PASQ's blocks at the corner (model/blocks.py), fits Gilbert's parameters from them,
-writes them to params.json in the run's folder, evaluates the model (model/gilbert.py) on the
-dc bench's fourteen curves, runs the whole circuit on the same curves, and prints, one figure
-a line, `name = number`:
-
-  nl_model_pct    peak nonlinearity of the model's Z(X, Y), by the dc bench's definition
-                  (seven held values, a straight line a curve, |swept| <= 0.8), % FS
-  nl_tran_pct     the same from the whole circuit's DC run in this command, % FS
-  nl_err_pts      |nl_model_pct - nl_tran_pct| (row model_nl), points of % FS
-  nl_x_model_pct, nl_y_model_pct   the model's X and Y curves apart
-  gamma1, gamma2  the two loops' area ratios, from the balance runs (1 when matched)
-  phi_e_mv, phi_b_mv  Gilbert's ohmic voltages at X = Y = 0: the quad pair's current times a
-                  quad device's emitter-referred resistance, the diode pair's current times a
-                  diode's (section IV; equal when Kq/Kd = I_E/I_B)
-  dr_model_pct    peak of the ohmic term at Y = 1 by eq. 28, 0.37 (phi_E - phi_B) % at 300 K,
-                  scaled by T: (phi_E - phi_B)/(kT/q) x 0.096 x 100
-  x_fit_pct, y_fit_pct  worst residual of each converter's fit, in % of its range
-  scale_model     least-squares k in Z = k X Y over the fit points (the dc bench's scale)
-  dnode_model_ghz, cnode_model_ghz  the diode- and collector-node poles
-  xzero_ghz, xpole_ghz   the X emitters' zero (C_Z against R_X) and its pole
-  bw_model_ghz    the first -3 dB frequency of those poles and zero with the input and
-                  follower poles, at Y = +-1 (the ac bench's bw_ghz measures the same)
-
-With the drawn core (its extraction in the netlist), the model also reads the core's wiring
-resistances, which the extraction leaves out (each HBT unit lands on its net's one node), from
-build/gds/pasq_core.wiring.json that `make gds` writes beside the GDS (layout/core.py), and
-prints the same figures with them added to each loop device:
-  nl_wired_model_pct, phi_e_wired_mv, phi_b_wired_mv, dr_wired_model_pct, offset_wired_pct
-  (offset_wired_pct: the change that the wiring makes in the model's output at X = Y = 0, % FS).
-nl_err_pts compares like with like: the model without the wiring against the transistors,
-which have none either. On the schematic (--schematic: pasq_core instantiates its blocks) the
-wiring file is not read and the wired figures are not printed: the model then guides a design
-before its layout.
-
-Exit status 1, with a one-line message on stderr and nothing on stdout, when a simulation
-fails or leaves output that the model cannot read.
-"""
+# ----------------------------------------------------------------------------------------------
+# run.py: the model bench, Gilbert's parameters fitted at one corner
+# ----------------------------------------------------------------------------------------------
 import json
 import math
 import os
@@ -55,6 +19,7 @@ import gilbert  # noqa: E402
 from blocks import RunError  # noqa: E402
 
 FS_V = 0.4
+# the core's wiring resistances, which extraction leaves out (each unit lands on one node)
 WIRING = os.path.join(ROOT, 'build', 'gds', 'pasq_core.wiring.json')
 
 
@@ -219,8 +184,7 @@ def emitter_split(d, r1, r2):
 
 
 def named(r, name, cols, count):
-    """A wrdata file's columns by the order the deck wrote them (ngspice's names vary); it must
-    hold count rows, every point of its sweeps."""
+    """A wrdata file's columns in the deck's order (ngspice's names vary), count rows."""
     header, d = r.data(name)
     if d.shape[1] != 1 + len(cols):
         raise RunError(f"{name}: {d.shape[1]} columns, expected {1 + len(cols)}")
@@ -354,30 +318,27 @@ def poles(p, unit_caps, pas, cells, vdd):
     nvt, ru = p['nvt'], p['r_unit']
     alpha = p['beta'] / (p['beta'] + 1)
     two_pi = 2 * math.pi
-    # diode node, a side: the diode's 1/gm + ohmic against its units' Cpi, the quad bases
-    # (the conducting pair at 100 uA a unit, the other at its bleed), the X collectors' Cmu and
-    # Ccs, and the drawn wiring (dp's half circuit)
+    # diode node: 1/gm + ohmic against Cpi, the quad bases (one pair on, one at its bleed),
+    # the X collectors' Cmu + Ccs and the wiring
     i_d = alpha * p['i_tx'] / 2 + p['i_blx']
     r_d = nvt / i_d + ru / p['n_d1']
     c_d = (p['n_d1'] * c100['cpi'] + p['n_q1'] * c100['cb'] + p['n_q4'] * c2['cb']
            + p_x * (cmu + ccs) + blocks.net_capacitance(core, 'dp', 'dn'))
     f_d = 1 / (two_pi * r_d * c_d)
-    # collector node, a side: R_L against the quad collectors, the load strips, the follower
-    # (Cmu, and Cpi bootstrapped by its ~0.95 gain), the drawn wiring of the core and of the
-    # output stage (each extraction's capacitors on cp; none on a schematic)
+    # collector node: R_L against the quad collectors, the load strips, the follower (Cmu, Cpi
+    # bootstrapped by its ~0.95 gain) and both extractions' wiring
     out = blocks.cell(cells, 'pasq_out')
     c_c = (p['n_q1'] * (cmu + ccs) + p['n_q3'] * c2['cc'] + pas['crl']
            + p['n_f'] * (cmu + 0.05 * c100['cpi'])
            + blocks.net_capacitance(core, 'cp', 'cn') + blocks.net_capacitance(out, 'cp', 'cn'))
     f_c = 1 / (two_pi * p['r_l'] * c_c)
-    # X emitters: half of R_X against 2 C_Z plus the emitters' wiring gives a zero, and a pole
-    # where the pair's own r_e takes over
+    # X emitters: R_X / 2 against 2 C_Z + wiring, a zero; the pair's r_e, a pole
     r_h = (pas['rx1'] + pas['rx2']) / 2
     c_e = 2 * pas['cz'] + blocks.net_capacitance(core, 'e1', 'e2')
     r_e = nvt / (p['i_tx'] / 2) + ru / p_x
     f_z = 1 / (two_pi * r_h * c_e)
     f_p = (r_e + r_h) / (two_pi * r_e * r_h * c_e)
-    # X input: source and stopper against the pair's Cmu and degenerated Cpi
+    # X input: source and stopper against Cmu and degenerated Cpi
     gm_u = p['i_tx'] / 2 / p_x / nvt
     c_in = p_x * (cmu + c100['cpi'] / (1 + gm_u * p_x * r_h))
     f_in = 1 / (two_pi * (100 + pas['rb']) * c_in)
@@ -441,6 +402,7 @@ def measure():
     def dr(pe, pb):  # eq. 28's ohmic term at its peak, Y = 1, in % FS
         return 100 * abs(pe - pb) / vt * 0.0962
 
+    # nl_err_pts: the model without wiring against the transistors, which have none either
     figures = [
         ('nl_model_pct', nl_m), ('nl_tran_pct', nl_t), ('nl_err_pts', abs(nl_m - nl_t)),
         ('nl_x_model_pct', nl_mx), ('nl_y_model_pct', nl_my),
@@ -451,7 +413,7 @@ def measure():
         ('scale_model', scale_m),
     ]
     figures += list(poles(p, caps, pas, cells, vdd).items())
-    if not schematic:
+    if not schematic:  # a schematic has no wiring file
         wiring = gilbert.load_wiring(WIRING, p['beta'])
         wired = gilbert.Cell(p, wiring)
         model['vod'] = np.array([wired.vod(x * vxfs, y * vyfs) for x, y in zip(d['xin'], d['yin'])])
