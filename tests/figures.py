@@ -1,4 +1,6 @@
-"""Shared by the tests: run a post script and read the `name = number` lines it prints."""
+# ----------------------------------------------------------------------------------------------
+# figures.py: run a post script and read its figures
+# ----------------------------------------------------------------------------------------------
 import subprocess
 import sys
 

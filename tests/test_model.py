@@ -1,11 +1,10 @@
-"""Known answers of the model (model/gilbert.py, model/blocks.py).
-
-B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968:
-section IV (Delta(X) peaks at +-0.096 at X = +-0.577, zeros at 0 and +-1), section III
-(gamma1 = gamma2 = 1.47 moves the common point P to X = -0.19; gamma1 = 1.47, gamma2 = 1/1.47
-leaves |Z(0)| = 0.19 at Y = 0). Each check is tight enough to catch a factor of 2 or a
-swapped sign.
-"""
+# ----------------------------------------------------------------------------------------------
+# test_model.py: known answers of the model
+# ----------------------------------------------------------------------------------------------
+# B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968:
+# section IV, Delta(X) peaks +-0.096 at X = -+0.577, zeros at 0, +-1; section III,
+# gamma1 = gamma2 = 1.47 puts P at X = -0.19, gamma1 = 1/gamma2 = 1.47 leaves |Z(0)| = 0.19
+# at Y = 0. Each check catches a factor of 2 or a swapped sign.
 import json
 import math
 import os
@@ -85,9 +84,8 @@ def test_common_point_at_gamma_147():
 
 
 def test_residue_at_gamma_147_and_inverse():
-    """gamma1 = 1.47, gamma2 = 1/1.47: |Z(0)| = 0.19 at Y = 0, positive when loop 1's first
-    device is the larger (eq. 9), negative with the loops swapped; eq. 18's P agrees (its Z
-    is the paper's output sign, the opposite of z_gilbert's)."""
+    """gamma1 = 1/gamma2 = 1.47: |Z(0)| = 0.19 at Y = 0, its sign by loop; eq. 18's P agrees."""
+    # P's Z is the paper's output sign, the opposite of z_gilbert's
     z0 = gilbert.z_gilbert(0.0, 0.0, 1.47, 1 / 1.47)
     assert z0 == pytest.approx(0.19, abs=0.002)
     assert gilbert.z_gilbert(0.0, 0.0, 1 / 1.47, 1.47) == pytest.approx(-0.19, abs=0.002)
@@ -207,8 +205,7 @@ def quad_z(c, p, ux, uy):
 
 
 def test_cell_residue_at_gamma_147_and_inverse():
-    """Section III: gamma1 = 1.47, gamma2 = 1/1.47 leaves |Z(0)| = 0.19 at Y = 0 in the cell's
-    own transfer; its sign follows which loop's dp-based device is the larger."""
+    """Section III through the cell: gamma1 = 1/gamma2 = 1.47 leaves |Z(0)| = 0.19 at Y = 0."""
     p = ideal_params()
     p.update(gamma1=1.47, gamma2=1 / 1.47)
     z0 = quad_z(gilbert.Cell(p), p, 0.0, 0.0)
@@ -219,8 +216,7 @@ def test_cell_residue_at_gamma_147_and_inverse():
 
 
 def test_cell_common_point_at_gamma_147():
-    """Section III, eq. 18: gamma1 = gamma2 = 1.47 puts P at X = -0.19 in Gilbert's frame; the
-    cell's diodes are inverted (its x_c is his 1 - x), so its curves meet at u_x = +0.19."""
+    """Section III, eq. 18 through the cell: P at u_x = +0.19 (inverted diodes, x_c = 1 - x)."""
     p = ideal_params()
     p.update(gamma1=1.47, gamma2=1.47)
     c = gilbert.Cell(p)
@@ -231,9 +227,8 @@ def test_cell_common_point_at_gamma_147():
 
 @pytest.mark.parametrize("ux", [-0.577, -0.2, 0.3, 0.577])
 def test_cell_diode_wiring_gives_eq23(ux):
-    """Section IV, eq. 23 through the cell: wiring in the diodes alone (phi_E = 0, phi_B =
-    I_B r = 0.5 mV) bends the output by -2 (phi_B / VT) Delta(u_x): +0.192 phi_B / VT at
-    u_x = +0.577, the opposite at -0.577, zero at 0."""
+    """Section IV, eq. 23 through the cell: diode wiring bends Z by -2 (phi_B/VT) Delta."""
+    # phi_E = 0, phi_B = I_B r = 0.5 mV: +0.192 phi_B / VT at u_x = +0.577, zero at 0
     p = ideal_params()
     r = 0.5e-3 / p['i_tx']
     c = gilbert.Cell(p, {'d1': r, 'd2': r})
@@ -244,8 +239,7 @@ def test_cell_diode_wiring_gives_eq23(ux):
 
 
 def test_cell_quad_wiring_unbalanced_pair_gives_offset():
-    """More emitter wiring in q1 than in q2 (pair A) shifts pair A's current to q2 at X = Y = 0:
-    I_cn - I_cp = I_E (I_E dr / 2) / (2 VT) to first order, positive; the mirror is negative."""
+    """Extra emitter wiring in q1 shifts pair A's current to q2: a positive offset."""
     p = ideal_params()
     dr = 0.2
     z = quad_z(gilbert.Cell(p, {'q1': dr}), p, 0.0, 0.0)

@@ -1,4 +1,6 @@
-"""Tests of measure/noise.py on synthetic noise-bench files written in tmp_path."""
+# ----------------------------------------------------------------------------------------------
+# test_noise.py: tests of the noise figures on synthetic files
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 
@@ -38,10 +40,8 @@ def grid(f0=F0, f1=F1, per_decade=40):
 
 
 def write_spectra(d, onoise=None, gain=None, f=None, tags=TAGS, header="frequency y onoise inoise"):
-    """noise.dat: onoise[tag](f) the output density, gain[tag](f) |gain|; inoise = onoise / gain.
-
-    Default: 10 nV/sqrt(Hz) flat at Y = +-1 with gain 0.25, 4 nV/sqrt(Hz) at Y = 0 with gain 1e-3.
-    """
+    """noise.dat from onoise[tag](f) and gain[tag](f); inoise = onoise / gain."""
+    # default: flat 10 nV/sqrt(Hz), gain 0.25 at Y = +-1; 4 nV/sqrt(Hz), gain 1e-3 at Y = 0
     f = grid() if f is None else f
     onoise = {"p1": lambda x: np.full(x.shape, 10e-9), "m1": lambda x: np.full(x.shape, 10e-9),
               "0": lambda x: np.full(x.shape, 4e-9), **(onoise or {})}
@@ -65,8 +65,7 @@ def sweep_total(tag="p1"):
 # Output-noise power fractions of the listing below: built-in xsource 9 %, quad 16 %; the OSDI
 # devices share the other 75 % as their X-referred integrals squared, 2 : 1 (R_L : R_B).
 def listing(total, osdi_onoise_scale=3.0):
-    """A noise2 listing (`print all`) with onoise_total = total; the OSDI devices' own output
-    entries are wrong on purpose (osdi_onoise_scale times too large), as ngspice 45 writes them."""
+    """A noise2 listing with onoise_total = total, OSDI output entries wrong as ngspice 45's."""
     xs = {"rxp": 0.3 * total / 0.25,
           "q.xdut.xcore.x5.qnpn13g2": 0.4 * total / 0.25,
           "n.xdut.xout.xrlp1.nr1": math.sqrt(0.5) * total / 0.25,

@@ -1,4 +1,6 @@
-"""Tests of measure/phasor.py: the phasor function and the ft and fn command lines."""
+# ----------------------------------------------------------------------------------------------
+# test_phasor.py: tests of the phasor and the ft and fn figures
+# ----------------------------------------------------------------------------------------------
 import cmath
 import math
 import subprocess

@@ -1,5 +1,6 @@
-"""Tests of doc/plots.py: the derivative, the offset statistics and the loud failure on missing
-data (none of them needs matplotlib, which only the drawing uses)."""
+# ----------------------------------------------------------------------------------------------
+# test_plots.py: tests of the datasheet's plots script
+# ----------------------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

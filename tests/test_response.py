@@ -1,4 +1,6 @@
-"""Tests of measure/response.py on synthetic ac-bench files written in tmp_path."""
+# ----------------------------------------------------------------------------------------------
+# test_response.py: tests of the ac figures on synthetic files
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -36,7 +38,7 @@ def const(z):
 
 
 def write_file(path, names, blocks):
-    """Blocks of (f, [columns]) the way ngspice wrdata writes them with wr_vecnames and appendwrite."""
+    """Blocks of (f, [columns]) as wrdata writes them (wr_vecnames, appendwrite)."""
     with open(path, "w") as fh:
         for f, cols in blocks:
             fh.write("".join(f" {c:<22s}" for c in ["frequency"] + names) + "\n")
@@ -47,11 +49,9 @@ def write_file(path, names, blocks):
 
 def write_all(d, gain=None, zdm=None, zcm=None, dnode=None, cnode=None,
               f_main=None, f_probe=None, y_main=Y4, y_probe=Y2):
-    """All four files; each argument maps a Y value to a function of f (complex), with defaults.
-
-    Default: gain a 20 GHz pole, Zdm 2 kOhm, Zcm 1 kOhm, |Z| of the diode nodes a
-    30 GHz pole, of the collector nodes a 20 GHz pole (both 200 Ohm at DC).
-    """
+    """All four files; each argument maps a Y value to a function of f (complex)."""
+    # default: gain a 20 GHz pole, Zdm 2 kOhm, Zcm 1 kOhm, node |Z| 200 Ohm with a pole at
+    # 30 GHz (diodes) and 20 GHz (collectors)
     f_main = grid() if f_main is None else f_main
     f_probe = grid(1e7, 3e11) if f_probe is None else f_probe
     gain, zdm, zcm = gain or {}, zdm or {}, zcm or {}

@@ -1,4 +1,6 @@
-"""Tests of measure/transfer.py on synthetic transfer.dat files written in tmp_path."""
+# ----------------------------------------------------------------------------------------------
+# test_transfer.py: tests of the dc figures on synthetic files
+# ----------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys
@@ -29,14 +31,9 @@ def ideal_fs(x, y):
 
 
 def blocks(vod, xc=lambda i, x: x, held_x=HELD, held_y=HELD, swept=SWEPT, fs=ideal_fs, vrx=V_RX):
-    """One block per curve (7 X sweeps, 7 Y sweeps), one kind-2 block and one block of the
-    reference's low settings and open pin (kinds 3 and 4), as arrays in COLS order.
-
-    vod(kind, i, x, y, xc) gives the output of curve i; xc(i, x) the X pair's
-    current ratio on X curve i (the Y curves use xc = x), written as the drops
-    on the halves of R_X, vrx1 = vrx * (1 + xc) / 2 and vrx2 = vrx * (1 - xc) / 2;
-    fs(x, y) the output at the kind-2 points, X and Y each at +-1 and +-1.25.
-    """
+    """Blocks of the 14 curves, the kind-2 points and the kinds 3 and 4, in COLS order."""
+    # vod(kind, i, x, y, xc): curve i's output; xc(i, x): the X pair's ratio, written as the
+    # R_X drops vrx (1 +- xc) / 2; fs(x, y): the output at the kind-2 points
     out = []
     for kind, held in ((0, held_y), (1, held_x)):
         for i, h in enumerate(held):
