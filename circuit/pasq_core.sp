@@ -1,8 +1,6 @@
-* pasq_core: the matching-critical core of PASQ, the cell that is drawn common-centroid.
-* It groups the X and Y converters with their degeneration resistors, the diode pair and the
-* quad, so that the drawn cell and this netlist are one circuit. It is drawn by layout/core.py
-* (make gds), and every row runs on its extracted netlist, whose capacitances take the place of
-* the wire estimates that the schematic carried.
+* ----------------------------------------------------------------------------------------------
+* pasq_core.sp: PASQ matching-critical core, drawn common-centroid
+* ----------------------------------------------------------------------------------------------
 .include pasq_xvi.sp
 .include pasq_yvi.sp
 .include pasq_quad.sp

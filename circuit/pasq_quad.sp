@@ -1,12 +1,13 @@
-* pasq_quad: inverted diode pair and cross-coupled quad of PASQ (Gilbert 1968, Fig. 8).
-* Diodes D1 (dp) and D2 (dn): collector and base at vcc, emitter at the X pair's collectors,
-* so V(dp) - V(dn) = VT ln(I_D2 / I_D1) and the quad copies the ratio of the X currents.
-* Quad: Q1 b dp, Q2 b dn on qa; Q3 b dn, Q4 b dp on qb; Q1 and Q3 collect at cp, Q2 and Q4
-* at cn, so I(cp) - I(cn) = -2 I_E x y and the loads of pasq_out turn it into +X*Y.
+* ----------------------------------------------------------------------------------------------
+* pasq_quad.sp: PASQ inverted diode pair and cross-coupled quad
+* ----------------------------------------------------------------------------------------------
+* B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response",
+* IEEE JSSC 1968, Fig. 8
+* I(cp) - I(cn) = -2 I_E x y: pasq_out's loads make it +X*Y
 .subckt pasq_quad dp dn qa qb cp cn vcc gnd
-* Kd = 12 units a diode: 100 uA a unit at X = 0 (I_B = 1.2 mA). Kq/Kd = 18/12 = I_E/I_B, so
-* diode and active quad units run at one current density and phi_E = phi_B by geometry
-* (Gilbert, section IV, eq. 28: no ohmic distortion when phi_E = phi_B).
+* ---- diodes D1 (dp), D2 (dn) ----
+* Kd = 12 units, 100 uA a unit at X = 0 (I_B = 1.2 mA); Kq/Kd = I_E/I_B: one current density,
+* phi_E = phi_B by geometry (Gilbert, section IV, eq. 28: no ohmic distortion)
 xd1a vcc vcc dp gnd npn13G2 Nx=1
 xd1b vcc vcc dp gnd npn13G2 Nx=1
 xd1c vcc vcc dp gnd npn13G2 Nx=1
@@ -31,10 +32,10 @@ xd2i vcc vcc dn gnd npn13G2 Nx=1
 xd2j vcc vcc dn gnd npn13G2 Nx=1
 xd2k vcc vcc dn gnd npn13G2 Nx=1
 xd2l vcc vcc dn gnd npn13G2 Nx=1
-* Kq = 18 units a quad device, 100 uA a unit at Y = 0 (I_E = 1.8 mA): the quad's area offset,
-* 0.05 Z / sqrt(Kq) of the signal current, is the largest part of the output offset, and with
-* the converters kept to ~0.85 of their range at full scale (for linearity to +-1 FS) the
-* offset row needs 18 units; 72 units put ~110 fF of device capacitance on each collector node.
+* ---- quad: Q1, Q3 to cp; Q2, Q4 to cn ----
+* Kq = 18 units, 100 uA a unit at Y = 0 (I_E = 1.8 mA): area offset 0.05 Z / sqrt(Kq), the
+* output offset's largest part; with the converters at ~0.85 of range at FS the offset row needs
+* 18; ~110 fF of devices on each collector node
 xq1a cp dp qa gnd npn13G2 Nx=1
 xq1b cp dp qa gnd npn13G2 Nx=1
 xq1c cp dp qa gnd npn13G2 Nx=1
