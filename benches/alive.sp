@@ -1,17 +1,8 @@
-PASQ alive bench: least collector current of each HBT group, inputs to 1.25 FS
-* Shows that the bleeds (circuit/pasq_xvi.sp on the diode nodes, circuit/pasq_yvi.sp on the
-* quad emitters) keep the diodes and the quad conducting when an input pair is overdriven and
-* one side cuts off: the design review's R5 ("Review of the first circuit").
-* Schematic only: it reads device currents (@q.NAME.qnpn13g2[ic]), and the drawn core's
-* extraction renumbers its devices, so these probes do not exist there. No row holds it;
-* run by hand at a corner:
-*   signoff sim signoff/pasq.toml alive --schematic --samples 0 --corner tt
-* X is swept over +-1.25 FS in steps of 0.25 FS at Y = -1.25, -1, 0, +1, +1.25 FS, each X
-* sweep in two halves outward from 0. One unit of each group stands for the group (its units
-* share base and emitter): X pair x1 x2, Y pair y1 y2, diodes d1 d2, quad q1 .. q4,
-* followers f1 f2.
-* Printed (uA): imin_ua, the least unit current over every point; imin_fs_ua, the same over
-* the points with |X| <= 1 and |Y| <= 1 only; imin_GROUP_ua, each unit's least over every point.
+* ----------------------------------------------------------------------------------------------
+* alive.sp: least HBT unit currents, inputs to 1.25 FS
+* ----------------------------------------------------------------------------------------------
+* design review, "Review of the first circuit", R5: the bleeds
+* Schematic only (--schematic): device probes, which the extraction renumbers.
 .include fixture.sp
 vxd xd 0 dc 0
 vyd yd 0 dc 0
@@ -20,6 +11,7 @@ vyd yd 0 dc 0
 set num_threads=1
 set numdgt=6
 save xd
+* one unit stands for its group (shared base and emitter)
 save @q.xdut.xcore.xx.xq1a.qnpn13g2[ic] @q.xdut.xcore.xx.xq2a.qnpn13g2[ic]
 save @q.xdut.xcore.xy.xq1a.qnpn13g2[ic] @q.xdut.xcore.xy.xq2a.qnpn13g2[ic]
 save @q.xdut.xcore.xq.xd1a.qnpn13g2[ic] @q.xdut.xcore.xq.xd2a.qnpn13g2[ic]

@@ -1,10 +1,7 @@
-PASQ fn bench: main function of the whole circuit, and its supply power
-* Whole circuit in the fixture of fixture.sp. X is a 1 GHz sine at 0.8 FS (0.8 vxfs peak
-* differential); Y is held at +0.8 FS and then at -0.8 FS. Writes fn_yp.dat and fn_yn.dat
-* (time, vx, vod on a uniform 1 ps grid); measure/phasor.py fn gives err_pct, the larger
-* |in-phase output amplitude - 0.64 Z sign(Y)| in % FS.
-* power_mw: the supply's power, averaged over the settled last 3 ns of the first run; it
-* includes the 1 kOhm loads and the reference current, which the supply also feeds.
+* ----------------------------------------------------------------------------------------------
+* fn.sp: main function at 1 GHz, and supply power
+* ----------------------------------------------------------------------------------------------
+* power_mw: supply power, first run's settled last 3 ns; loads and reference included
 .include fixture.sp
 vxd xd 0 dc 0 sin(0 {0.8*vxfs} 1g)
 vyd yd 0 dc {0.8*vyfs}

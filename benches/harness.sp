@@ -1,21 +1,20 @@
-* PASQ bench harness: the top cell pasq between the specification's sources and loads, fed
-* from {vdd}, with the input full scales; included by fixture.sp (the benches) and by the
-* model's whole-circuit DC run, each of which supplies the blocks' subcircuits.
+* ----------------------------------------------------------------------------------------------
+* harness.sp: top cell between the specification's sources and loads
+* ----------------------------------------------------------------------------------------------
 .include fullscale.sp
 .include ../circuit/pasq.sp
-* the supply and the X and Y sources (sources.sp, which the model's core block run shares)
 .include sources.sp
+* 100 uA at the pin at tt (V(iref) ~1.33 V), 1 MOhm output resistance
 iiref vcc iref {100u - 1.97/1meg}
 riref vcc iref 1meg
 xdut xp xn yp yn outp outn iref vcc 0 pasq
+* loads: 1 kOhm || 150 fF a side
 rlp outp 0 1k
 rln outn 0 1k
 clp outp 0 150f
 cln outn 0 150f
-* Starting guesses for the operating point (they constrain nothing): the tails' gates first,
-* so that every HBT carries current from the first iteration (with the gates at 0 V every HBT
-* starts at zero current, and the self-heating HBTs then found no operating point for some
-* mismatch samples), then the stack from vcc down, at tt.
+* Starting guesses, tails' gates first: with the gates at 0 V the self-heating HBTs found no
+* operating point for some mismatch samples. Then the stack from vcc down, at tt.
 .nodeset v(iref)=1.33 v(xdut.xtails.b)=0.89 v(xdut.xtails.c)=0.37
 .nodeset v(xdut.xtails.ny1)=0.37 v(xdut.xtails.ny2)=0.37 v(xdut.xtails.nx)=0.37
 .nodeset v(xdut.xtails.no1)=0.37 v(xdut.xtails.no2)=0.37

@@ -1,11 +1,7 @@
-PASQ open-output bench: collector-emitter voltages with the outputs unloaded, outside CI
-* The design review's R4 case: wafer probe, an AC-coupled summing node or an unpowered next
-* stage leaves the outputs unloaded. The fixture's 1 kOhm loads are raised to 1 MOhm and X is
-* swept over +-1.25 FS in steps of 0.25 FS at Y = -1.25, -1, 0, +1, +1.25 FS.
-* Printed (V): vce_max_v, the largest Vce of any HBT group; vce_f_max_v, the followers' alone;
-* drop_min_v, the least load drop; vce_lowref_open_v, the largest Vce of any HBT group over the
-* same sweeps with the reference off or low as well (below). Run once by hand at a corner:
-*   signoff sim crossings/crossings.toml open --corner slow_cold --samples 0
+* ----------------------------------------------------------------------------------------------
+* open.sp: HBT Vce with the outputs unloaded, outside CI
+* ----------------------------------------------------------------------------------------------
+* design review's R4: wafer probe, an AC-coupled summing node or an unpowered next stage
 .include fixture.sp
 vxd xd 0 dc 0
 vyd yd 0 dc 0
@@ -13,6 +9,7 @@ vyd yd 0 dc 0
 .control
 save vcc xdut.cp xdut.cn xdut.xcore.e1 xdut.xcore.e2 xdut.ey1 xdut.ey2 xdut.eo1 xdut.eo2
 save xdut.xcore.dp xdut.xcore.dn xdut.xcore.qa xdut.xcore.qb xdut.xout.fc
+* loads raised to 1 MOhm
 alter rlp = 1e6
 alter rln = 1e6
 let xtop = 1.25 * vxfs
@@ -21,10 +18,8 @@ let vmax = 0
 let vfmax = 0
 let dmin = 10
 let vlmax = 0
-* ir: 1 leaves the fixture's 100 uA reference; then the outputs open with the reference off or
-* low as well (design review "Review of the drawn core", C2): the source at 0 and 5 uA behind
-* its 1 MOhm, and -1 for the pin open. With no load current through the followers R_F carries
-* none, so this is the one state where nothing holds the load drop: vce_lowref_open_v.
+* ir: 1 the fixture's 100 uA; 0 and 5 uA behind 1 MOhm; -1 the pin open (design review,
+* "Review of the drawn core", C2). Open outputs leave R_F no current: nothing holds the drop.
 foreach ir 1 0 5e-6 -1
   if $ir < 0
     alter iiref dc = 0

@@ -1,20 +1,15 @@
-PASQ ramp bench: supply ramp with the reference arriving late, outside CI
-* The design review "Review of the drawn core", C2: a supply ramp ahead of the reference (or a
-* tap whose reference is switched off) leaves the tails off, the load drop gone and the quad at
-* bleed current. The supply ramps from 0 to 3.465 V (the top of the range, whatever the
-* corner's own supply) in 10 us; the X and Y sources, a resistor-loaded stage and a supply-
-* referenced weight source on the same supply, follow it (common modes VCC - 0.95 V and
-* VCC - 1.49 V, not below 0); the reference source stays off, its 1 MOhm output resistance
-* alone feeding the pin, until 15 us and then rises to 100 uA in 1 us. X = +1, Y = +1 FS, so
-* that one side of each pair is off. Outputs 1 kOhm || 150 fF as in the fixture.
-* Printed (V): vce_max_v, the largest collector-emitter voltage of any HBT group over the run;
-* vce_noref_max_v, the same before the reference arrives (t < 15 us); vce_q_max_v, the
-* quad's alone; and vce_end_v, the largest at the end (20 us), reference on.
-* Run once by hand: signoff sim crossings/crossings.toml ramp --corner CORNER --samples 0
+* ----------------------------------------------------------------------------------------------
+* ramp.sp: supply ramp with the reference arriving late, outside CI
+* ----------------------------------------------------------------------------------------------
+* design review, "Review of the drawn core", C2: with no reference the tails are off, the load
+* drop gone and the quad at bleed current
+* X = Y = +1 FS: one side of each pair off
 .include fullscale.sp
 .include ../circuit/pasq.sp
+* 0 to 3.465 V in 10 us, the range's top at every corner
 .param vtop=3.465
 vvcc vcc 0 dc 0 pwl(0 0 10u {vtop})
+* sources follow the supply, never below 0
 bxcm xcm 0 v = max(v(vcc) - 0.95, 0)
 bycm ycm 0 v = max(v(vcc) - 1.49, 0)
 vxd xd 0 dc {vxfs}
@@ -27,7 +22,7 @@ rxp xsp xp 100
 rxn xsn xn 100
 ryp ysp yp 1k
 ryn ysn yn 1k
-* the reference source off until 15 us; its 1 MOhm output resistance is there throughout
+* reference off until 15 us, 100 uA by 16 us; its 1 MOhm throughout
 iiref vcc iref dc 0 pwl(0 0 15u 0 16u {100u - 1.97/1meg})
 riref vcc iref 1meg
 xdut xp xn yp yn outp outn iref vcc 0 pasq

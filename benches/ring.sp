@@ -1,17 +1,13 @@
-PASQ ring bench: X port with 1 nH in series with each source side, a real edge, outside CI
-* The design review's R3 run: the X port, fed from the specification's resistor-loaded stage
-* (100 Ohm a side at VCC - 0.95 V) with 1 nH of line inductance in series with each side, is
-* given a differential step of 0.5 FS (35 ps, 10-90 % ~28 ps) at 1 ns and a common-mode step of
-* 50 mV at 4 ns, with Y at +1. A port whose input resistance plus the source's were negative
-* where the 1 nH resonates with the pin capacitance would ring on; this one must settle.
-* Printed (V): the peak-to-peak of the differential pin voltage and of the output in the
-* windows 2.0-3.0 ns (1-2 ns after the differential edge), and of the common-mode pin voltage
-* in 5.0-6.0 ns, each against the same figure in the last 0.5 ns before the next edge or the
-* end (ring_*_late): a sustained ring keeps late close to early.
-* Run once by hand: signoff sim crossings/crossings.toml ring --corner CORNER --samples 0
+* ----------------------------------------------------------------------------------------------
+* ring.sp: X port with 1 nH a side, outside CI
+* ----------------------------------------------------------------------------------------------
+* design review's R3: were Re(Zin) plus the source's negative where 1 nH resonates with the
+* pin capacitance, the port would ring on; it must settle
+* ring_*: peak-to-peak 1-2 ns after each edge, ring_*_late: the last 0.5 ns before the next
 .include fullscale.sp
 .include ../circuit/pasq.sp
 vvcc vcc 0 {vdd}
+* steps: 0.5 FS differential (35 ps) at 1 ns, vxd; 50 mV common mode at 4 ns, vxcm
 vxcm xcm 0 dc {vdd-0.95} pwl(0 {vdd-0.95} 4n {vdd-0.95} 4.035n {vdd-0.90})
 vycm ycm 0 {vdd-1.49}
 vxd xd 0 dc {-0.25*vxfs} pwl(0 {-0.25*vxfs} 1n {-0.25*vxfs} 1.035n {0.25*vxfs})

@@ -1,8 +1,9 @@
-* PASQ sources, as the specification gives them: the supply {vdd}; X from a resistor-loaded
-* stage (Thevenin 100 Ohm a side, common mode VCC - 0.95 V) and Y from a supply-referenced
-* weight source (1 kOhm a side, common mode VCC - 1.49 V), each driven by its differential
-* source vxd (node xd) or vyd (node yd), which the deck that includes this file adds.
+* ----------------------------------------------------------------------------------------------
+* sources.sp: supply and the specification's X and Y sources
+* ----------------------------------------------------------------------------------------------
 vvcc vcc 0 {vdd}
+* X: resistor-loaded stage, 100 Ohm a side, VCC - 0.95 V
+* Y: supply-referenced weight source, 1 kOhm a side, VCC - 1.49 V
 vxcm xcm 0 dc {vdd-0.95} ac 0
 vycm ycm 0 {vdd-1.49}
 exp xsp xcm xd 0 0.5

@@ -1,27 +1,14 @@
-PASQ tails block bench: pasq_tails DC compliance, currents, reference pin, output capacitance
-*
-* Run with `make tails CORNER=tt` (signoff sim supplies the models, temperature and {vdd}).
-* iref_in is the current actually entering the pin, and the k* figures are output current
-* over iref_in, the mirror ratios alone.
-*
-* Printed, as name = number:
-*   ity1 ity2 itx ito1 ito2        output currents at ty, tx 1.2 V and to 1.9 V   [A]
-*   kty1 ktx kto1                  the same over iref_in (18, 24, 2.5 nominal)    [-]
-*   ry1_055 ry2_055                Y-tail current at 0.55 V over that at 1.2 V    [-]
-*   ry1_250                        Y-tail current at 2.5 V over that at 1.2 V     [-]
-*   rx_080 ro1_150                 X tail at 0.8 V, follower sink at 1.5 V, over nominal
-*   ivcc_tails                     supply current of the block's own vcc pin      [A]
-*   iref_in viref                  current into and voltage at the iref pin       [A] [V]
-*   cty1 ctx                       Im(Y)/omega at 1 GHz at ty1 and tx (1.2 V)     [F]
+* ----------------------------------------------------------------------------------------------
+* tails.sp: pasq_tails compliance, currents, reference pin, output capacitance
+* ----------------------------------------------------------------------------------------------
+* k*: output current over iref_in, the current entering the pin (18, 24, 2.5 nominal)
 
 .include ../circuit/pasq_tails.sp
 
 xdut iref tx ty1 ty2 to1 to2 vcc 0 pasq_tails
 
 vvcc  vcc 0 {vdd}
-* reference source as in the whole-circuit fixture: 100 uA at the pin at tt (V(iref) ~1.33 V)
-* through a 1 MOhm output resistance, fed through an ammeter so that the block's own supply
-* current is separable
+* reference as in the fixture, through an ammeter: the block's own supply current apart
 vmref vcc vccr 0
 iref  vccr iref dc {100u - 1.97/1meg}
 rref  vccr iref 1meg
