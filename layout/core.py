@@ -85,9 +85,13 @@ others) takes what its units give. A unit's terminal is the kit cell's metal: it
   phi_E_wire = 3.6 mA x mean over q1..q4 of (re + rb/(beta + 1));
   phi_B_wire = 2.4 mA x mean over d1, d2 of (re + rb) (Gilbert 1968, section IV, eq. 28:
           equal phi_E and phi_B leave no ohmic distortion).
-  offset  each pair's current imbalance from its devices' mean lost V_BE, I dv / (2 VT) with
-          I = 1.8 mA, summed into I(cp) - I(cn), times R_L = 75 Ohm; 1 % FS = 4 mV. The emitter
-          drops alone give the figure printed beside it.
+  offset  the quad: each pair's current imbalance from its devices' mean lost V_BE, I dv /
+          (2 VT) with I = 1.8 mA, summed into I(cp) - I(cn), times R_L = 75 Ohm; 1 % FS = 4 mV.
+          The X pair: its lost V_BE difference, in series with R_X's halves, is an X input
+          offset (x = V_X / (I_B R_X)); at Y = +-1 it is the output's, over Vx_FS = 0.70 V. The
+          figure is the worse of Y = +-1, |quad| + |X|; the emitter drops alone are printed too.
+The script exits non-zero past its aims: |phi_E - phi_B| of the wiring 0.5 mV, the offset
+0.05 % FS, the largest spread 2 % (design review, "Review of the drawn whole", D3).
 """
 import itertools
 import json
@@ -371,6 +375,7 @@ def strap(c, r, dev):
     cn, bn, en = NETS[dev]
     ic = peak(unit_i(dev))
     res(en, ('E', c, r), node('M2', x, y + YE), kit.r_via('V1', 8))  # the kit cell's eight Via1
+    SIZED.append((en, 'V1', kit.JCUT['V1'] * 8, ic))
     via(en, x, y + YE, 'M2', 'M3', ic, (3, 3))
     D.box('M1', x + XB - 0.45, y - 1.26, x - 0.9, y - 1.02)  # the base bar out to XB
     res(bn, ('B', c, r), node('M1', x + XB, y + YB), kit.r_wire('M1', 0.975 - XB, 0.24) / 2)
@@ -760,7 +765,9 @@ for net, cell, size, xd, i in (('e1', rppd_x, RX, XRX['e1'], IX), ('e2', rppd_x,
     h = head(net, *hi, size, 'M4', i, 1)
     (RXHEAD if net[0] == 'e' else RBHEAD)[net] = node('M1', *hi)
     yb = DE[net] if net[0] == 'e' else (Y_B1 if net == 'b1' else Y_B2)
-    seg(net, 'M4', xd, yb, xd, h[1], kit.wid(i, 'M4'), max(i, IBASE), ext=0.4)
+    # R_X's feeds: e1's is longer (its bus is higher), so wider in proportion: one resistance
+    w = kit.wid(i, 'M4') * ((yb - h[1]) / (DE['e2'] - h[1]) if net[0] == 'e' else 1.0)
+    seg(net, 'M4', xd, yb, xd, h[1], w, max(i, IBASE), ext=0.4)
     port = {'e1': 'ex', 'e2': 'ex', 'b1': 'xp', 'b2': 'xn'}[net]
     heads[net] = head(port, *lo, size, 'M2' if net[0] == 'e' else 'M3', i, -1)
 wx = kit.wid(IX, 'M2')  # ex: one side's whole X current, either way from the pin
@@ -788,14 +795,22 @@ for x in (XRX['e1'], XRX['e2']):
 
 # ---- current: every wire and via array against its largest DC current, with the allowance ----
 short = [(n, w, c, i) for n, w, c, i in SIZED if c < kit.ALLOW * i - 1e-9]
-assert not short, 'sized below the current allowance: %s' % short[:5]
+if short:
+    n, w, c, i = short[0]
+    sys.exit('core.py: %s %s carries %.2f mA, allowed %.2f (%d more short)' % (n, w, i, c / kit.ALLOW, len(short) - 1))
 print('current: %d wires and via arrays, each at least %.0f %% over its largest DC current; the most'
-      % (len(SIZED), (kit.ALLOW - 1) * 100), 'loaded of each kind (mA carried / mA allowed):')
+      % (len(SIZED), (kit.ALLOW - 1) * 100), 'loaded of each metal and via level (drawn against needed):')
 most = {}
 for n, w, c, i in SIZED:
     if n and i > IBASE and i / c > most.get(w, (0, 0, 0, 0))[0]:
         most[w] = (i / c, n, i, c)
-print('  ' + ', '.join('%s %s %.2f/%.2f' % (w, n, i, c) for w, (u, n, i, c) in sorted(most.items())))
+for w in kit.METALS + list(kit.JCUT):
+    if w in most:
+        u, n, i, c = most[w]
+        if w in kit.JCUT:   # a via level: cuts
+            print('  %-4s %-4s %5.2f mA  %3.0f cuts >= %d' % (w, n, i, c / kit.JCUT[w], kit.ncuts(i, w)))
+        else:
+            print('  %-4s %-4s %5.2f mA  %5.2f um >= %.2f' % (w, n, i, c / kit.J[w], kit.ALLOW * i / kit.J[w]))
 
 # ---- the wiring figures, from the network drawn above (the docstring says how) ----
 BETA, VT, RL = 100.0, 0.025852, 75.0       # beta, kT/q at 27 C, R_L; 1 % FS = 4 mV
@@ -912,8 +927,18 @@ def offset(key):
     return RL * 1.8e-3 * dv / (2 * VT) / 4e-3
 
 
-off, off_e = offset('loss') + 0.0, offset('e') + 0.0  # + 0.0: no '-0' for an exact zero
-off, off_e = (0.0 if abs(v) < 1e-12 else v for v in (off, off_e))
+def offset_x(key):
+    """Output offset at Y = +1 in % FS from the X pair's mean lost V_BE (key)."""
+    # x1 (base xp) losing more is a negative X input offset; at Y = 1, over Vx_FS
+    return -(fig['x1'][key] - fig['x2'][key]) / VX_FS * 100
+
+
+VX_FS = 0.70                               # V, the X full scale
+off_q, off_qe = offset('loss'), offset('e')
+off_x, off_xe = offset_x('loss'), offset_x('e')
+off_q, off_qe, off_x, off_xe = (0.0 if abs(v) < 1e-12 else v + 0.0 for v in (off_q, off_qe, off_x, off_xe))
+off, off_e = abs(off_q) + abs(off_x), abs(off_qe) + abs(off_xe)  # the worse of Y = +-1
+spread = max(f['spread_pct'] for f in fig.values())
 print('wiring at X = Y = 0, tt (from the drawn stretches; kit.RSQ, kit.RCUT):')
 print('  device units  mA    re_ohm  rb_ohm  spread_%')
 for dev, f in fig.items():
@@ -921,17 +946,27 @@ for dev, f in fig.items():
           % (dev, f['units'], f['current_ma'], f['re_ohm'], f['rb_ohm'], f['spread_pct']))
 print('  phi_E_wire %.3f mV, phi_B_wire %.3f mV, difference %.3f mV (aim 0.5)'
       % (phi_e * 1e3, phi_b * 1e3, (phi_e - phi_b) * 1e3))
-print('  largest spread %.2f %% (aim 2)' % max(f['spread_pct'] for f in fig.values()))
-print('  wiring offset %.4f %% FS (aim 0.05; emitter drops alone %.4f)' % (off, off_e))
+print('  largest spread %.2f %% (aim 2)' % spread)
+print('  wiring offset %.4f %% FS (aim 0.05; emitter drops alone %.4f): quad %+.4f at X = Y = 0, X '
+      'pair %+.4f at Y = +1 (emitter drops alone %+.4f, %+.4f)' % (off, off_e, off_q, off_x, off_qe, off_xe))
 os.makedirs('build/gds', exist_ok=True)
 with open('build/gds/pasq_core.wiring.json', 'w') as fh:
     json.dump({'generator': 'layout/core.py', 'corner': 'tt',
                'devices': {d: {k: (round(v, 5) if isinstance(v, float) else v)
                                for k, v in f.items() if k not in ('loss', 'e')} for d, f in fig.items()},
                'phi_e_mv': round(phi_e * 1e3, 4), 'phi_b_mv': round(phi_b * 1e3, 4),
-               'offset_pct': round(off, 5)},
+               'offset_pct': round(off, 5), 'offset_quad_pct': round(off_q, 5),
+               'offset_x_pct': round(off_x, 5)},
               fh, indent=1)
 
 D.write('build/gds/pasq_core.gds')
 bb = top.dbbox()
 print('pasq_core: %.1f x %.1f um' % (bb.width(), bb.height()))
+
+# ---- the aims: past one, the build fails (a figure that is not a number fails too) ----
+missed = ['%s %.3f %s (aim %g)' % (what, v, unit, aim) for what, v, unit, aim in (
+    ('|phi_E - phi_B| of the wiring', abs(phi_e - phi_b) * 1e3, 'mV', 0.5),
+    ('wiring offset', off, '% FS', 0.05),
+    ('largest unit spread', spread, '%', 2.0)) if not v <= aim]
+if missed:
+    sys.exit('core.py: past its aims: ' + '; '.join(missed))

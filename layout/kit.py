@@ -24,6 +24,7 @@ KIT = os.environ['PDK_ROOT'] + '/ihp-sg13g2'
 LAYER = {'M1': 8, 'M2': 10, 'M3': 30, 'M4': 50, 'M5': 67, 'TM1': 126, 'TM2': 134, 'V1': 19, 'V2': 29,
          'V3': 49, 'V4': 66, 'TV1': 125, 'TV2': 133, 'CO': 6}
 METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
+VIA = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2'}  # the cut under each
 J = {'M1': 1.0, 'M2': 2.0, 'M3': 2.0, 'M4': 2.0, 'M5': 2.0, 'TM1': 15.0, 'TM2': 16.0}  # mA/um
 JCUT = {'V1': 0.4, 'V2': 0.4, 'V3': 0.4, 'V4': 0.4, 'TV1': 1.4, 'TV2': 10.0}           # mA a cut
 WMIN = {'M1': 0.16, 'M2': 0.2, 'M3': 0.2, 'M4': 0.2, 'M5': 0.2, 'TM1': 1.64, 'TM2': 2.0}  # um
@@ -35,6 +36,7 @@ CUT = {'V1': (0.19, 0.41), 'V2': (0.19, 0.41), 'V3': (0.19, 0.41), 'V4': (0.19, 
 # current allowance over the largest DC current, for the reference's tolerance (design review,
 # "Review of the drawn core", C5)
 ALLOW = 1.10
+SCRIPT = os.path.basename(sys.argv[0])
 
 
 def snap(v):
@@ -48,8 +50,13 @@ def wid(i, layer, allow=ALLOW):
 
 
 def ncuts(i, via='V1', allow=ALLOW):
-    """Cuts of a via level for i mA with the allowance (at least two)."""
-    return max(2, math.ceil(allow * i / JCUT[via] - 1e-6))
+    """Cuts of a via level for i mA with the allowance (Via1..Via4 at least two)."""
+    return max(1 if via in ('TV1', 'TV2') else 2, math.ceil(allow * i / JCUT[via] - 1e-6))
+
+
+def levels(lo, hi):
+    """The via levels between metals lo and hi, from the bottom."""
+    return [VIA[m] for m in METALS[METALS.index(lo) + 1:METALS.index(hi) + 1]]
 
 
 def r_wire(layer, length, width):
@@ -64,7 +71,7 @@ def r_via(via, n):
 
 class Sized:
     """One block's table of sized wires and via arrays: each checked against its largest DC
-    current with ALLOW (an AssertionError if it falls short), recorded, and printed."""
+    current with ALLOW (the script exits with one line if it falls short), recorded, and printed."""
 
     def __init__(self):
         self.rows = []  # (net, what, layer or via level, mA, drawn um or cuts, needed um or cuts)
@@ -72,16 +79,31 @@ class Sized:
     def wire(self, net, what, layer, i, w):
         """A wire w um wide on layer for i mA; returns w."""
         need = wid(i, layer)
-        assert w >= need - 1e-9, (net, what, w, need)
+        if w < need - 1e-9:
+            sys.exit('%s: %s %s, %s: %.2f um for %.2f mA, %.2f needed' % (SCRIPT, net, what, layer, w, i, need))
         self.rows.append((net, what, layer, i, w, need))
         return w
 
     def cuts(self, net, what, via, i, n):
         """n cuts of one via level for i mA; returns n."""
         need = ncuts(i, via)
-        assert n >= need, (net, what, n, need)
+        if n < need:
+            sys.exit('%s: %s %s, %s: %d cuts for %.2f mA, %d needed' % (SCRIPT, net, what, via, n, i, need))
         self.rows.append((net, what, via, i, n, need))
         return n
+
+    def stack(self, d, net, what, x, y, lo, hi, i, n=(2, 1), along='x', cell=None):
+        """A via stack for i mA, drawn by d and recorded a level a row; returns {level: (nx, ny)}."""
+        top, drawn = {}, {}   # Via1..Via4 n; TopVia1, TopVia2 as i needs, rows of three along x or y
+        for via in levels(lo, hi):
+            if via in ('TV1', 'TV2'):
+                k = ncuts(i, via)
+                m = (min(k, 3), -(-k // 3))
+                top[via] = m if along == 'x' else m[::-1]
+            drawn[via] = top.get(via, n)
+            self.cuts(net, what, via, i, drawn[via][0] * drawn[via][1])
+        d.stack(x, y, lo, hi, n[0], n[1], cell, top)
+        return drawn
 
     def print(self, title):
         """One line for each kind of record (net, what, layer), at its least margin."""
@@ -133,25 +155,29 @@ class Draw:
         w, h = pitch * nx - 0.02, pitch * ny - 0.1
         return (max(w, 0.4), max(h, 0.4)) if w * h < 0.16 else (w, h)
 
-    def stack(self, x, y, lo, hi, nx=2, ny=1, cell=None):
+    def stack(self, x, y, lo, hi, nx=2, ny=1, cell=None, top=None):
         """Vias from metal lo up to metal hi at (x, y), with a pad on each metal above lo.
-        Via1..Via4 arrays are nx x ny; TopVia1 and TopVia2 take as many of their larger cuts as
-        fit in the same pad."""
+        Via1..Via4 arrays are nx x ny; TopVia1 and TopVia2 arrays as top gives ({level: (mx,
+        my)}), else as many of their larger cuts as fit in the same pad."""
         w, h = self.pad(nx, ny)
+        tm1 = (0.0, 0.0)  # TopMetal1's pad over TopVia1, which TopVia2's pad covers too
         for m in range(METALS.index(lo), METALS.index(hi)):
             upper = METALS[m + 1]
-            via = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2'}[upper]
+            via = VIA[upper]
             if via in ('TV1', 'TV2'):
                 size, pitch = CUT[via]
                 mx = max(1, int((w - size) / pitch) + 1)
                 my = max(1, int((h - size) / pitch) + 1)
+                mx, my = (top or {}).get(via, (mx, my))
                 self.cuts(via, x, y, mx, my, cell)
                 pw, ph = self.pad(mx, my, via)
-                self.rect(upper, x, y, max(w, pw, WMIN[upper]), max(h, ph, WMIN[upper]), cell)
+                pad = max(w, pw, WMIN[upper]), max(h, ph, WMIN[upper])
+                self.rect(upper, x, y, *pad, cell)
                 if via == 'TV1':  # Metal5 under TopVia1: TV1.c, 0.1 um (0.15 drawn)
                     self.rect('M5', x, y, max(w, pitch * (mx - 1) + size + 0.3), max(h, pitch * (my - 1) + size + 0.3), cell)
+                    tm1 = pad
                 else:  # TopMetal1 under TopVia2: TV2.c, 0.5 um, as much as TopMetal2's
-                    self.rect('TM1', x, y, max(w, pw, WMIN['TM1']), max(h, ph, WMIN['TM1']), cell)
+                    self.rect('TM1', x, y, max(w, pw, WMIN['TM1'], tm1[0]), max(h, ph, WMIN['TM1'], tm1[1]), cell)
             else:
                 self.cuts(via, x, y, nx, ny, cell)
                 self.rect(upper, x, y, w, h, cell)

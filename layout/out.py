@@ -167,10 +167,10 @@ def wire(layer, x1, y1, x2, y2, i, net, what, cell=half, along=None):
     return kit.r_wire(layer, length, w)
 
 
-def land(x, y, lo, hi, nx, ny, cell=half):
-    """A via stack from a track on metal lo up to metal hi, with its own pad on lo too."""
-    d.rect(lo, x, y, *kit.Draw.pad(nx, ny), cell=cell)
-    d.stack(x, y, lo, hi, nx, ny, cell)
+def land(x, y, lo, hi, n, i, net, what, cell=half):
+    """A via stack for i mA from a track on metal lo up to metal hi, with its own pad on lo too."""
+    d.rect(lo, x, y, *kit.Draw.pad(*n), cell=cell)
+    WIRES.stack(d, net, what, x, y, lo, hi, i, n, cell=cell)
 
 
 def via(v, x, y, nx, ny, i, net, what, cell=half, pitch=None):
@@ -278,8 +278,8 @@ for (c, r), kind in units.items():
         # Metal4 (two cuts a level); the emitter stays on the kit's Metal2 pad
         h = max(0.24, kit.wid(I_FU, 'M1'))
         d.box('M1', x - 0.925, y + 1.01, x + XC + 0.4, y + 1.01 + h, cell=half)
-        d.stack(x + XB, y + YB, 'M1', 'M4', 1, 2, half)
-        d.stack(x + XC, y + YC, 'M1', 'M4', 2, 1, half)
+        WIRES.stack(d, 'cp', 'follower base, stack', x + XB, y + YB, 'M1', 'M4', I_BASE, (1, 2), cell=half)
+        WIRES.stack(d, 'fc', 'follower collector, stack', x + XC, y + YC, 'M1', 'M4', I_FU, (2, 1), cell=half)
     else:
         # diode: base tied to collector on Metal1 round the emitter's left side; collector
         # strip widened for 0.69 mA; up to the TopMetal1 vcc plate; emitter through 2 x 2
@@ -287,8 +287,7 @@ for (c, r), kind in units.items():
         h = kit.wid(I_DU, 'M1')
         d.box('M1', x - 1.925, y + 1.01, x + XC + 0.4, y + 1.01 + h, cell=half)
         d.box('M1', x - 1.925, y - 1.49, x - 1.45, y + 1.01 + h, cell=half)
-        d.stack(x + XC, y + YC, 'M1', 'TM1', 2, 1, half)
-        WIRES.cuts('vcc', 'diode unit, Via1..Via4', 'V1', I_DU, 2)
+        WIRES.stack(d, 'vcc', 'diode collector, stack', x + XC, y + YC, 'M1', 'TM1', I_DU, (2, 1), cell=half)
         via('V2', x, y - 0.01, 2, 2, I_DU, 'fc', 'diode emitter, Via2')
         d.rect('M3', x, y - 0.01, 0.8, 0.72, half)
         via('V3', x, y - 0.01, 2, 2, I_DU, 'fc', 'diode emitter, Via3')
@@ -299,8 +298,7 @@ for c in range(1, 7):
     y2, y3 = row_y(2), row_y(3)
     if c <= 2:  # diode column: emitter track (M4) down to the fc bus
         wire('M4', x - 0.5, YFC - 0.5, x + 0.5, y3, 2 * I_DU, 'fc', 'diode emitter track')
-        land(x, YFC, 'M4', 'M5', 2, 2)
-        WIRES.cuts('fc', 'diode column onto the fc bus, Via4', 'V4', 2 * I_DU, 4)
+        land(x, YFC, 'M4', 'M5', (2, 2), 2 * I_DU, 'fc', 'diode column onto the fc bus')
         continue
     # follower column: emitter track on Metal2 from the row-2 unit's pad up to the eo bus
     r1 = wire('M2', x - 0.6, y2, x + 0.6, y3, I_FU, 'eo1', 'emitter track, row 2 to 3')
@@ -310,10 +308,9 @@ for c in range(1, 7):
     # base track (M4) joining the column's two bases and the base feed; collector track (M4)
     # down to the fc bus
     wire('M4', x + XB - 0.15, y2 + YB, x + XB + 0.15, y3 + YB, I_BASE, 'cp', 'base track')
-    land(x + XB, YFEED, 'M3', 'M4', 2, 1)
+    land(x + XB, YFEED, 'M3', 'M4', (2, 1), I_BASE, 'cp', 'base track onto the feed')
     wire('M4', x + XC - 0.25, YFC - 0.4, x + XC + 0.25, y3 + YC, 2 * I_FU, 'fc', 'collector track')
-    land(x + XC, YFC, 'M4', 'M5', 2, 2)
-    WIRES.cuts('fc', 'collector track onto the fc bus, Via4', 'V4', 2 * I_FU, 4)
+    land(x + XC, YFC, 'M4', 'M5', (2, 2), 2 * I_FU, 'fc', 'collector track onto the fc bus')
 
 # fc bus (M5) in row 1, over the diode and follower columns, and down into the MIM's bottom plate
 wire('M5', col_x(1) - 0.6, YFC - WFC / 2, col_x(6) + XC + 0.5, YFC + WFC / 2, I_LS, 'fc', 'fc bus')
@@ -399,7 +396,7 @@ for s in (1, -1):
 # R_F's fc head: 4 cuts a level up to Metal5, on to the MIM's bottom plate (Metal5)
 LF = float(RF['l'].rstrip('u'))  # R_F's body length along x
 via('V1', XF + LF + 0.28, 0, 1, 4, I_RF, 'fc', 'R_F fc head, Via1', top)
-d.stack(XF + LF + 0.28, 0, 'M2', 'M5', 1, 4)
+WIRES.stack(d, 'fc', 'R_F fc head, stack', XF + LF + 0.28, 0, 'M2', 'M5', I_RF, (1, 4), cell=top)
 d.box('M2', XF + LF + 0.13, -0.76, XF + LF + 0.48, 0.76)
 wire('M5', XF + LF + 0.08, -0.76, XM - 0.5, 0.76, I_RF, 'fc', 'R_F to the MIM', top)
 cap = d.pcell('cmim', CLS)
@@ -412,7 +409,7 @@ wire('TM1', 0, -WTM, XRIGHT, WTM, I_VCC, 'vcc', 'axis strap', top)
 # the two sinks' wires are alike.
 ytap = y4 - 1.9
 for s, x, name in ((1, XE[0], 'eo1'), (-1, XE[1], 'eo2')):
-    d.stack(x, s * ytap, 'M2', 'M4', 2, 1)
+    WIRES.stack(d, name, 'tap on the R_O bar, stack', x, s * ytap, 'M2', 'M4', I_SINK, (2, 1), cell=top)
     wire('M4', x - 0.2, -YTOP, x + 0.2, ytap, I_SINK, name, 'wire to the sink', top)
 
 # ---- pins, in the top cell ----

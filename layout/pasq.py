@@ -2,8 +2,9 @@
 """pasq: the macro. The three drawn blocks placed and wired, every port labelled on metal.
 
 Run with $PYTHON_EXE after layout/core.py, tails.py and out.py (make gds): reads their GDS from
-build/gds/, writes build/gds/pasq.gds (top cell pasq) and prints its size, each wire against
-its current, and the wiring resistance in series with each pair of matched nets.
+build/gds/, writes build/gds/pasq.gds (top cell pasq) and prints its size, each wire and via
+level against its current, and the wiring resistance in series with each pair of matched nets;
+then reads the written GDS back and counts each via stack's cuts a level (exits non-zero if short).
 
 Floorplan (um; the core's own coordinates are the macro's):
 
@@ -123,11 +124,16 @@ def length(pts):
     return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(pts, pts[1:]))
 
 
-def drop(x, y, lo, hi, n, net, i):
-    """A via stack from metal lo up to hi, n x n cuts a Via1..Via4 level (TopVias as fit)."""
-    assert n * n >= kit.ncuts(i), (net, n, i)
-    d.rect(lo, x, y, *kit.Draw.pad(n, n))       # the lowest metal's enclosure too
-    d.stack(x, y, lo, hi, n, n)
+STACKS = []   # (net, what, box, mA, {level: (nx, ny)}): every stack, for the read-back
+
+
+def drop(x, y, lo, hi, n, net, what, i, along='x'):
+    """A via stack from metal lo up to hi for i mA, n x n cuts a Via1..Via4 level, in the table."""
+    if lo != 'TM1':
+        d.rect(lo, x, y, *kit.Draw.pad(n, n))       # the lowest metal's enclosure too
+    arrays = WIRES.stack(d, net, what, x, y, lo, hi, i, (n, n), along)
+    half = [max((a[k] - 1) * kit.CUT[v][1] + kit.CUT[v][0] for v, a in arrays.items()) / 2 + 0.05 for k in (0, 1)]
+    STACKS.append((net, what, db.DBox(x - half[0], y - half[1], x + half[0], y + half[1]), i, arrays))
 
 
 def label_pin(layer, net, box):
@@ -175,7 +181,7 @@ assert abs(abs(pin(C, 'cp')[1].center().y - y_axis) - abs(pin(C, 'cn')[1].center
 a, b = pin(C, 'ex')[1], pin(T, 'tx')[1]
 wx = kit.wid(I_TX, 'M3')
 assert abs(a.center().x - b.center().x) < 1e-6
-drop(a.center().x, a.center().y, 'M2', 'M3', 3, 'ex', I_TX)
+drop(a.center().x, a.center().y, 'M2', 'M3', 3, 'ex', 'stack at the core pin', I_TX)
 seg('M3', a.center().x, a.center().y, b.center().x, b.top - 0.5, wx, 'ex', 'core to tails', I_TX)
 
 # ---- ey1 (TopMetal2) and ey2 (TopMetal1): down the channel, along the gap ----
@@ -188,18 +194,17 @@ a = pin(C, 'ey1')[1]
 b = pin(T, 'ty1')[1]
 pts = [(a.center().x, a.center().y), (x_ey1, a.center().y), (x_ey1, y_ey1), (b.center().x, y_ey1)]
 path('TM2', pts, w2, 'ey1', 'core to tails', I_TY)
-drop(b.center().x, y_ey1, 'M3', 'TM2', 3, 'ey1', I_TY)
+drop(b.center().x, y_ey1, 'M3', 'TM2', 3, 'ey1', 'stack to ty1', I_TY)
 seg('M3', b.center().x, y_ey1, b.center().x, b.top - 0.5, kit.wid(I_TY, 'M3'), 'ey1', 'to ty1', I_TY)
 ey_len = {'ey1': length(pts)}
 a = pin(C, 'ey2')[1]
 b = pin(T, 'ty2')[1]
 x0 = a.right + 0.95                            # the TopVia2 from the pin's TopMetal2 to TopMetal1
 seg('TM2', a.center().x, a.center().y, x0, a.center().y, w2, 'ey2', 'pin to TopVia2', I_TY)
-d.rect('TV2', x0, a.center().y, 0.9, 0.9)
-d.rect('TM1', x0, a.center().y, 1.9, 1.9)
+drop(x0, a.center().y, 'TM1', 'TM2', 1, 'ey2', 'stack at the core pin', I_TY)
 pts = [(x0, a.center().y), (x_ey2, a.center().y), (x_ey2, y_ey2), (b.center().x, y_ey2)]
 path('TM1', pts, w1, 'ey2', 'core to tails', I_TY)
-drop(b.center().x, y_ey2, 'M3', 'TM1', 3, 'ey2', I_TY)
+drop(b.center().x, y_ey2, 'M3', 'TM1', 3, 'ey2', 'stack to ty2', I_TY)
 seg('M3', b.center().x, y_ey2, b.center().x, b.top - 0.5, kit.wid(I_TY, 'M3'), 'ey2', 'to ty2', I_TY)
 ey_len['ey2'] = length(pts) + (x0 - a.center().x)
 
@@ -213,11 +218,11 @@ for net, to in (('eo1', 'to1'), ('eo2', 'to2')):
     a, b = pin(O, net)[1], pin(T, to)[1]
     w = kit.wid(I_TO, lay_eo[net])
     if net == 'eo1':
-        drop(a.center().x, a.top - 0.3, 'M4', 'M5', 2, net, I_TO)
+        drop(a.center().x, a.top - 0.3, 'M4', 'M5', 2, net, 'stack at the stage pin', I_TO)
     pts = [(a.center().x, a.top - 0.3), (a.center().x, y_eo_top[net]), (x_eo[net], y_eo_top[net]),
            (x_eo[net], y_eo_gap[net]), (b.center().x, y_eo_gap[net])]
     path(lay_eo[net], pts, w, net, 'stage to tails', I_TO)
-    drop(b.center().x, y_eo_gap[net], 'M3', lay_eo[net], 2, net, I_TO)
+    drop(b.center().x, y_eo_gap[net], 'M3', lay_eo[net], 2, net, 'stack to ' + to, I_TO)
     seg('M3', b.center().x, y_eo_gap[net], b.center().x, b.top - 0.2, kit.wid(I_TO, 'M3'), net, 'to ' + to, I_TO)
     eo_len[net] = length(pts)
 
@@ -246,14 +251,13 @@ vpin = pin(C, 'vcc')[1]
 plate = next(b for layer, b in T['vcc'] if layer == 'TM2')
 seg('TM2', xv, y_vcc, xv, plate.center().y, 2.0, 'vcc', 'left margin, to the core', I_VCC_CORE)
 seg('TM2', xv, plate.center().y, plate.left + 1.0, plate.center().y, plate.height(), 'vcc', 'to the tails plate', 0.01)
-drop(xv, vpin.center().y, 'M3', 'TM2', 3, 'vcc', I_VCC_CORE)
+drop(xv, vpin.center().y, 'M3', 'TM2', 3, 'vcc', 'stack to the core pin', I_VCC_CORE)
 seg('M3', xv, vpin.center().y, vpin.center().x, vpin.center().y, max(vpin.height(), kit.wid(I_VCC_CORE, 'M3')), 'vcc', 'to the core pin', I_VCC_CORE)
 xvr = ob.right + 1.5 + 1.0                           # right margin: TopMetal2, 2 um, over the axis
 vr = max((b for layer, b in O['vcc'] if layer == 'TM1'), key=lambda b: b.center().x)
 seg('TM2', xvr, y_vcc, xvr, vr.center().y, 2.0, 'vcc', 'right margin, to the stage', I_VCC_OUT)
 seg('TM1', vr.center().x, vr.center().y, xvr, vr.center().y, vr.height(), 'vcc', 'to the stage strap', I_VCC_OUT)
-for k in (-1, 1):
-    d.rect('TV2', xvr, vr.center().y + k * 1.2, 0.9, 0.9)
+drop(xvr, vr.center().y, 'TM1', 'TM2', 1, 'vcc', 'stack to the stage strap', I_VCC_OUT, 'y')
 
 # ---- gnd: the tails' strap under the whole width; thin returns from the other blocks ----
 gs = next(b for layer, b in T['gnd'] if layer == 'TM2')
@@ -263,9 +267,9 @@ xg = XL + 6.0                                        # left margin, Metal4
 gp = pin(C, 'gnd')[1]
 wg = kit.wid(I_SUB, 'M4')
 d.box('M1', xg - 0.4, gp.bottom, gp.right, gp.top)
-drop(xg, gp.center().y, 'M1', 'M4', 2, 'gnd', I_SUB)
+drop(xg, gp.center().y, 'M1', 'M4', 2, 'gnd', 'stack at the core ring', I_SUB)
 seg('M4', xg, gp.center().y, xg, gs.center().y, 0.4, 'gnd', 'core ring to the strap', I_SUB)
-drop(xg, gs.center().y, 'M4', 'TM2', 2, 'gnd', I_SUB)
+drop(xg, gs.center().y, 'M4', 'TM2', 2, 'gnd', 'stack to the strap, left', I_SUB)
 xgr = XR - 2.0                                       # right margin, Metal3
 rings = [db.DBox(ob.left + 12.51, ob.bottom, ob.left + 59.41, ob.bottom + 1.0),
          db.DBox(ob.left + 12.51, ob.top - 1.0, ob.left + 59.41, ob.top)]
@@ -273,15 +277,27 @@ for k, r in enumerate(rings):
     yr = r.bottom - 1.0 if k == 0 else r.top + 1.0
     d.box('M1', r.right - 2.0, min(yr, r.center().y) - 0.25, r.right, max(yr, r.center().y) + 0.25)
     d.box('M1', r.right - 2.0, yr - 0.25, xgr + 0.5, yr + 0.25)
-    drop(xgr, yr, 'M1', 'M3', 2, 'gnd', I_SUB)
+    drop(xgr, yr, 'M1', 'M3', 2, 'gnd', 'stack at a stage ring', I_SUB)
 seg('M3', xgr, rings[1].top + 1.0, xgr, gs.center().y, 0.4, 'gnd', 'stage rings to the strap', I_SUB)
-drop(xgr, gs.center().y, 'M3', 'TM2', 2, 'gnd', I_SUB)
+drop(xgr, gs.center().y, 'M3', 'TM2', 2, 'gnd', 'stack to the strap, right', I_SUB)
 
 os.makedirs(GDS, exist_ok=True)
 d.write(os.path.join(GDS, 'pasq.gds'))
 bb = top.dbbox()
 print('pasq: %.1f x %.1f um (%.0f um2)' % (bb.width(), bb.height(), bb.width() * bb.height()))
-WIRES.print('wires (mA with kit.ALLOW; drawn against needed, um):')
+WIRES.print('wires and via stacks (mA with kit.ALLOW; drawn against needed, um or cuts):')
 print('cp, cn: %.3f / %.3f Ohm of Metal3 each, mirror images' % (res['cp'], res['cn']))
 print('ey1, ey2: %.1f / %.1f um; eo1, eo2: %.1f / %.1f um' % (ey_len['ey1'], ey_len['ey2'],
                                                               eo_len['eo1'], eo_len['eo2']))
+
+# ---- read back: every stack's cuts in the written GDS, a level at a time ----
+back = db.Layout()
+back.read(os.path.join(GDS, 'pasq.gds'))
+print('stacks read back from pasq.gds (cuts in each stack\'s box, read / needed):')
+for net, what, box, i, arrays in STACKS:
+    got = {v: db.Region(back.top_cell().begin_shapes_rec(back.find_layer(kit.LAYER[v], 0)))
+           .inside(db.Region(box.to_itype(back.dbu))).count() for v in arrays}
+    need = {v: kit.ncuts(i, v) for v in arrays}
+    print('  %-5s %-28s %5.2f mA  %s' % (net, what, i, ', '.join('%s %d/%d' % (v, got[v], need[v]) for v in arrays)))
+    if any(got[v] < need[v] for v in arrays):
+        sys.exit('pasq.py: %s %s reads back with fewer cuts than %.2f mA needs' % (net, what, i))
