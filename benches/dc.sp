@@ -1,126 +1,72 @@
-PASQ dc bench: transfer curves at seven values, collector-emitter voltages and load drop
-* Whole circuit in the fixture of fixture.sp (the specification's sources and loads).
-* Seven X sweeps (Y held at -0.8 .. +0.8 in six steps, 0 included) and seven Y sweeps, each
-* swept to +-1.25 FS; a grid of the +-1, +-1.25 FS corners for vce_max, drop_min and fs_mv.
-* Every input level is a multiple of the fixture's full scales vxfs and vyfs, read here as
-* constant vectors (.csparam); numdgt 15 hands the sweep limits to the dc lines unrounded.
-* The reference current (design review "Review of the drawn core", C2): after those sweeps, at
-* 100 uA, the reference source steps to 0, 5, 14 and 50 uA behind its 1 MOhm (kind 3; the pin
-* then carries ~2 uA more through the 1 MOhm), and then the pin is left open (kind 4: no source,
-* no 1 MOhm); at each, X at -1.25, 0, +1.25 FS at Y = -1.25, 0, +1.25 FS, for vce_max only.
-* Writes transfer.dat (a column iref holds the reference source's value); measure/transfer.py
-* turns it into nl, nl_fs, fs, offset, da, dr, cx, vce_max, drop_min and vce_lowref.
-* Only nets are probed, no device: the drawn core's extraction renumbers its devices and
-* flattens the nets inside its sub-instances, and keeps the nets of pasq_core (dp, dn, qa, qb,
-* e1, e2) and its ports. The X pair's currents are read as the drops on the two halves of R_X,
-* vrx1 = V(e1) - V(ex) and vrx2 = V(e2) - V(ex); the least device currents at overdrive are
-* alive.sp's, on the schematic.
+* ----------------------------------------------------------------------------------------------
+* dc.sp: transfer curves, Vce and load drop of the whole cell
+* ----------------------------------------------------------------------------------------------
 .include fixture.sp
-vxd xd 0 dc 0
-vyd yd 0 dc 0
+
+* ---- walks: one dc sweep of vst a kind ----
+* Each point is solved from its neighbour; only a sweep's first point starts cold, and a cold
+* start steps gmin for seconds at -40 and 85 C. A curve: out from 0 to +1.25 FS in n steps,
+* back to 0 in m, out to -1.25 FS, back to 0, then w steps to the next held value; every q-th
+* outward step recorded. Constants only inside the expressions: chained sources stepped gmin.
+vst st 0 dc 0
+vkd kd 0 dc 0
+.func ustep(s, p) {s - p * floor(s / p + 1e-6)}
+.func out(u, n, m) {1.25 * (u <= n ? u / n : u <= n + m ? (n + m - u) / m : u <= 2 * n + m ? (n + m - u) / n : u <= 2 * n + 2 * m ? (u - 2 * n - 2 * m) / m : 0)}
+.func rec(u, n, m, q) {(u <= n || (u > n + m && u <= 2 * n + m)) && abs(u - q * floor(u / q + 1e-6)) < 0.5 ? 1 : 0}
+.func walk(u, n, m, w) {u > 2 * n + 2 * m ? (u - 2 * n - 2 * m) / w : 0}
+.func corners(c) {c < 0.5 ? -1.25 : c < 1.5 ? -1 : c < 2.5 ? 1 : 1.25}
+* kinds 0, 1: 7 curves of 112 steps, 0.025 FS out, held (c - 3) 0.8 / 3
+bw1 w1 0 v = out(ustep(v(st), 112), 50, 5)
+bh1 h1 0 v = (floor(v(st) / 112 + 1e-6) + walk(ustep(v(st), 112), 50, 5, 2) - 3) * 0.8 / 3
+br1 r1 0 v = rec(ustep(v(st), 112), 50, 5, 1)
+* kind 2: 4 curves of 28 steps, 0.25 FS, held at -1.25, -1, 1, 1.25
+bw2 w2 0 v = out(ustep(v(st), 28), 5, 5)
+bh2 h2 0 v = corners(floor(v(st) / 28 + 1e-6)) + walk(ustep(v(st), 28), 5, 5, 8)
++ * (corners(floor(v(st) / 28 + 1e-6) + 1) - corners(floor(v(st) / 28 + 1e-6)))
+br2 r2 0 v = rec(ustep(v(st), 28), 5, 5, 1)
+* kinds 3, 4: 3 curves of 25 steps, 0.25 FS, recorded at 0 and +-1.25, held at -1.25, 0, 1.25
+bw3 w3 0 v = out(ustep(v(st), 25), 5, 5)
+bh3 h3 0 v = (floor(v(st) / 25 + 1e-6) + walk(ustep(v(st), 25), 5, 5, 5) - 1) * 1.25
+br3 r3 0 v = rec(ustep(v(st), 25), 5, 5, 5)
+* ---- drives: X swept but in kind 1 ----
+bxd xd 0 v = {vxfs} * (v(kd) < 0.5 ? v(w1) : v(kd) < 1.5 ? v(h1) : v(kd) < 2.5 ? v(w2) : v(w3))
+byd yd 0 v = {vyfs} * (v(kd) < 0.5 ? v(h1) : v(kd) < 1.5 ? v(w1) : v(kd) < 2.5 ? v(h2) : v(h3))
+brc rc 0 v = v(kd) < 1.5 ? v(r1) : v(kd) < 2.5 ? v(r2) : v(r3)
 
 .control
-save outp outn vcc xd yd xdut.cp xdut.cn xdut.xcore.e1 xdut.xcore.e2 xdut.ex xdut.ey1 xdut.ey2
+* nets only: the extraction renumbers devices
+save outp outn vcc xd yd rc xdut.cp xdut.cn xdut.xcore.e1 xdut.xcore.e2 xdut.ex xdut.ey1 xdut.ey2
 save xdut.eo1 xdut.eo2 xdut.xcore.dp xdut.xcore.dn xdut.xcore.qa xdut.xcore.qb xdut.xout.fc
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-set numdgt=15
-* sweep limits and steps in volts: +-1.25 FS in steps of 0.025 FS (kinds 0, 1), 0.25 FS (kind 2)
-* and 1.25 FS (kinds 3, 4)
-let xtop = 1.25 * vxfs
-let xstep = 0.025 * vxfs
-let xcoarse = 0.25 * vxfs
-let ytop = 1.25 * vyfs
-let ystep = 0.025 * vyfs
-* kind 0: X swept over +-1.25 FS in steps of 0.025 FS, Y held at one of seven values;
-* kind 1: Y swept likewise, X held; kind 2: X over +-1.25 FS in steps of 0.25 FS at
-* Y = +-1 and +-1.25 FS, for vce_max, drop_min and fs_mv (its (+-1, +-1) points) only.
-* Each curve runs in two halves outward from 0 (0 .. +1.25 FS, then -1 step .. -1.25 FS), so
-* that every sweep starts from the balanced point and walks to the hard ends.
-* kinds 3 and 4 (n from 36): five reference settings, three sweeps each (Y = -1.25, 0, +1.25
-* FS), X over -1.25 .. +1.25 FS in steps of 1.25 FS.
-* iref: the reference source's value, in A (100 uA but for kinds 3 and 4)
-let irv = 100e-6
-let refs = vector(5)
-let refs[0] = 0
-let refs[1] = 5e-6
-let refs[2] = 14e-6
-let refs[3] = 50e-6
-let refs[4] = 0
-let n = 0
-while n < 51
-  let c = floor(n / 2)
-  let half = n - 2 * c
-  if n >= 36
-    let s = floor((n - 36) / 3)
-    let k = 3 + floor(s / 4)
-    let h = (n - 36 - 3 * s - 1) * 1.25
-    let irv = refs[s]
+* ---- the walks: kind, last step, reference source (A) ----
+* kind 3: the reference at 0, 5, 14, 50 uA behind its 1 MOhm; kind 4: the pin open
+compose kinds values 0 1 2 3 3 3 3 4
+compose last values 777 777 99 65 65 65 65 65
+compose refs values 100e-6 100e-6 100e-6 0 5e-6 14e-6 50e-6 0
+let j = 0
+while j < 8
+  let kk = kinds[j]
+  let kb = kk
+  let irv = refs[j]
+  if kk > 2
     alter iiref dc = $&irv
-    if k = 4
-      alter riref = 1e12
-    end
-  else
-    if c < 7
-      let k = 0
-      let h = (c - 3) * 0.8 / 3
-    else
-      if c < 14
-        let k = 1
-        let h = (c - 10) * 0.8 / 3
-      else
-        let k = 2
-        let h = 1.25
-        if c = 14
-          let h = -1.25
-        end
-        if c = 15
-          let h = -1
-        end
-        if c = 16
-          let h = 1
-        end
-      end
-    end
   end
-  if k = 1
-    let vxv = h * vxfs
-    alter vxd dc = $&vxv
-    if half = 0
-      dc vyd 0 $&ytop $&ystep
-    else
-      dc vyd -$&ystep -$&ytop -$&ystep
-    end
-    let xin = 0 * v(outp) + h
-    let yin = v(yd) / vyfs
-  else
-    let vyv = h * vyfs
-    alter vyd dc = $&vyv
-    alter vxd dc = 0
-    if k = 0
-      if half = 0
-        dc vxd 0 $&xtop $&xstep
-      else
-        dc vxd -$&xstep -$&xtop -$&xstep
-      end
-    end
-    if k = 2
-      if half = 0
-        dc vxd 0 $&xtop $&xcoarse
-      else
-        dc vxd -$&xcoarse -$&xtop -$&xcoarse
-      end
-    end
-    if k > 2
-      dc vxd -$&xtop $&xtop $&xtop
-    end
-    let xin = v(xd) / vxfs
-    let yin = 0 * v(outp) + h
+  if kk = 4
+    let kb = 3
+    alter riref = 1e12
   end
-  let kind = 0 * v(outp) + k
+  alter vkd dc = $&kb
+  let top = last[j]
+  dc vst 0 $&top 1
+  * kind -1: walked, not recorded
+  let kind = v(rc) * (kk + 1) - 1
   let iref = 0 * v(outp) + irv
+  let xin = v(xd) / vxfs
+  let yin = v(yd) / vyfs
   let vod = v(outp) - v(outn)
+  * the X pair's currents as the drops on R_X's halves
   let vrx1 = v(xdut.xcore.e1) - v(xdut.ex)
   let vrx2 = v(xdut.xcore.e2) - v(xdut.ex)
   let vce_d1 = v(vcc) - v(xdut.xcore.dp)
@@ -139,7 +85,7 @@ while n < 51
   let drop_n = v(vcc) - v(xdut.cn)
   wrdata transfer.dat kind iref xin yin vod vrx1 vrx2 vce_d1 vce_d2 vce_q1 vce_q2 vce_q3 vce_q4 vce_x1 vce_x2 vce_y1 vce_y2 vce_f1 vce_f2 drop_p drop_n
   destroy $curplot
-  let n = n + 1
+  let j = j + 1
 end
 .endc
 .end

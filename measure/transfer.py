@@ -24,6 +24,7 @@ REQUIRED = ("kind", "iref", "xin", "yin", "vod", "vrx1", "vrx2")
 LOW_REFS = (0.0, 5e-6, 14e-6, 50e-6)
 REF_TOL = 1e-9
 NOMINAL_REF = 100e-6
+WALKED = -1                      # kind of a point walked through between curves
 
 
 def pct(v):
@@ -159,6 +160,12 @@ def measure(path):
     """All figures of the dc bench from one transfer.dat, as an ordered list of (name, value)."""
     header, data = read_blocks(path)
     col, vce, drop = columns(header, data)
+    # kind -1: a point walked through between curves, not measured
+    kept = col["kind"] != WALKED
+    if not np.any(kept):
+        raise Fail("no measured row, only walked points")
+    col = {name: v[kept] for name, v in col.items()}
+    vce, drop = vce[kept], drop[kept]
     k = col["kind"]
     if np.any(~np.isin(k, (0, 1, 2, 3, 4))):
         raise Fail("kind other than 0 to 4")

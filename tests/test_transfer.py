@@ -550,3 +550,38 @@ def test_bad_argument_fails(tmp_path):
     p = subprocess.run([sys.executable, str(SCRIPT), "--bogus"], capture_output=True, text=True)
     assert p.returncode != 0 and p.stdout == ""
     assert len(p.stderr.strip().splitlines()) == 1
+
+
+# ---- points walked through between curves (kind -1) ----------------------------------
+
+def walked(n, vce=9.0):
+    """n walked rows with values that would move every figure if they were read."""
+    return np.array([[0, -1, 0.0, 0.3, -0.2, 5.0, 0.9, -0.2, vce, vce, vce, 0.0, 0.0, 0.0]] * n)
+
+
+@pytest.mark.parametrize("where", ["first", "between", "last", "inside"])
+def test_walked_rows_are_not_measured(tmp_path, where):
+    def vod(kind, i, x, y, r):
+        return 0.2 * x * y + 0.004 * x ** 3 + 0.001 * (kind + 1) * y ** 2
+    blks = blocks(vod)
+    clean = figures(write(tmp_path / "clean.dat", blks))
+    if where == "first":
+        blks = [walked(5)] + blks
+    elif where == "between":
+        blks = sum(([b, walked(3)] for b in blks), [])
+    elif where == "last":
+        blks = blks + [walked(7)]
+    else:
+        blks = [np.vstack([b[:4], walked(2), b[4:]]) for b in blks]
+    assert figures(write(tmp_path / "walk.dat", blks)) == clean
+
+
+def test_only_walked_rows_fail(tmp_path):
+    fails(write(tmp_path / "t.dat", [walked(20)]))
+
+
+@pytest.mark.parametrize("kind", [-2, 5])
+def test_unknown_kind_fails(tmp_path, kind):
+    bad = walked(2)
+    bad[:, 1] = kind
+    fails(write(tmp_path / "t.dat", blocks(ideal) + [bad]))
