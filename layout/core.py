@@ -1,98 +1,7 @@
 #!/usr/bin/env python3
-"""pasq_core layout: the quad, the diode pair, the X and Y pairs, R_B, R_X, R_Y, the bleeds and C_Z.
-
-Run with $PYTHON_EXE (the klayout module) from the project's root; writes build/gds/pasq_core.gds
-and, beside it, pasq_core.wiring.json (the wiring's resistance in each device, which the model
-reads), and prints the wiring figures.
-
-Placement. One grid of kit npn13G2 cells (sg13g2_pr.gds) at their own pitch, columns 0..9,
-rows from the bottom:
-  row XCH      dummies; buses e1 (top edge) and e2 (bottom edge), TopMetal1
-  row -1       X pair, one unit a column: X1 X2 X2 X1 X1 X2 X2 X1 in columns 1..8; the bases'
-               buses b1 (Metal3) and b2 (Metal2) along the row's bottom edge
-  row 0        dummies; the diode strips' ties (TopMetal1 bridges, TopMetal2)
-  rows 1..ND   diodes, ND = KD/4 rows of D1 D2 D2 D1 D1 D2 D2 D1
-  rows ND+1..NR  quad, columns 1..8 as Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1, KQ/2 units a column
-  row TCH      dummies; buses cp cn (Metal3), the Y collectors' jogs, the quad's pair bars
-  rows above   Y pair: columns 3..6 as Y1 Y2 Y2 Y1, KY/2 units a column, dummies in columns 2, 7
-  row YCH      dummies; the bars of ey1 and ey2 (TopMetal1), buses yn yp (Metal3)
-Columns 0 and 9 are dummies. Each device's units are point-symmetric about the centre of its own
-block and share the centroid of its partner (D1 with D2, Q1..Q4, X1 with X2, Y1 with Y2); every
-active unit has units or dummies on all four sides. A column's diodes and its X unit are on one
-net (D1 over X1 on dp, D2 over X2 on dn), and the column's quad device has its base on that net.
-
-Wiring, for matching. Every active unit has one strap: its emitter plate up through 3 x 3 cuts
-of Via2..Via4 to Metal5 (1.0 Ohm a level, the kit cell's eight Via1 cuts 1.1) and 2 x 2 TopVia1
-(0.55 Ohm) to TopMetal1; base and collector out on Metal1 to Metal3 pads (2 cuts a level). The
-strap is the same in the quad and the diodes, so that it adds to phi_E and phi_B alike (the units
-run at one current density: Kq : Kd is I_E : I_B).
-- Quad emitters: two TopVia2 cuts a unit (0.55 Ohm) to a TopMetal2 strip a column (3 um, 0.026
-  Ohm a pitch), 9.7 um over the collector and base tracks, up to the channel TCH, where a
-  TopMetal2 bar joins the two columns of each pair's devices (Q1 Q2, Q3 Q4, Q4 Q3, Q2 Q1) and the
-  Y collectors come in at the bar's centre (the tap), equally far from both devices: the
-  emitter-node return is symmetric between each pair's devices by construction. The two taps of
-  each net are tied tap to tap, so the Y collectors' jogs (outside the loops) do not matter.
-- Quad bases: a Metal4 track a column that carries only base current, from the unit rows down to
-  the top of the column's diode strip, where it lands (the sense point): no diode current runs in
-  the quad's base path. The diode current runs down the strip (TopMetal1), below the sense
-  point, and on a Metal5 link to the X unit under the column; each column's three diodes feed
-  its own X unit (KD/4 : KX/4 units at I_B/KD : I_B/KX), so the strips' ties carry only the
-  bleeds and base currents, and every sense point of a net sits at one potential.
-- Diode bases and collectors: Metal2 buses at each diode row's edges, base and collector apart,
-  each to its own Metal3 trunk over column 0; the trunks join only at the vcc pin, so the base
-  path to vcc carries base current alone.
-- X emitters: a Metal4 drop a unit, all of one resistance, to TopMetal1 buses e1 and e2 in XCH,
-  each fed by its R_X head, the two mirrored about the axis; X collectors up the column's diode
-  strip.
-- Y emitters: TopMetal1 strips up to YCH; ey2's columns (4, 5) joined by a TopMetal1 bar, ey1's
-  (3, 6) by another over it; each bar's centre, on the arrays' axis, takes the tail pin's wire (on
-  TopMetal2 to the right edge) and R_Y's branch: both feeds symmetric between the pair's columns.
-Pins: xp, xn, yp, yn, vcc and gnd on the left edge (vcc mid diode block, where its current
-enters: the trunks), cp and cn side by side on the right edge, ey1 and ey2 on the right edge, ex
-on the bottom edge at the centre of R_X.
-Dummies have their collector, base and emitter-side metal shorted to their own contacted p+ ring:
-they tie the substrate to gnd. They are drawn without the emitter window, so that the extraction
-holds no device for them (the dummy cell, below).
-
-Current. Every wire and via array is sized for the largest DC current at any input up to full
-scale and at overdrive, with the kit's 10 % allowance (kit.wid, kit.ncuts): X pair 2.4 mA a side,
-Y pair 3.6 mA a side (both 1.8 mA tails), the quad's emitter nodes that plus a bleed (BL), the
-diodes the X currents plus a bleed; a device's units share its current. current() holds these;
-every stretch of a track or bus is as wide as the most it carries there in any of them. Wires
-that carry only base or bleed currents (at most IBASE) are at the kit's minimum or at a width
-chosen for their drop. The script records each wire and via array with its largest current,
-checks it against the allowance and prints the most loaded of each kind.
-
-Wiring figures (printed, and written to pasq_core.wiring.json). Extraction gives the units' nets
-no resistance, so the script records every stretch it draws (kit.RSQ x length / width) and every
-via array (kit.RCUT / cuts) as a resistor of its net, and solves each net's network at X = Y = 0,
-tt: 100 uA a diode unit, 50 uA a quad unit, 300 uA an X unit, 225 uA a Y unit (emitter
-currents), base current I / (beta + 1), beta = 100, bleeds left out; each net's far end (the Y
-collectors for qa and qb, the X collectors for dp and dn, the pin or the resistor head for the
-others) takes what its units give. A unit's terminal is the kit cell's metal: its emitter Metal1
-(eight Via1 cuts up), its base and collector Metal1 bars.
-  re_ohm  mean over the device's units of the emitter wiring's drop from the unit to the point
-          that its emitter node is referred to, divided by the device's emitter current. Quad:
-          the taps on its pair's bar (mean of the net's taps); diode: the sense points of its
-          net (mean of them: the tops of its columns' strips); X: its R_X head; Y: its R_Y head.
-  rb_ohm  the same for the base wiring, divided by the device's base current: quad, from the
-          sense points to the unit's base; X from its R_B head, Y from its pin. A diode's from
-          the vcc pin to its base contact, divided by the device's whole current (the diode's
-          base-collector wiring, whose drop the diode's V_BE loses; here its base path carries
-          only base current, the collector's drop being outside the junction).
-  spread  each unit's current follows its lost V_BE (emitter drop plus base drop): dI/I =
-          dV/VT; spread = (max - min) / VT, in %.
-  phi_E_wire = 3.6 mA x mean over q1..q4 of (re + rb/(beta + 1));
-  phi_B_wire = 2.4 mA x mean over d1, d2 of (re + rb) (Gilbert 1968, section IV, eq. 28:
-          equal phi_E and phi_B leave no ohmic distortion).
-  offset  the quad: each pair's current imbalance from its devices' mean lost V_BE, I dv /
-          (2 VT) with I = 1.8 mA, summed into I(cp) - I(cn), times R_L = 75 Ohm; 1 % FS = 4 mV.
-          The X pair: its lost V_BE difference, in series with R_X's halves, is an X input
-          offset (x = V_X / (I_B R_X)); at Y = +-1 it is the output's, over Vx_FS = 0.70 V. The
-          figure is the worse of Y = +-1, |quad| + |X|; the emitter drops alone are printed too.
-The script exits non-zero past its aims: |phi_E - phi_B| of the wiring 0.5 mV, the offset
-0.05 % FS, the largest spread 2 % (design review, "Review of the drawn whole", D3).
-"""
+# ----------------------------------------------------------------------------------------------
+# core.py: pasq_core, the quad, diodes, X and Y pairs, passives
+# ----------------------------------------------------------------------------------------------
 import itertools
 import json
 import math
@@ -104,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-# ---- sizes: one line each, as in circuit/pasq_*.sp (PCell strings, and units a device) ----
+# ---- sizes, as netlisted (PCell strings; units a device) ----
 RB = {'w': '2u', 'l': '2.04u'}     # R_B base stoppers xx.xrb1, xrb2 (rppd)
 RX = {'w': '4u', 'l': '4.06u'}     # R_X halves xx.xrx1, xrx2 (rppd)
 RY = {'w': '4u', 'l': '1.96u'}     # R_Y halves xy.xry1, xry2 (rppd)
@@ -118,11 +27,11 @@ assert KD % 4 == 0 and KX == 4 and KQ % 2 == 0 and KY % 2 == 0  # the columns' n
 IX = 2.4                           # X tail, 2 I_B: all of it on one side at overdrive
 IY = 3.6                           # both Y tails, 2 x I_E: all on one side at overdrive
 BL = 0.025                         # one bleed (~20 uA at tt), with margin for rhigh's low corner
-SCN = list(itertools.product((0, 1), repeat=3))  # (quad split, X split, Y split) at their ends
+SCN = list(itertools.product((0, 1), repeat=3))  # (quad, X, Y split) at their ends
 
 
 def current(dev, s):
-    """Current through device dev in scenario s; the emitter nodes qa, qb carry a bleed each."""
+    """Device current in scenario s; qa, qb carry a bleed each."""
     a, b, q = s
     qa, qb = IY * q + BL, IY * (1 - q) + BL
     return {'q1': a * qa, 'q2': (1 - a) * qa, 'q3': (1 - a) * qb, 'q4': a * qb,
@@ -150,7 +59,8 @@ WD = kit.WMIN['TM1']               # diode strips: their drop lies below the sen
 WB = 0.3                           # quad base tracks (Metal4), base current only: 0.3 um keeps their
                                    # drop to 1/6 of the quad's wiring (phi_E) at little capacitance
 
-MAIN = ['q1', 'q2', 'q3', 'q4', 'q4', 'q3', 'q2', 'q1']  # columns 1..8
+# ---- floorplan: each device point-symmetric about its block's centre ----
+MAIN = ['q1', 'q2', 'q3', 'q4', 'q4', 'q3', 'q2', 'q1']  # columns 1..8; 0 and 9 dummies
 YPAIR = ['y1', 'y2', 'y2', 'y1']                        # columns 3..6
 NETS = {  # collector, base, emitter
     'q1': ('cp', 'dp', 'qa'), 'q2': ('cn', 'dn', 'qa'), 'q3': ('cp', 'dn', 'qb'), 'q4': ('cn', 'dp', 'qb'),
@@ -161,31 +71,28 @@ DIODE = {'dp': 'd1', 'dn': 'd2'}
 XDEV = {'dp': 'x1', 'dn': 'x2'}
 UNITS = {'q': KQ, 'd': KD, 'x': KX, 'y': KY}
 ND, NQ = KD // 4, KQ // 2
-NR = ND + NQ
-XCH, XR, TCH = -2, -1, NR + 1
-YCH = TCH + KY // 2 + 1
+NR = ND + NQ                       # rows 1..ND diodes, ND+1..NR quad; row 0 dummies
+XCH, XR, TCH = -2, -1, NR + 1      # rows: X channel (e1, e2), X pair, quad channel
+YCH = TCH + KY // 2 + 1            # Y channel (ey1, ey2 bars, yp, yn); the Y pair below it
 BLOCK = {'d': (1, ND), 'q': (ND + 1, NR), 'x': (XR, XR), 'y': (TCH + 1, YCH - 1)}  # rows of each
 
 D = kit.Draw('pasq_core')
 ly, top = D.ly, D.top
 npn = D.kit_cell('npn13G2')
-# Dummy units: the kit cell without its emitter window (33/0), so that the extraction finds no
-# device there. A dummy drawn as a whole npn13G2 is extracted as an HBT with all its terminals on
-# one net; at zero current its self-heating gave 'temperature limiting function received NaN'
-# and gmin stepping at every operating point of a bench (design notes). The dummy keeps the
-# cell's deep-trench, collector, base and metal shapes, which set the active units'
-# surroundings; the nearest active emitter window is a cell pitch (6.7 um) away. Its contact
-# bars, no longer inside a device, get the Metal1 enclosure that rule CntB.h1 asks.
+# Dummy: the kit cell less its emitter window (33/0), so that the extraction holds no HBT there;
+# a whole npn13G2 at zero current gave NaN self-heating and gmin stepping (design notes). The
+# rest of the cell stays: the active units' surroundings.
 dum = ly.create_cell('npn13G2_dummy')
 dum.copy_tree(D._kit.cell('npn13G2'))
 dum.flatten(-1, True)
 dum.shapes(ly.layer(33, 0)).clear()
 for sh in list(dum.shapes(ly.layer(6, 0)).each()):
     b = sh.bbox()
-    if b.width() * b.height() > 160 * 160:  # contact bars: Metal1 over each, 50 nm all round
+    if b.width() * b.height() > 160 * 160:  # contact bars: Metal1 50 nm round, CntB.h1
         dum.shapes(ly.layer(8, 0)).insert(b.enlarged(50, 50))
 
-# ---- the wiring as a resistor network: every stretch and via array drawn below is one ----
+# ---- wiring as a resistor network ----
+# Extraction gives these nets no resistance: each stretch and via array drawn is one here.
 NETWORK = {}  # net: [(node, node, ohm)]; a node is (layer, x, y) or a unit's terminal (T, c, r)
 
 
@@ -194,22 +101,18 @@ def node(layer, x, y):
 
 
 def res(net, a, b, ohm):
-    if net:  # None: wiring that carries no current in the figures (the bleeds')
+    if net:  # None: no current in the figures (bleeds)
         NETWORK.setdefault(net, []).append((a, b, ohm))
 
 
-IBASE = 0.06   # mA: the most that any base- or bleed-only wire carries (the vcc base trunk, 2 x
-               # 2.45 mA / 101; a bleed 0.025)
-SIZED = []     # (net, what, drawn capacity in mA, largest DC current in mA): every wire and via
-               # array drawn, for the check at the end
+IBASE = 0.06   # mA, most on a base- or bleed-only wire: vcc base trunk 2 x 2.45 mA / 101
+SIZED = []     # (net, what, capacity mA, largest DC mA), checked at the end
 
 
 def seg(net, layer, x1, y1, x2, y2, w, i, ext=0.0, grow=0):
-    """A straight stretch from (x1, y1) to (x2, y2), w wide, drawn ext past each end, carrying at
-    most i mA: one resistor of its length between its end nodes. grow = 1 widens it only towards
-    +x (or +y), its other edge where a minimum wire's is."""
+    """A stretch w wide for i mA, ext past each end: one resistor."""
     SIZED.append((net, layer, kit.J[layer] * w, i))
-    c = (w - kit.WMIN[layer]) / 2 if grow else 0.0
+    c = (w - kit.WMIN[layer]) / 2 if grow else 0.0  # grow: widen towards +x or +y only
     if abs(y1 - y2) < 1e-9:  # horizontal
         a, b = min(x1, x2) - ext, max(x1, x2) + ext
         D.box(layer, a, y1 + c - w / 2, b, y1 + c + w / 2)
@@ -222,9 +125,8 @@ def seg(net, layer, x1, y1, x2, y2, w, i, ext=0.0, grow=0):
 
 
 def stretches(points):
-    """points: [(position, f)], f(s) the mA that enters there in scenario s. Returns
-    [(a, b, mA)]: each stretch between neighbouring points and the most it carries."""
-    points = sorted(points, key=lambda p: p[0])
+    """[(a, b, mA)]: each stretch between points and the most it carries."""
+    points = sorted(points, key=lambda p: p[0])  # [(position, f)], f(s) mA in at s
     run, out = [0.0] * len(SCN), []
     for (a, f), (b, _) in zip(points, points[1:]):
         run = [r + f(s) for r, s in zip(run, SCN)]
@@ -234,15 +136,14 @@ def stretches(points):
 
 
 def line(net, layer, at, points, vertical=True, ext=0.4, grow=0, wmin=0.0):
-    """A straight wire on x = at (vertical) or y = at through points [(position, f)], each stretch
-    as wide as its current needs (kit.wid) or wmin; ext: how far it runs on past its ends."""
+    """A wire on x or y = at through points, each stretch as wide as it needs."""
     segs = stretches(points)
     ws = []
     for k, (a, b, i) in enumerate(segs):
         w = max(kit.wid(i, layer), wmin)
         e = (ext if k == 0 else 0.0, ext if k == len(segs) - 1 else 0.0)
         seg(net, layer, *((at, a, at, b) if vertical else (a, at, b, at)), w, i, grow=grow)
-        lo, hi = a - e[0], b + e[1]  # the ends' overrun, drawn with the stretch's width
+        lo, hi = a - e[0], b + e[1]  # overrun past the ends
         cen = (w - kit.WMIN[layer]) / 2 if grow else 0.0
         if vertical:
             D.box(layer, at + cen - w / 2, lo, at + cen + w / 2, hi)
@@ -253,7 +154,7 @@ def line(net, layer, at, points, vertical=True, ext=0.4, grow=0, wmin=0.0):
 
 
 def exit_of(points):
-    """The current that leaves a wire at its one exit, so that its points sum to zero."""
+    """The current leaving at a wire's one exit."""
     points = list(points)
     return lambda s: -sum(f(s) for p, f in points)
 
@@ -262,8 +163,7 @@ VIA = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2
 
 
 def array(n, most=3):
-    """An nx x ny via array of at least n cuts, at most `most` cuts across (V*.b1 holds arrays of
-    more than 3 x 3 cuts to a wider space)."""
+    """At least n cuts, `most` across (V*.b1: larger arrays, wider space)."""
     if n <= 2:
         return (n, 1)
     ny = 2 if n <= 2 * most else 3
@@ -271,17 +171,12 @@ def array(n, most=3):
 
 
 def via(net, x, y, lo, hi, i, n=(2, 1), t=(1, 1), top_at=None, t2=None):
-    """Vias from metal lo up to metal hi at (x, y): Via1..Via4 arrays n = (nx, ny), TopVia1 and
-    TopVia2 arrays t (TopVia2 t2 where given), with a pad on each metal above lo (kit enclosures:
-    the Metal2..5 pads of kit.Draw.pad, Metal5 0.15 um round TopVia1 cuts, the top metals
-    kit.TOPENC). Each level is a
-    resistor of its net; top_at names the top node's (x, y) where it lands on a wire whose
-    centre line is not (x, y). i: the most it carries, in mA."""
+    """Vias from metal lo up to hi at (x, y) for i mA; a resistor a level."""
     ms = kit.METALS
     for m in range(ms.index(lo), ms.index(hi)):
         lower, upper = ms[m], ms[m + 1]
         v = VIA[upper]
-        nx, ny = (t2 or t) if v == 'TV2' else t if v == 'TV1' else n
+        nx, ny = (t2 or t) if v == 'TV2' else t if v == 'TV1' else n  # Via1..4 n, TopVia t, t2
         SIZED.append((net, v, kit.JCUT[v] * nx * ny, i))
         D.cuts(v, x, y, nx, ny)
         size, pitch = kit.CUT[v]
@@ -289,15 +184,15 @@ def via(net, x, y, lo, hi, i, n=(2, 1), t=(1, 1), top_at=None, t2=None):
         if v in ('TV1', 'TV2'):
             e = kit.TOPENC[v]
             D.rect(upper, x, y, max(sx + 2 * e, kit.WMIN[upper]), max(sy + 2 * e, kit.WMIN[upper]))
-            if v == 'TV1':
+            if v == 'TV1':  # Metal5 0.15 round
                 D.rect('M5', x, y, sx + 0.3, sy + 0.3)
             else:
                 D.rect('TM1', x, y, max(sx + 1.0, kit.WMIN['TM1']), max(sy + 1.0, kit.WMIN['TM1']))
         else:
             D.rect(upper, x, y, *D.pad(nx, ny))
-            D.rect(lower, x, y, *D.pad(nx, ny))  # the lower metal's pad too: a wire's end
+            D.rect(lower, x, y, *D.pad(nx, ny))  # lower pad too: a wire's end
         a = node(lower, x, y)
-        b = node(upper, *top_at) if (top_at and upper == hi) else node(upper, x, y)
+        b = node(upper, *top_at) if (top_at and upper == hi) else node(upper, x, y)  # off-centre
         res(net, a, b, kit.r_via(v, nx * ny))
 
 
@@ -306,11 +201,11 @@ units = {}  # (column, row): device
 for c, dev in enumerate(MAIN, 1):
     for r in range(1, NR + 1):
         units[c, r] = DIODE[DNET[c]] if r <= ND else dev
-    units[c, XR] = XDEV[DNET[c]]
+    units[c, XR] = XDEV[DNET[c]]  # on its column's diodes' net
 for c, dev in enumerate(YPAIR, 3):
     for r in range(TCH + 1, YCH):
         units[c, r] = dev
-dummies = [(c, r) for c in range(10) for r in (XCH, 0, TCH)]
+dummies = [(c, r) for c in range(10) for r in (XCH, 0, TCH)]  # all round every active unit
 dummies += [(c, r) for c in (0, 9) for r in range(XR, TCH)]
 dummies += [(c, r) for c in (2, 7) for r in range(TCH + 1, YCH)] + [(c, YCH) for c in range(2, 8)]
 for dev in set(units.values()):  # every device's centroid is its block's centre
@@ -323,7 +218,7 @@ assert not set(units) & set(dummies)
 
 
 def unit_i(dev):
-    """f(s): one unit's current, a device's units sharing it equally."""
+    """f(s): one unit's current."""
     return lambda s: current(dev, s) / UNITS[dev[0]]
 
 
@@ -346,7 +241,7 @@ for (c, r) in dummies:
 
 
 def dummy(x, y):
-    """Emitter, base and collector shorted to the unit's own p+ ring, contacted: a substrate tie."""
+    """Terminals on the cell's own p+ ring: a substrate tie."""
     x1, y1, x2, y2 = x + CELL[0], y + CELL[1], x + CELL[2], y + CELL[3]
     for b in ((x1, y1, x2, y1 + 0.75), (x1, y2 - 0.75, x2, y2),
               (x1, y1, x1 + 0.75, y2), (x2 - 0.75, y1, x2, y2)):
@@ -354,7 +249,7 @@ def dummy(x, y):
     D.box('M1', x - 2.65, y - 1.26, x - 0.9, y - 1.02)
     D.box('M1', x - 2.65, y + 1.01, x - 0.9, y + 1.25)
     D.box('M1', x - 2.65, y - 0.15, x - 0.3, y + 0.15)
-    for i in range(16):  # contacts on the ring's centre line
+    for i in range(16):  # ring contacts
         t = -2.98 + i * 0.425
         D.rect('CO', x - 2.9, y + t, 0.16, 0.16)
         D.rect('CO', x + 2.9, y + t, 0.16, 0.16)
@@ -368,29 +263,29 @@ for (c, r) in dummies:
     dummy(c * PX, r * PY)
 
 
+# one strap for quad and diodes alike: equal in phi_E and phi_B (one current density)
 def strap(c, r, dev):
-    """The one strap of every active unit: emitter plate up to a Metal3 pad (3 x 3 Via2), base and
-    collector out on Metal1 to Metal3 pads (2 cuts a level)."""
+    """A unit's emitter, base and collector up to Metal3 pads."""
     x, y = c * PX, r * PY
     cn, bn, en = NETS[dev]
     ic = peak(unit_i(dev))
     res(en, ('E', c, r), node('M2', x, y + YE), kit.r_via('V1', 8))  # the kit cell's eight Via1
     SIZED.append((en, 'V1', kit.JCUT['V1'] * 8, ic))
     via(en, x, y + YE, 'M2', 'M3', ic, (3, 3))
-    D.box('M1', x + XB - 0.45, y - 1.26, x - 0.9, y - 1.02)  # the base bar out to XB
+    D.box('M1', x + XB - 0.45, y - 1.26, x - 0.9, y - 1.02)  # base bar out to XB
     res(bn, ('B', c, r), node('M1', x + XB, y + YB), kit.r_wire('M1', 0.975 - XB, 0.24) / 2)
     via(bn, x + XB, y + YB, 'M1', 'M3', IBASE, (2, 1))
-    h = max(0.24, kit.wid(ic, 'M1'))  # the kit's collector strip is 0.24 um: widened up where ic needs
+    h = max(0.24, kit.wid(ic, 'M1'))  # kit collector strip 0.24 um, wider for ic
     D.box('M1', x + (0.9 if h <= 0.24 else -0.925), y + 1.01, x + XC + 0.45, y + 1.01 + h)
     res(cn, ('C', c, r), node('M1', x + XC, y + YC), kit.r_wire('M1', XC, h))
     via(cn, x + XC, y + YC, 'M1', 'M3', ic, array(kit.ncuts(ic)))
 
 
-EV, ET = (3, 3), (2, 2)  # a unit's emitter stack: Via2..Via4 3 x 3 (1.0 Ohm a level), TopVia1 2 x 2
+EV, ET = (3, 3), (2, 2)  # emitter stack: Via2..4 3 x 3 (1.0 Ohm a level), TopVia1 2 x 2 (0.55)
 
 
 def emitter_up(c, r, net, top_at):
-    """A diode's or Y unit's emitter from its Metal3 pad up to its TopMetal1 strip (EV, ET)."""
+    """A diode's or Y unit's emitter up to TopMetal1."""
     via(net, c * PX, r * PY + YE, 'M3', 'TM1', peak(unit_i(units[c, r])), EV, ET, top_at)
 
 
@@ -399,16 +294,13 @@ for (c, r), dev in units.items():
 
 # ---- quad: emitter strips, pair bars and taps; base and collector tracks ----
 QROWS = list(range(ND + 1, NR + 1))
-# TCH from the bottom: the cp and cn buses (Metal3, 0.8 um apart at their widest: they swing in
-# opposite senses), the Y jogs (Metal3) under the TopMetal2 bars, whose centres
-# are the taps; above the bars the taps' ties (Metal5), away from cp and cn.
-Y_CP, Y_CN = row_bot(TCH) + 1.1, row_bot(TCH) + 3.9
-Y_BAR = row_bot(TCH) + 6.2
-Y_QBT, Y_QAT = Y_BAR + 1.25, Y_BAR + 1.75
+Y_CP, Y_CN = row_bot(TCH) + 1.1, row_bot(TCH) + 3.9  # Metal3, 0.8 um apart: opposite swings
+Y_BAR = row_bot(TCH) + 6.2                           # pair bars (TopMetal2) over the Y jogs
+Y_QBT, Y_QAT = Y_BAR + 1.25, Y_BAR + 1.75            # tap ties (Metal5), away from cp, cn
 PAIRS = [(1, 2), (3, 4), (5, 6), (7, 8)]     # each pair's devices' columns, side by side
-TAP = {p: (p[0] + p[1]) / 2 * PX for p in PAIRS}
-QT = 'TM2'  # the quad's strips and bars: far (9.7 um) over the collector and base tracks
-T2Q = (1, 2)  # a quad unit's two TopVia2 cuts one over the other: its pads stay off the base track
+TAP = {p: (p[0] + p[1]) / 2 * PX for p in PAIRS}  # bar centre: equally far from both devices
+QT = 'TM2'  # quad strips and bars: 9.7 um over the collector and base tracks
+T2Q = (1, 2)  # two TopVia2 cuts, one over the other: pads off the base track
 for c in range(1, 9):
     en = NETS[MAIN[c - 1]][2]
     pts = []
@@ -419,12 +311,12 @@ for c in range(1, 9):
     line(en, QT, c * PX, pts, ext=1.05, wmin=WQ)
 for p in PAIRS:
     en = NETS[MAIN[p[0] - 1]][2]
-    hb = 2.2  # the bar: its tap's cuts at its centre
+    hb = 2.2  # bar height: the tap's cuts
     for k, cc in enumerate(p):
         seg(en, QT, cc * PX, Y_BAR, TAP[p], Y_BAR, hb, NQ * peak(unit_i(MAIN[cc - 1])))
     D.box(QT, p[0] * PX - WQ / 2, Y_BAR - hb / 2, p[1] * PX + WQ / 2, Y_BAR + hb / 2)
 
-# base tracks: from the unit rows down to the sense point on top of the column's diode strip
+# base tracks: base current only, down to the sense point atop the diode strip
 Y_SENSE = row_top(ND) - 1.1           # 1.64 um under the first quad row's TopMetal1 pad
 SENSE = {}                              # net: [sense nodes]
 for c in range(1, 9):
@@ -453,8 +345,7 @@ for c in range(1, 9):
     i = peak(exit_of(pts[:-1]))
     via(cn, x, YBUS[cn], 'M3', 'M4', i, array(kit.ncuts(i, 'V3')))
     ends[cn].append((x, lambda s, f=exit_of(pts[:-1]): -f(s)))
-# cp and cn: Metal3 buses to their pins at the right edge, side by side at one height, each
-# the same length (cn runs on to column 1's track like cp) and each with four landings.
+# cp, cn: to the right edge, equal length (cn on to column 1 like cp), four landings each
 XRIGHT = 9 * PX + CELL[2]
 for net in ('cp', 'cn'):
     pts = ends[net] + [(1 * PX + XC, lambda s: 0.0)]
@@ -465,13 +356,11 @@ for net in ('cp', 'cn'):
     D.pin('M3', net, XRIGHT - w / 2, YBUS[net], w, w)
 
 # ---- diodes: emitters up to the column strips; strips down to the X units ----
-# Row 0 holds the ties between the strips of one net. Adjacent strips of a net (columns 2-3, 4-5,
-# 6-7) meet on TopMetal1 bridges; columns 1-4 and 5-8 (dp) and 3-6 (dn) on TopMetal2. Each
-# column's diodes feed its own X unit, so the ties carry only the bleeds and base currents.
+# each column's diodes feed its own X unit: row 0's ties carry bleeds and base currents only
 DROWS = list(range(1, ND + 1))
 Y_TA, Y_TB = rowy(0) + 2.5, rowy(0) - 2.3
-BRIDGES = [(2, 3, Y_TB), (4, 5, Y_TA), (6, 7, Y_TB)]  # at their net's tie level: no notch
-TIES = [(1, 4, Y_TA), (5, 8, Y_TA), (3, 6, Y_TB)]
+BRIDGES = [(2, 3, Y_TB), (4, 5, Y_TA), (6, 7, Y_TB)]  # TopMetal1, at their net's tie level
+TIES = [(1, 4, Y_TA), (5, 8, Y_TA), (3, 6, Y_TB)]     # TopMetal2
 YX = XR * PY + YC                       # the X units' collector pads
 for c in range(1, 9):
     dn = DNET[c]
@@ -482,15 +371,13 @@ for c in range(1, 9):
             emitter_up(c, r, dn, (xs, r * PY + YE))
             pts.append((r * PY + YE, unit_i(DIODE[dn])))
     pts.append((Y_SENSE, lambda s: 0.0))
-    # the X unit's collector: its Metal3 pad up to Metal5, over to the column's centre (the
-    # unit's emitter leaves on Metal4), one TopVia1 cut up to the strip (0.66 mA at most)
+    # X collector: Metal5 to the column's centre, one TopVia1 cut (0.66 mA at most)
     i = peak(unit_i(XDEV[dn]))
     via(dn, c * PX + XC, YX, 'M3', 'M5', i, array(kit.ncuts(i, 'V3')))
     seg(dn, 'M5', c * PX + XC, YX, xs, YX, kit.wid(i, 'M5') + 0.2, i, ext=0.3)
     ties = [y for a, b, y in BRIDGES + TIES if c in (a, b)]
     pts += [(y, lambda s: 0.0) for y in ties]
-    # below the lowest tie, a Metal5 link down to the X unit's collector: a thin line couples less
-    # than a strip (TopMetal1's least width is 1.64 um), and its drop lies outside the loop
+    # under the lowest tie a thin Metal5 link: couples less than a strip; outside the loop
     yl = min(ties)
     via(dn, xs, yl, 'M5', 'TM1', i, t=(1, 1))
     seg(dn, 'M5', xs, yl, xs, YX, kit.wid(i, 'M5') + 0.1, i, ext=0.3)
@@ -506,10 +393,10 @@ for a, b, y in TIES:
         via(net, cc * PX, y, 'TM1', 'TM2', IBASE, t=(1, 1))
     seg(net, 'TM2', a * PX, y, b * PX, y, kit.WMIN['TM2'], IBASE, ext=1.0)
 
-# ---- diodes' vcc: base and collector buses a row, each to its own trunk, joined at the pin ----
+# ---- diodes' vcc: base and collector apart, joined at the pin ----
 XT_B = CELL[0] + 0.1 + 0.3      # base trunk (base current only: minimum), at the left edge
 XT_C = CELL[0] + 2.1            # collector trunk
-Y_VCC = rowy((1 + ND) / 2)      # the pin, mid diode block
+Y_VCC = rowy((1 + ND) / 2)      # the pin, mid diode block: where the trunks meet
 trunk_b, trunk_c = [], []
 for r in DROWS:
     y = r * PY
@@ -533,7 +420,7 @@ trunk_b.append((Y_VCC, exit_of(trunk_b)))
 trunk_c.append((Y_VCC, exit_of(trunk_c)))
 line('vcc', 'M3', XT_B, trunk_b, ext=0.3)
 line('vcc', 'M3', XT_C, trunk_c, ext=0.3)
-wv = kit.wid(peak(trunk_c[-1][1]), 'M3')  # all of vcc's current, from the collector trunk to the pin
+wv = kit.wid(peak(trunk_c[-1][1]), 'M3')  # all of vcc's current, collector trunk to pin
 seg('vcc', 'M3', XT_C, Y_VCC, XT_B, Y_VCC, wv, peak(trunk_c[-1][1]), ext=XT_B - CELL[0])
 VCC_PIN = node('M3', XT_B, Y_VCC)
 D.pin('M3', 'vcc', CELL[0] + wv / 2, Y_VCC, wv, wv)
@@ -547,10 +434,7 @@ Y_YN, Y_YP = row_bot(YCH) + 2.95, row_bot(YCH) + 3.75  # the Y bases' buses (Met
 Y_F1 = row_top(YCH) + 2.9                              # ey1's wire to its pin (TopMetal2)
 YBASE = {'yp': Y_YP, 'yn': Y_YN}
 yends = {'yp': [], 'yn': []}
-# Each Y column's collectors go to the tap of the quad pair beside it: Y1 in column 3 to the Q1 Q2
-# bar (columns 1, 2), Y2 in column 4 to the Q3 Q4 bar, and mirrored. The jogs (Metal3, under the
-# bars) lie outside the quad's loops: only the taps' potential counts.
-YTAP = {3: (1, 2), 4: (3, 4), 5: (5, 6), 6: (7, 8)}
+YTAP = {3: (1, 2), 4: (3, 4), 5: (5, 6), 6: (7, 8)}  # to the pair beside: jogs outside the loops
 jog = {}
 for c, dev in enumerate(YPAIR, 3):
     cn, bn, en = NETS[dev]
@@ -561,7 +445,7 @@ for c, dev in enumerate(YPAIR, 3):
         pts.append((r * PY + YE, unit_i(dev)))
     pts.append((Y_E1 if c in (3, 6) else Y_E2, exit_of(pts)))
     line(en, 'TM1', x, pts, ext=1.05, wmin=WS)
-    # collectors: Metal4 track down to the jog at Y_BAR
+    # collectors: down to the jog
     cp_ = []
     for r in YROWS:
         iu = peak(unit_i(dev))
@@ -581,20 +465,19 @@ for c, dev in enumerate(YPAIR, 3):
     line(bn, 'M4', x + XB, bp, ext=0.3)
     via(bn, x + XB, YBASE[bn], 'M3', 'M4', IBASE, (2, 1))
     yends[bn].append((x + XB, lambda s: 0.0))
-# the jogs and the taps: Metal3 from each Y column's track to its bar's centre, up to TopMetal2
+# jogs (Metal3) to the bar centres; taps up to TopMetal2
 for c, (xa, xt, i, net) in jog.items():
     w = kit.wid(i, 'M3')
     seg(net, 'M3', xa, Y_BAR, xt, Y_BAR, w, i, ext=w / 2)
-    n = kit.ncuts(i, 'V3')  # two cuts across: the tap's pad clears the Y collector beside it
+    n = kit.ncuts(i, 'V3')  # two across: pad clears the Y collector
     via(net, xt, Y_BAR, 'M3', QT, i, (2, -(-n // 2)), (2, 2), t2=(1, 1))
-# the two halves of each net are tied tap to tap on Metal5 over the bars (qb under qa): the
-# taps stay at one potential whatever the jogs' lengths, and by symmetry no current crosses.
+# taps tied on Metal5 (qb under qa): one potential whatever the jogs; no current by symmetry
 for net, y, (a, b) in (('qa', Y_QAT, ((1, 2), (7, 8))), ('qb', Y_QBT, ((3, 4), (5, 6)))):
     for p in (a, b):
         seg(net, 'M5', TAP[p], Y_BAR, TAP[p], y, kit.WMIN['M5'], IBASE, ext=0.1)
     seg(net, 'M5', TAP[a], y, TAP[b], y, kit.WMIN['M5'], IBASE, ext=0.1)
 
-# yp, yn: to their pins at the left edge
+# yp, yn pins, left edge
 XLEFT = CELL[0]
 for net in ('yp', 'yn'):
     pts = yends[net] + [(XLEFT + 0.2, lambda s: 0.0)]
@@ -602,13 +485,10 @@ for net in ('yp', 'yn'):
     D.pin('M3', net, XLEFT + 0.2, YBASE[net], 0.4, 0.4)
 PIN = {'yp': node('M3', XLEFT + 0.2, Y_YP), 'yn': node('M3', XLEFT + 0.2, Y_YN)}
 
-# YCH: each side's columns joined by a TopMetal1 bar, ey2's (columns 4, 5) low, ey1's (3, 6) over
-# it, where Y1's strips reach; no TopVia2 in either side's path. At each bar's centre, on the axis,
-# R_Y's branch goes down and the tail's wire leaves on TopMetal2 for its pin at the right edge,
-# ey1's upwards and ey2's downwards over the Y pair: both feeds symmetric between the pair's
-# columns. ey1's bar, three times as long, is twice as wide: the two sides' drops differ by 30 uV.
+# YCH bars on TopMetal1, no TopVia2 on either side: ey2's (columns 4, 5) low, ey1's (3, 6) over
+# it. Tail wire and R_Y's branch at each bar's centre: symmetric between the pair's columns.
 IRY = IY / 2                      # R_Y carries up to one tail's current
-HB = {'ey1': 4.0, 'ey2': 2.0}
+HB = {'ey1': 4.0, 'ey2': 2.0}     # ey1's bar 3x as long, 2x as wide: drops 30 uV apart
 Y_T2 = Y_E2 - 4.2                 # ey2's tail wire, over the Y pair's top row
 for net, y, cols in (('ey1', Y_E1, (3, 6)), ('ey2', Y_E2, (4, 5))):
     for c in cols:
@@ -637,7 +517,7 @@ def um(s):
 
 
 def resistor(cell, size, x, y_low):
-    """A resistor, l along y, centred on x, its box's bottom at y_low: (bottom head, top head) centres."""
+    """A resistor centred on x, l along y: its (bottom, top) head centres."""
     w, l = um(size['w']), um(size['l'])
     y0 = y_low + 0.61
     D.place(cell, x - w / 2, y0)
@@ -645,14 +525,12 @@ def resistor(cell, size, x, y_low):
 
 
 def head(net, x, y, size, hi, i=0.0, out=0):
-    """Vias from a resistor's head up to metal hi, for i mA; an array of two rows reaches out from
-    the head (out = -1 down, +1 up) on a Metal1 pad as wide as i needs. Returns the array's centre
-    and records the head's Metal1 node (the resistor's terminal) at (x, y)."""
+    """Vias from a resistor's head up to hi for i mA; returns their centre."""
     n = min(3, int((um(size['w']) - 0.33) / 0.41) + 1)
     k = kit.ncuts(i) if i > 0 else 1
     nx, ny = array(k) if k > n else (n, 1)
     yc = y + out * (ny - 1) * 0.205
-    if ny > 1:
+    if ny > 1:  # two rows, out from the head (out -1 down, +1 up) on a Metal1 pad
         w = max(um(size['w']) - 0.04, kit.wid(i, 'M1'), D.pad(nx, ny)[0])
         D.box('M1', x - w / 2, y - out * 0.15, x + w / 2, yc + out * (0.205 * (ny - 1) + 0.15))
         res(net, node('M1', x, y), node('M1', x, yc), kit.r_wire('M1', abs(yc - y), w))
@@ -663,7 +541,7 @@ def head(net, x, y, size, hi, i=0.0, out=0):
 rppd_b, rppd_x, rppd_y = pcell('rppd', RB), pcell('rppd', RX), pcell('rppd', RY)
 rhigh_x, rhigh_y, cmim = pcell('rhigh', BLX), pcell('rhigh', BLY), pcell('cmim', CZ)
 
-# R_Y above YCH, on its branches: Metal3 from the bar's centre out to x, Metal4 up to the head.
+# R_Y above YCH: Metal3 out from the bar's centre, Metal4 up to the head
 tops = []
 RYHEAD = {}
 for net in ('ey1', 'ey2'):
@@ -679,9 +557,7 @@ for net in ('ey1', 'ey2'):
 wy = kit.wid(IRY, 'M2')  # ym: R_Y's current
 D.box('M2', tops[0][0], tops[0][1] - wy / 2, tops[1][0], tops[0][1] + wy / 2)
 
-# Bleeds of qa and qb, standing on TCH beside the Y pair, mirrored: their gnd ends to the Y pair's
-# dummy ring. qa's hangs on its left jog's end; qb's runs along its head's row to column 5's
-# Y collector track. The bleeds' wires are left out of the figures (no current there).
+# qa, qb bleeds beside the Y pair, mirrored; gnd to the dummy ring; out of the figures
 SIDE = {'qa': 1 * PX + XC, 'qb': 8 * PX + XB}
 RING = {'qa': 2 * PX + CELL[0], 'qb': 7 * PX + CELL[2]}
 for net in ('qa', 'qb'):
@@ -691,19 +567,16 @@ for net in ('qa', 'qb'):
         lo = head(None, *lo, BLY, 'M4')
         via(None, x, Y_BAR, 'M3', 'M4', BL, (2, 1))
         seg(None, 'M4', x, Y_BAR, x, lo[1], kit.wid(BL, 'M4'), BL, ext=0.3)
-    else:  # along its head's row on Metal3 to column 5's Y collector track
+    else:  # on Metal3 to column 5's Y collector track
         lo = head(None, *lo, BLY, 'M3')
         seg(None, 'M3', x, lo[1], jog[5][0], lo[1], kit.WMIN['M3'], BL, ext=0.3)
         via(None, jog[5][0], lo[1], 'M3', 'M4', BL, (2, 1))
-    D.box('M1', x, hi[1] - 0.13, xr, hi[1] + 0.13)  # gnd end to the ring beside it
+    D.box('M1', x, hi[1] - 0.13, xr, hi[1] + 0.13)  # gnd end to the ring
 seg(None, 'M3', SIDE['qa'], Y_BAR, jog[3][1], Y_BAR, kit.WMIN['M3'], BL, ext=0.2)
 
 # ---- X pair: emitters down to e1, e2 (TopMetal1) in XCH; bases to b1, b2 along the row ----
-# The X pair spans the array, so its buses are long: e1 and e2 lie at XCH's edges (e1 - e2 adds to
-# C_Z), and the bases' buses (behind R_B: the input's pole) along the X row's own bottom edge,
-# b1 on Metal3 and b2 on Metal2 under it, away from the emitters' buses.
-Y_E1X, Y_E2X = row_bot(XCH) + 6.2, row_bot(XCH) + 0.9
-Y_B1, Y_B2 = row_bot(XR) + 1.15, row_bot(XR) + 0.55
+Y_E1X, Y_E2X = row_bot(XCH) + 6.2, row_bot(XCH) + 0.9  # XCH's edges: e1 - e2 adds to C_Z
+Y_B1, Y_B2 = row_bot(XR) + 1.15, row_bot(XR) + 0.55    # base buses, away from e1, e2 (input pole)
 BL_LAYER = {'b1': 'M3', 'b2': 'M2'}
 XRX = {'e1': AX - PX, 'e2': AX + PX}     # R_X's halves and their feeds, mirrored about the axis
 XRB = {'b1': 2 * PX + XC, 'b2': 7 * PX + XB}
@@ -715,8 +588,7 @@ for c in range(1, 9):
     cn, bn, en = NETS[dev]
     x, y = c * PX, XR * PY
     via(en, x, y + YE, 'M3', 'M4', peak(unit_i(dev)), (3, 3))
-    # the emitter's drop to its bus (Metal4): e2's are longer (its bus is lower), so e1's are
-    # narrower in proportion: one resistance for every X unit
+    # drop to the bus: e1's shorter, narrower in proportion: one resistance for every X unit
     L = (y + YE) - DE[en]
     w = 1.2 * L / ((y + YE) - Y_E2X)
     assert w >= kit.wid(peak(unit_i(dev)), 'M4')
@@ -735,8 +607,7 @@ for bn in ('b1', 'b2'):
     line(bn, BL_LAYER[bn], Y_B1 if bn == 'b1' else Y_B2, pts, vertical=False, ext=0.3)
     via(bn, XRB[bn], Y_B1 if bn == 'b1' else Y_B2, BL_LAYER[bn], 'M4', IBASE, (2, 1))
 
-# the X bleeds, lying along the bottom of XCH (rhigh turned, 40 um): dp's head on the left, up
-# to column 1's X collector pad; dn's on the right, up to column 7's; their gnd ends to the ring.
+# X bleeds under XCH: dp's to column 1's X collector, dn's to column 7's; gnd to the ring
 Y_BL1 = row_bot(XCH) - MARGIN - 0.7
 Y_BL2 = Y_BL1 - 2.0
 XBL = {'dp': 1 * PX + XC, 'dn': 7 * PX + XC}
@@ -752,7 +623,7 @@ for net, y0 in (('dp', Y_BL1), ('dn', Y_BL2)):
     D.box('M1', min(hg[0], xg) - 0.13, hg[1] - 0.13, max(hg[0], xg) + 0.13, hg[1] + 0.13)
     D.box('M1', xg - 0.13, hg[1], xg + 0.13, row_bot(XCH) + 0.5)
 
-# X side, below the bleeds: R_X and R_B under their drops, C_Z between them, linked on TopMetal1.
+# R_X, R_B under their drops; C_Z between, on TopMetal1
 czw, czl = um(CZ['w']), um(CZ['l'])
 ycz = Y_BL2 - 0.2 - MARGIN - 0.6 - czl / 2
 D.place(cmim, AX - czw / 2, ycz - czl / 2)
@@ -765,7 +636,7 @@ for net, cell, size, xd, i in (('e1', rppd_x, RX, XRX['e1'], IX), ('e2', rppd_x,
     h = head(net, *hi, size, 'M4', i, 1)
     (RXHEAD if net[0] == 'e' else RBHEAD)[net] = node('M1', *hi)
     yb = DE[net] if net[0] == 'e' else (Y_B1 if net == 'b1' else Y_B2)
-    # R_X's feeds: e1's is longer (its bus is higher), so wider in proportion: one resistance
+    # R_X feeds: e1's longer, wider in proportion: one resistance
     w = kit.wid(i, 'M4') * ((yb - h[1]) / (DE['e2'] - h[1]) if net[0] == 'e' else 1.0)
     seg(net, 'M4', xd, yb, xd, h[1], w, max(i, IBASE), ext=0.4)
     port = {'e1': 'ex', 'e2': 'ex', 'b1': 'xp', 'b2': 'xn'}[net]
@@ -773,14 +644,13 @@ for net, cell, size, xd, i in (('e1', rppd_x, RX, XRX['e1'], IX), ('e2', rppd_x,
 wx = kit.wid(IX, 'M2')  # ex: one side's whole X current, either way from the pin
 D.box('M2', XRX['e1'], heads['e1'][1] - wx / 2, XRX['e2'], heads['e1'][1] + wx / 2)
 D.pin('M2', 'ex', AX, heads['e1'][1], wx, wx)
-# xp, xn: from R_B's far heads to the left edge, xn one track lower
+# xp, xn pins, left edge; xn one track lower
 for net, port, dy in (('b1', 'xp', 0.0), ('b2', 'xn', -0.9)):
     x, y = heads[net]
     D.box('M3', x - 0.15, y + dy - 0.15, x + 0.15, y + 0.15)
     D.box('M3', XLEFT, y + dy - 0.15, x + 0.15, y + dy + 0.15)
     D.pin('M3', port, XLEFT + 0.2, y + dy, 0.4, 0.3)
-# C_Z: top plate (TopMetal1) to e1, bottom plate (Metal5, a tab) to e2; each through TopVia1 and
-# a Metal5 pad onto its drop. No DC current.
+# C_Z: top plate to e1, bottom plate's Metal5 tab to e2; no DC current
 xt = AX - czw / 2 + cmim.dbbox_per_layer(D.L['TM1']).right + 2.3  # on the tab, 1.64 um off the top plate
 D.box('M5', AX + czw / 2, ycz - 0.4, xt + 0.45, ycz + 0.4)
 D.box('TM1', XRX['e1'] - 0.84, ycz - 0.82, AX, ycz + 0.82)
@@ -793,7 +663,7 @@ for x in (XRX['e1'], XRX['e2']):
     D.rect('M5', x, ycz, 0.8, 0.8)
 
 
-# ---- current: every wire and via array against its largest DC current, with the allowance ----
+# ---- current check, with the allowance ----
 short = [(n, w, c, i) for n, w, c, i in SIZED if c < kit.ALLOW * i - 1e-9]
 if short:
     n, w, c, i = short[0]
@@ -812,16 +682,13 @@ for w in kit.METALS + list(kit.JCUT):
         else:
             print('  %-4s %-4s %5.2f mA  %5.2f um >= %.2f' % (w, n, i, c / kit.J[w], kit.ALLOW * i / kit.J[w]))
 
-# ---- the wiring figures, from the network drawn above (the docstring says how) ----
+# ---- wiring figures at X = Y = 0, tt; bleeds left out ----
 BETA, VT, RL = 100.0, 0.025852, 75.0       # beta, kT/q at 27 C, R_L; 1 % FS = 4 mV
 IU = {'d': 100e-6, 'q': 50e-6, 'x': 300e-6, 'y': 225e-6}  # A, a unit's emitter current at X = Y = 0
 
 
 def solve(net, inject, sinks, ref):
-    """Node voltages of net's network, relative to the mean of the ref nodes: inject {node: A}
-    into the net; the sinks share equally whatever the injections leave. A piece of the network
-    that does not reach the first ref node (a broken drawing, which LVS refuses) is named on
-    stderr and left out, with the units on it."""
+    """Node voltages of net, relative to the ref nodes' mean; sinks share the rest."""
     edges = NETWORK[net]
     names = sorted({n for a, b, r in edges for n in (a, b)}, key=str)
     idx = {n: k for k, n in enumerate(names)}
@@ -834,7 +701,7 @@ def solve(net, inject, sinks, ref):
         for m in adj[todo.pop()] - seen:
             seen.add(m)
             todo.append(m)
-    if len(seen) != len(names):
+    if len(seen) != len(names):  # broken drawing (LVS refuses it): named, left out
         cut = sorted((names[m] for m in range(len(names)) if m not in seen), key=str)
         sys.stderr.write('core.py: %s is drawn in pieces; left out of the figures: %s\n'
                          % (net, [n for n in cut if isinstance(n[1], int)] or cut[:4]))
@@ -874,7 +741,7 @@ def unit_currents(dev):
     return i, i / (BETA + 1), i * BETA / (BETA + 1)   # emitter, base, collector
 
 
-V = {}
+V = {}  # each net: its devices, where their current leaves, its reference
 for net, devs, sinks, ref in (('qa', ('q1', 'q2'), [('C', c, r) for c, r in of('y1')], None),
                               ('qb', ('q3', 'q4'), [('C', c, r) for c, r in of('y2')], None),
                               ('dp', ('d1',), [('C', c, r) for c, r in of('x1')], SENSE['dp']),
@@ -912,10 +779,12 @@ for dev in ('q1', 'q2', 'q3', 'q4', 'd1', 'd2', 'x1', 'x2', 'y1', 'y2'):
     vb = [-V[bn][('B', c, r)] for c, r in ok]               # base below its reference
     loss = [a + b for a, b in zip(ve, vb)]
     re = np.mean(ve) / (ie * n)
-    rb = np.mean(vb) / ((ie if dev[0] == 'd' else ib) * n)
+    rb = np.mean(vb) / ((ie if dev[0] == 'd' else ib) * n)  # a diode's: whole current
     fig[dev] = {'units': n, 'current_ma': round(ie * n * 1e3, 4), 're_ohm': re, 'rb_ohm': rb,
-                'spread_pct': (max(loss) - min(loss)) / VT * 100,
+                'spread_pct': (max(loss) - min(loss)) / VT * 100,  # dI/I = dV/VT
                 'loss': np.mean(loss), 'e': np.mean(ve)}  # (these two only for the offset)
+# equal phi_E, phi_B: no ohmic distortion (Gilbert, "A Precise Four-Quadrant Multiplier with
+# Subnanosecond Response", section IV, eq. 28)
 QUAD = ('q1', 'q2', 'q3', 'q4')
 phi_e = 3.6e-3 * np.mean([fig[d]['re_ohm'] + fig[d]['rb_ohm'] / (BETA + 1) for d in QUAD])
 phi_b = 2.4e-3 * np.mean([fig[d]['re_ohm'] + fig[d]['rb_ohm'] for d in ('d1', 'd2')])
@@ -963,7 +832,7 @@ D.write('build/gds/pasq_core.gds')
 bb = top.dbbox()
 print('pasq_core: %.1f x %.1f um' % (bb.width(), bb.height()))
 
-# ---- the aims: past one, the build fails (a figure that is not a number fails too) ----
+# ---- aims (design review, "Review of the drawn whole", D3): past one or NaN, fail ----
 missed = ['%s %.3f %s (aim %g)' % (what, v, unit, aim) for what, v, unit, aim in (
     ('|phi_E - phi_B| of the wiring', abs(phi_e - phi_b) * 1e3, 'mV', 0.5),
     ('wiring offset', off, '% FS', 0.05),

@@ -1,19 +1,6 @@
-"""Drawing primitives that PASQ's layout scripts share (klayout.db on IHP SG13G2).
-
-Only what every block draws alike: the kit's layers and rules as numbers, a snapped box, a via
-array and a via stack with its pads, a labelled pin, a placed cell, the kit's npn13G2 cell and
-its PCells, and the wire resistance of a drawn stretch. Each block's placement, matching and
-wiring stay in its own script (layout/core.py, tails.py, out.py, pasq.py).
-
-Numbers, each from the kit:
-- current density (tech LEF, sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
-  Metal2..Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; 0.4 mA a Via1..Via4 cut,
-  1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut. Every wire gets ALLOW (10 %) more than its largest
-  DC current at full overdrive.
-- resistance, typical (the kit's parasitic description, libs.tech/parasitics/itf/sg13g2_typ.itf,
-  RPSQ and RPV): Metal1 0.110, Metal2..Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 Ohm/sq;
-  9 Ohm a Via1..Via4 cut, 2.2 Ohm a TopVia1 cut, 1.1 Ohm a TopVia2 cut; contact 17 Ohm.
-"""
+# ----------------------------------------------------------------------------------------------
+# kit.py: SG13G2 layers, rules and drawing primitives for PASQ
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys
@@ -25,15 +12,17 @@ LAYER = {'M1': 8, 'M2': 10, 'M3': 30, 'M4': 50, 'M5': 67, 'TM1': 126, 'TM2': 134
          'V3': 49, 'V4': 66, 'TV1': 125, 'TV2': 133, 'CO': 6}
 METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
 VIA = {'M2': 'V1', 'M3': 'V2', 'M4': 'V3', 'M5': 'V4', 'TM1': 'TV1', 'TM2': 'TV2'}  # the cut under each
+# mA/um, mA a cut: tech LEF, DCCURRENTDENSITY AVERAGE
 J = {'M1': 1.0, 'M2': 2.0, 'M3': 2.0, 'M4': 2.0, 'M5': 2.0, 'TM1': 15.0, 'TM2': 16.0}  # mA/um
 JCUT = {'V1': 0.4, 'V2': 0.4, 'V3': 0.4, 'V4': 0.4, 'TV1': 1.4, 'TV2': 10.0}           # mA a cut
 WMIN = {'M1': 0.16, 'M2': 0.2, 'M3': 0.2, 'M4': 0.2, 'M5': 0.2, 'TM1': 1.64, 'TM2': 2.0}  # um
+# Ohm/sq, Ohm a cut, typical: sg13g2_typ.itf, RPSQ and RPV
 RSQ = {'M1': 0.110, 'M2': 0.088, 'M3': 0.088, 'M4': 0.088, 'M5': 0.088, 'TM1': 0.018, 'TM2': 0.011}
 RCUT = {'V1': 9.0, 'V2': 9.0, 'V3': 9.0, 'V4': 9.0, 'TV1': 2.2, 'TV2': 1.1, 'CO': 17.0}
-TOPENC = {'TV1': 0.42, 'TV2': 0.5}  # upper metal's least enclosure of a TopVia1 / TopVia2 cut, um
+TOPENC = {'TV1': 0.42, 'TV2': 0.5}  # um, upper metal round a cut: TV1.d, TV2.d
 CUT = {'V1': (0.19, 0.41), 'V2': (0.19, 0.41), 'V3': (0.19, 0.41), 'V4': (0.19, 0.41),
        'TV1': (0.42, 0.84), 'TV2': (0.9, 1.96)}  # size and least pitch, um
-# current allowance over the largest DC current, for the reference's tolerance (design review,
+# 10 % over the largest DC current at full overdrive: the reference's tolerance (design review,
 # "Review of the drawn core", C5)
 ALLOW = 1.10
 SCRIPT = os.path.basename(sys.argv[0])
@@ -45,12 +34,12 @@ def snap(v):
 
 
 def wid(i, layer, allow=ALLOW):
-    """Width for i mA on layer with the allowance, rounded up to 10 nm, or the kit minimum."""
+    """Width for i mA with the allowance, rounded up to 10 nm, or the minimum."""
     return max(WMIN[layer], math.ceil(allow * i / J[layer] / 0.01 - 1e-6) * 0.01)
 
 
 def ncuts(i, via='V1', allow=ALLOW):
-    """Cuts of a via level for i mA with the allowance (Via1..Via4 at least two)."""
+    """Cuts for i mA with the allowance; Via1..Via4 at least two."""
     return max(1 if via in ('TV1', 'TV2') else 2, math.ceil(allow * i / JCUT[via] - 1e-6))
 
 
@@ -60,7 +49,7 @@ def levels(lo, hi):
 
 
 def r_wire(layer, length, width):
-    """Ohm of a straight stretch: sheet resistance x squares."""
+    """Ohm of a straight stretch."""
     return RSQ[layer] * length / width
 
 
@@ -70,11 +59,10 @@ def r_via(via, n):
 
 
 class Sized:
-    """One block's table of sized wires and via arrays: each checked against its largest DC
-    current with ALLOW (the script exits with one line if it falls short), recorded, and printed."""
+    """A block's sized wires and via arrays: checked, recorded, printed."""
 
     def __init__(self):
-        self.rows = []  # (net, what, layer or via level, mA, drawn um or cuts, needed um or cuts)
+        self.rows = []  # (net, what, layer or via, mA, drawn, needed)
 
     def wire(self, net, what, layer, i, w):
         """A wire w um wide on layer for i mA; returns w."""
@@ -93,8 +81,8 @@ class Sized:
         return n
 
     def stack(self, d, net, what, x, y, lo, hi, i, n=(2, 1), along='x', cell=None):
-        """A via stack for i mA, drawn by d and recorded a level a row; returns {level: (nx, ny)}."""
-        top, drawn = {}, {}   # Via1..Via4 n; TopVia1, TopVia2 as i needs, rows of three along x or y
+        """A via stack for i mA, recorded a level a row."""
+        top, drawn = {}, {}   # TopVia1, TopVia2 as i needs, rows of three
         for via in levels(lo, hi):
             if via in ('TV1', 'TV2'):
                 k = ncuts(i, via)
@@ -106,7 +94,7 @@ class Sized:
         return drawn
 
     def print(self, title):
-        """One line for each kind of record (net, what, layer), at its least margin."""
+        """Each kind's row at its least margin."""
         print(title)
         worst = {}
         for row in self.rows:
@@ -146,21 +134,18 @@ class Draw:
 
     @staticmethod
     def pad(nx, ny, via='V1'):
-        """A metal pad over an nx x ny array of via cuts (Metal2..5 enclosure and least area; over
-        TopVia1 and TopVia2 the upper metal's enclosure, TV1.d 0.42 and TV2.d 0.5 um)."""
+        """Metal pad over an nx x ny cut array."""
         size, pitch = CUT[via]
         if via in ('TV1', 'TV2'):
             e = TOPENC[via]
             return pitch * (nx - 1) + size + 2 * e, pitch * (ny - 1) + size + 2 * e
-        w, h = pitch * nx - 0.02, pitch * ny - 0.1
-        return (max(w, 0.4), max(h, 0.4)) if w * h < 0.16 else (w, h)
+        w, h = pitch * nx - 0.02, pitch * ny - 0.1  # Metal2..5 enclosure
+        return (max(w, 0.4), max(h, 0.4)) if w * h < 0.16 else (w, h)  # least area
 
     def stack(self, x, y, lo, hi, nx=2, ny=1, cell=None, top=None):
-        """Vias from metal lo up to metal hi at (x, y), with a pad on each metal above lo.
-        Via1..Via4 arrays are nx x ny; TopVia1 and TopVia2 arrays as top gives ({level: (mx,
-        my)}), else as many of their larger cuts as fit in the same pad."""
+        """Vias from metal lo up to hi at (x, y), a pad on each metal above lo."""
         w, h = self.pad(nx, ny)
-        tm1 = (0.0, 0.0)  # TopMetal1's pad over TopVia1, which TopVia2's pad covers too
+        tm1 = (0.0, 0.0)  # TopMetal1 pad, under TopVia2's too
         for m in range(METALS.index(lo), METALS.index(hi)):
             upper = METALS[m + 1]
             via = VIA[upper]
@@ -168,15 +153,15 @@ class Draw:
                 size, pitch = CUT[via]
                 mx = max(1, int((w - size) / pitch) + 1)
                 my = max(1, int((h - size) / pitch) + 1)
-                mx, my = (top or {}).get(via, (mx, my))
+                mx, my = (top or {}).get(via, (mx, my))  # as top gives, else as fit
                 self.cuts(via, x, y, mx, my, cell)
                 pw, ph = self.pad(mx, my, via)
                 pad = max(w, pw, WMIN[upper]), max(h, ph, WMIN[upper])
                 self.rect(upper, x, y, *pad, cell)
-                if via == 'TV1':  # Metal5 under TopVia1: TV1.c, 0.1 um (0.15 drawn)
+                if via == 'TV1':  # Metal5 round TopVia1: TV1.c 0.1, 0.15 drawn
                     self.rect('M5', x, y, max(w, pitch * (mx - 1) + size + 0.3), max(h, pitch * (my - 1) + size + 0.3), cell)
                     tm1 = pad
-                else:  # TopMetal1 under TopVia2: TV2.c, 0.5 um, as much as TopMetal2's
+                else:  # TopMetal1 round TopVia2: TV2.c 0.5, as TopMetal2's
                     self.rect('TM1', x, y, max(w, pw, WMIN['TM1'], tm1[0]), max(h, ph, WMIN['TM1'], tm1[1]), cell)
             else:
                 self.cuts(via, x, y, nx, ny, cell)
@@ -186,18 +171,18 @@ class Draw:
         self.top.shapes(self.ly.layer(LAYER[layer], 25)).insert(db.DText(text, x, y))
 
     def pin(self, layer, text, x, y, w, h):
-        """A port in the top cell: metal, its pin shape (datatype 2) and its label, w x h about (x, y)."""
+        """A port: metal, pin shape (datatype 2) and label."""
         self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2, 2)
         self.label(layer, text, x, y)
 
     def place(self, cell, x, y, rot=0, mirror=False, into=None):
-        """An instance of cell at (x, y), rotated by rot degrees, mirrored about the x axis first."""
+        """An instance at (x, y): mirrored about x first, then rotated."""
         t = db.DCplxTrans(1.0, rot, mirror, x, y)
         (into or self.top).insert(db.DCellInstArray(cell.cell_index(), t))
 
     def kit_cell(self, name):
-        """A copy of one of the kit's fixed cells (sg13g2_pr.gds), such as npn13G2."""
+        """A copy of a kit fixed cell (sg13g2_pr.gds)."""
         if self._kit is None:
             self._kit = db.Layout()
             self._kit.read(KIT + '/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds')
@@ -206,11 +191,11 @@ class Draw:
         return c
 
     def pcell(self, name, params):
-        """One of the kit's PCells (library SG13_dev) with string parameters, such as '2u'."""
+        """A kit PCell (SG13_dev), string parameters ('2u')."""
         if not self._pcells:
             sys.path += [KIT + '/libs.tech/klayout/python',
                          KIT + '/libs.tech/klayout/python/pycell4klayout-api/source/python']
-            import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev PCells)
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
             self._pcells = True
         return self.ly.create_cell(name, 'SG13_dev', dict(params))
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""A picture of one drawn cell: python layout/png.py GDS PNG (make layout-png writes
-doc/core-layout.png from build/gds/pasq_core.gds and doc/pasq-layout.png from the macro)."""
+# ----------------------------------------------------------------------------------------------
+# png.py: a picture of one drawn cell, GDS to PNG
+# ----------------------------------------------------------------------------------------------
 import sys
 
 import klayout.db as db
@@ -12,7 +13,7 @@ view.load_layout(gds, False)
 layout = view.cellview(0).layout()
 cell = view.cellview(0).cell
 box = cell.dbbox()
-# (layer, datatype, colour, stipple): the layers that show the floorplan, bottom up
+# (layer, datatype, colour, stipple), bottom up
 SHOWN = [(1, 0, 0x20a020, 5), (5, 0, 0xd02020, 9), (8, 0, 0x3050e0, 13), (10, 0, 0xc0c0c0, 0),
          (30, 0, 0xe07020, 14), (50, 0, 0x9040c0, 15), (67, 0, 0xd0a000, 3), (126, 0, 0x505050, 10),
          (134, 0, 0x008040, 11), (36, 0, 0x00a0a0, 2), (999, 0, 0x000000, 1)]
@@ -23,8 +24,7 @@ for number, datatype, colour, stipple in SHOWN:
     node.dither_pattern = stipple
     node.width = 1
     view.insert_layer(view.end_layers(), node)
-# The caption, in the picture only (the GDS keeps none of it), on a layer of its own; the
-# text and the margins scale with the cell's width.
+# caption: picture only, not written to the GDS; scaled with the width
 k = box.width() / 67.0
 for n, line in enumerate(('%s, %.1f x %.1f um' % (cell.name, box.width(), box.height()),
                           'made by make layout-png')):

@@ -67,9 +67,8 @@ def lu_b(ly, top):
     activ = region(ly, top, ACTIV)
     if activ.is_empty():
         raise Fail('no Activ')
-    # the kit's derivations: pwell, nactiv, pactiv, nact_fet, ptap. An npn13G2's collector
-    # contact stripe is such N+ and counts; its emitter (EmWind on Activ:mask, under
-    # nSD:block) is not, and lies in the base, never on the substrate.
+    # the kit's derivations (pwell, nactiv, pactiv, nact_fet, ptap): an npn13G2's collector
+    # stripe counts as N+; its emitter (under nSD:block) lies in the base, not the substrate
     digisub = region(ly, top, DIGISUB)
     pwell = (db.Region(top.bbox()) - region(ly, top, PWELL_BLOCK) - region(ly, top, NWELL)
              - (digisub - digisub.sized(-1)))
@@ -80,10 +79,8 @@ def lu_b(ly, top):
         raise Fail('no substrate tie (pSD Activ outside NWell)')
     if nplus.is_empty():
         return None
-    # Branch and bound on boxes of N+: a box's centre is within d of a tie, so every point
-    # of it within d plus its half diagonal; boxes that can't beat the best centre drop out,
-    # the rest halve until their half diagonal is TOL. The figure is that bound: the true
-    # largest distance is at most it and at least it less TOL.
+    # branch and bound on N+ boxes, halved down to TOL: the figure is an upper bound, at most
+    # TOL above the true largest distance
     dbu = ly.dbu
     boxes = nplus.decompose_trapezoids_to_region()
     if not boxes.non_rectangles().is_empty():
@@ -114,14 +111,12 @@ def lu_b(ly, top):
 
 def least_space(m, dbu, w, run, reach):
     """Least space beside the part of m wider than w over a run above run, um, and its place."""
-    # each merged polygon its own number, so that only two different polygons are measured
+    # a number a polygon: only different polygons measured
     lines = db.Region()
     for n, p in enumerate(m.each()):
         lines.insert(db.PolygonWithProperties(p, {0: n}))
-    # wide: what survives shrinking by w/2 and growing back, i.e. wider than w (a line of
-    # exactly w vanishes). run: the projection of the wide part's edge on the facing edge
-    # of another polygon (projection metrics) must be above run; notches within one polygon
-    # aren't measured. No inductor exception for TopMetal2.
+    # wide: survives shrinking by w/2 (a line of exactly w vanishes); run: projection metrics.
+    # Notches within a polygon aren't measured; no inductor exception for TopMetal2.
     h = round(w / 2 / dbu)
     wide = lines.sized(-h).sized(h)
     if wide.is_empty():
