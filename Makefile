@@ -44,9 +44,10 @@ layout-png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/pasq_core.gds doc/core-layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/pasq.gds doc/pasq-layout.png
 
-# datasheet plots (numpy, matplotlib), from the last make signoff
+# datasheet plots from the last make signoff; installs numpy, matplotlib
 .PHONY: plots
 plots: layout-png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	$(PYTHON) doc/plots.py --spec build/signoff/pasq/spec --out doc/plots
 
 # range crossings: each block's shortest bench, no samples

@@ -1,30 +1,8 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, made by `make plots` from the last sign-off run of signoff/pasq.toml.
-
-Reads the files that the project's benches wrote in build/signoff/pasq/spec/ and writes four
-PNGs (about 700 x 450 px) into doc/plots/:
-
-  transfer.png   Z = vod / 0.2 V against X over +-1.25 FS at the seven held Y values, tt
-  slope.png      dZ/dX of the same seven curves (central differences): Gilbert's derivative
-                 display (B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond
-                 Response", IEEE JSSC 1968, section III), where the emitter-area error shows
-                 as a tilt of each line and the ohmic error as a bow, tt
-  xresponse.png  X gain in dB relative to 10 MHz, 10 MHz .. 100 GHz, at Y = +1 (solid) and
-                 Y = -1 (dashed) at the four corners, with the bw row's 8 GHz and -3 dB
-  offset.png     the offset at X = Y = 0 of the 30 seeded mismatch samples at tt, with their
-                 mean, mean -+ 3 sigma and the offset_mismatch row's +-3 % FS
-
-The figures are measured as the rows measure them: the dc bench's curves and offsets through
-measure/transfer.py, the X gain and its bandwidth through measure/response.py. Every figure
-says that the core is the extracted layout, and the script checks it: each run's netlist must
-hold the extracted pasq_core.
-
-Nothing is drawn unless every file is there and reads whole: a missing folder or file, a run
-older than the sources, a core that is not the extracted one or a file that the post scripts
-cannot read ends the script with a one-line message on stderr ("... : run make signoff first")
-and exit status 1, before any PNG is written. matplotlib is needed here only, not by the tests
-or the sign-off.
-"""
+# ----------------------------------------------------------------------------------------------
+# plots.py: the datasheet's plots from the last sign-off
+# ----------------------------------------------------------------------------------------------
+"""The datasheet's plots, from the last sign-off run of signoff/pasq.toml."""
 import argparse
 import datetime
 import subprocess
@@ -46,9 +24,9 @@ OFFSET_LIMIT = 3.0               # offset_mismatch: -+3 % FS
 BW_LIMIT_GHZ = 8.0               # bw: >= 8 GHz at Y = +-1
 XTOP = 1.25                      # the dc bench sweeps each input to +-1.25 FS
 EXTRACTED = "pasq_core, extracted"   # how a run's cells.spice names the extracted core
-# Sources whose change makes the run's data stale (the GDS is rebuilt from layout/core.py).
+# sources that make the run stale (layout/core.py: the GDS)
 SOURCES = ("circuit/*.sp", "benches/*.sp", "layout/core.py", "signoff/pasq*.toml")
-PX = (7.0, 4.5)                  # inches at 100 dpi: 700 x 450 px
+PX = (7.0, 4.5)                  # 700 x 450 px at 100 dpi
 DPI = 100
 
 
@@ -70,14 +48,14 @@ def extracted(run):
 
 
 def slopes(x, z):
-    """dZ/dX of one curve sorted by x: central differences inside, one-sided at the ends."""
+    """dZ/dX of one curve sorted by x (central differences)."""
     if x.size < 3 or np.any(np.diff(x) <= 0):
         raise Fail("a curve with fewer than 3 points or X not increasing")
     return np.gradient(z, x)
 
 
 def spread(values):
-    """(mean, sigma, mean - 3 sigma, mean + 3 sigma); sigma is the sample deviation (n - 1)."""
+    """(mean, sigma, mean - 3 sigma, mean + 3 sigma); sigma with n - 1."""
     v = np.asarray(values, dtype=float)
     if v.size < 2 or not np.all(np.isfinite(v)):
         raise Fail("fewer than 2 finite values for a mean and sigma")
@@ -86,7 +64,7 @@ def spread(values):
 
 
 def x_curves(path):
-    """The seven X sweeps of one transfer.dat: [(held Y, X, Z)], each sorted over +-1.25 FS."""
+    """The seven X sweeps of one transfer.dat: [(held Y, X, Z)]."""
     header, data = transfer.read_blocks(str(path))
     col, _, _ = transfer.columns(header, data)
     out = []
@@ -123,7 +101,7 @@ def stale(spec, sources):
 
 
 def run_name(spec):
-    """'run of <date>, commit <hash>': the sign-off run that the data come from."""
+    """'run of <date>, commit <hash>' of the data."""
     when = datetime.datetime.fromtimestamp((spec / "dc" / "tt" / "transfer.dat").stat().st_mtime)
     try:
         commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
@@ -138,7 +116,7 @@ def run_name(spec):
 
 
 def gather(spec):
-    """Everything the four plots draw, read and checked before any is drawn."""
+    """Everything the four plots draw, checked before any is drawn."""
     if not spec.is_dir():
         raise Fail(f"{spec} is missing")
     runs = [spec / "dc" / "tt"] + [spec / "ac" / c for c in CORNERS]
@@ -169,7 +147,7 @@ def figure(plt, title, note):
 
 
 def held_colours(plt):
-    """Blue for Y < 0, red for Y > 0, dark grey for Y = 0 (the map's own centre is too pale)."""
+    """Blue for Y < 0, red for Y > 0, dark grey for Y = 0."""
     cmap = plt.get_cmap("coolwarm")
     return [cmap(0.05 + 0.9 * i / 6) if i != 3 else "0.35" for i in range(7)]
 
@@ -190,6 +168,7 @@ def draw_transfer(plt, d, note):
     return fig
 
 
+# Gilbert's derivative display (JSSC 1968, section III): area error tilts, ohmic error bows
 def draw_slope(plt, d, note):
     fig, ax = figure(plt, "Derivative display: dZ/dX at seven held Y", note)
     for colour, (h, x, z) in zip(held_colours(plt), d["curves"]):
@@ -212,7 +191,7 @@ def draw_slope(plt, d, note):
 def draw_xresponse(plt, d, note):
     fig, ax = figure(plt, "X response at Y = +1 (solid) and Y = -1 (dashed)", note)
     colours = dict(zip(CORNERS, ("black", "tab:red", "tab:blue", "tab:green")))
-    split = 0.0  # largest |dB(Y = +1) - dB(Y = -1)| up to 8 GHz, over the corners
+    split = 0.0  # largest Y = +-1 gap to 8 GHz
     for c in CORNERS:
         g = d["gain"][c]
         bw = min(g[y][2] for y in response.Y_LARGE)
@@ -267,6 +246,7 @@ def main(argv=None):
                    help="the sign-off run's spec folder (default: build/signoff/pasq/spec)")
     p.add_argument("--out", default=str(ROOT / "doc/plots"), help="where the PNGs go")
     args = p.parse_args(argv)
+    # no PNG unless every file reads whole
     try:
         d = gather(Path(args.spec))
     except Fail as e:
