@@ -94,7 +94,7 @@ Terms used in the table:
      - ``ac`` prints flat_db (largest gain error 10 MHz-8 GHz at Y = +-1) at every corner, aim
        <= 1.0 dB. The CI run: 0.22 / 0.56 / 0.50 / 0.34 dB at tt / slow_hot / slow_cold /
        fast_cold extracted, 0.19 / 0.65 / - / 0.29 on the macro. Missed at two crossings
-       (1.23 dB; corner crossings, section 4).
+       (1.23 dB; corner crossings, section 5).
    * - R2
      - Full scale sat on the converters' cut-off; nl passed only because its window stops at
        0.8 FS.
@@ -113,14 +113,14 @@ Terms used in the table:
        differential +219 to +260 Ohm a pair with no help from the source; common mode -42 to -5
        Ohm a pin, positive with the source's 100 Ohm at every locked corner and at every
        crossing (-87 Ohm worst, ff_lovdd_hot). The port settles with 1 nH a side at all three
-       ring corners (corner crossings, section 7).
+       ring corners (corner crossings, section 8).
    * - R4
      - An unloaded output broke the 1.5 V limit (slow_cold, 1 MOhm loads).
      - blocks tape-out
      - A diode-connected npn13G2 level shift in the followers' collectors. With the reference
        off as well: not mended (C2).
      - benches/open.sp (1 MOhm loads) at slow_cold and fast_cold, outside CI: 1.383 V worst
-       with the reference on, followers 0.97 V (corner crossings, section 5). With the
+       with the reference on, followers 0.97 V (corner crossings, section 6). With the
        reference off as well 1.545 V: pending (C2).
    * - R5
      - Lesser: last -3 dB crossing taken; no bw at small Y; off-side units near zero current;

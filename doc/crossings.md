@@ -1,19 +1,28 @@
 # PASQ corner crossings
 
-Each block's shortest bench at the crossings of the specification's ranges, run once outside
-CI on the design of commit 746b79a with the three drawn blocks (core, tails, output stage)
-extracted (capacitance only) and joined by circuit/pasq.sp: 2026-12-24, each run `signoff sim
-crossings/crossings.toml BENCH --corner CORNER --samples 0`, the runs that `make crossings`
-makes (here bench by bench, in parallel), logs in build/crossings/. For each crossing CORNER of
-crossings/crossings.toml: BENCH = dc (the core and the output stage, with the low-reference
-points), tails (the tail mirrors' block deck) and ac; the open-output bench at slow_cold and
-fast_cold (its reference-off sweeps, the same X and Y points as with the reference on, run
-again on the bench as committed after 746b79a, which folds both into one loop: the same
-figures to 0.1 mV); the supply ramp at slow_cold and fast_cold; and the ring bench at tt,
-fast_cold and ff_lovdd_hot. Nothing here gates CI. Every block works at every crossing and no
-binding row misses. Marked: the aims that miss, the stretch row bw_stretch at one crossing, and
-one state outside the rows (the outputs open with the reference off), which stands in
-signoff/pending.
+Each block's shortest bench at the crossings of the specification's ranges. Outside CI; gates
+nothing.
+
+## 1. Runs
+
+- Design: commit 746b79a, the three drawn blocks (core, tails, output stage) extracted
+  (capacitance only) and joined by circuit/pasq.sp.
+- Runs: 2026-12-24, each `signoff sim crossings/crossings.toml BENCH --corner CORNER --samples
+  0`, the runs that `make crossings` makes (here bench by bench, in parallel); logs in
+  build/crossings/.
+- Benches at each crossing CORNER of crossings/crossings.toml: dc (the core and the output
+  stage, with the low-reference points), tails (the tail mirrors' block deck) and ac.
+- Further runs: the open-output bench at slow_cold and fast_cold (its reference-off sweeps, the
+  same X and Y points as with the reference on, run again on the bench as committed after
+  746b79a, which folds both into one loop: the same figures to 0.1 mV); the supply ramp at
+  slow_cold and fast_cold; the ring bench at tt, fast_cold and ff_lovdd_hot.
+- Result: every block works at every crossing; no binding row misses.
+- Marked (bold): the aims that miss, the stretch row bw_stretch at one crossing, and one state
+  outside the rows (the outputs open with the reference off), which stands in signoff/pending.
+
+## 2. The crossings
+
+The six crossings of crossings/crossings.toml:
 
 | crossing | process (MOS, HBT) | res, cap | vdd | temp |
 |---|---|---|---|---|
@@ -24,7 +33,10 @@ signoff/pending.
 | ff_rcwcs_cold | ff, bcs | wcs | 3.465 V | -40 C |
 | ff_rcwcs_hot | ff, bcs | wcs | 3.465 V | 85 C |
 
-## dc bench (rows nl <= 2.0 % FS and vce_max <= 1.5 V, the low-reference points included; aim nl_fs_pct <= 2.0 % FS)
+## 3. dc bench
+
+Rows nl <= 2.0 % FS and vce_max <= 1.5 V (the low-reference points included); aim nl_fs_pct
+<= 2.0 % FS. Figures at each crossing:
 
 | crossing | nl_pct | nl_fs_pct | fs_mv | scale | vce_max_v | vce_lowref_v | drop_min_v |
 |---|---|---|---|---|---|---|---|
@@ -35,11 +47,14 @@ signoff/pending.
 | ff_rcwcs_cold | 0.20 | 0.52 | 197.9 | 1.022 | 1.402 | 1.402 | 0.714 |
 | ff_rcwcs_hot | 0.22 | 0.55 | 178.2 | 0.926 | 1.406 | 1.107 | 0.723 |
 
-vce_lowref_v is the largest Vce over the points with the reference at 0, 5, 14 and 50 uA behind
-its 1 MOhm and with the pin open (design review "Review of the drawn core", C2). Cold, the
-worst point of the run is one of them (1.431 V at ss_rcbcs_cold); R_F holds it under 1.5 V.
+- vce_lowref_v: the largest Vce over the points with the reference at 0, 5, 14 and 50 uA behind
+  its 1 MOhm and with the pin open (design review, "Review of the drawn core", C2).
+- Cold, the run's worst point is one of them (1.431 V at ss_rcbcs_cold); R_F holds it under
+  1.5 V.
 
-## tails block deck (output current over iref_in; compliance ratios)
+## 4. tails block deck
+
+Output current over iref_in, and compliance ratios, at each crossing:
 
 | crossing | kty1 (18) | ktx (24) | kto1 (2.5) | ty at 0.55 V / 1.2 V | tx at 0.8 V / 1.2 V | to at 1.5 V / 1.9 V | V(iref) |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +65,10 @@ worst point of the run is one of them (1.431 V at ss_rcbcs_cold); R_F holds it u
 | ff_rcwcs_cold | 18.02 | 24.03 | 2.508 | 0.995 | 0.998 | 0.999 | 1.340 |
 | ff_rcwcs_hot | 18.04 | 24.05 | 2.511 | 0.991 | 0.998 | 0.999 | 1.308 |
 
-## ac bench (row bw >= 8 GHz, stretch bw_stretch >= 12 GHz; aims flat_db <= 1.0 dB, Re(Zin) + source > 0)
+## 5. ac bench
+
+Row bw >= 8 GHz, stretch row bw_stretch >= 12 GHz; aims flat_db <= 1.0 dB and Re(Zin) + source
+> 0. Figures at each crossing:
 
 | crossing | bw_ghz | peak_db | flat_db | bw_small_ghz | zin_dm_ohm | zin_cm_ohm | dnode_ghz | cnode_ghz |
 |---|---|---|---|---|---|---|---|---|
@@ -61,40 +79,49 @@ worst point of the run is one of them (1.431 V at ss_rcbcs_cold); R_F holds it u
 | ff_rcwcs_cold | 22.2 | 1.25 | **1.23** | 22.2 | +248 | +9 | 25.8 | 10.1 |
 | ff_rcwcs_hot | 16.8 | 0.67 | 0.67 | 16.8 | +240 | -47 | 17.9 | 9.7 |
 
-Marked, what misses at a crossing (each recorded; no binding row):
-- flat_db at ss_rcbcs_hot (1.23 dB, the response falls: slow HBTs with the zero moved up by low
-  R_X C_Z) and ff_rcwcs_cold (1.23 dB, peaking: fast HBTs with the zero moved down by high R_X
-  C_Z). C_Z tracks the MIM's and rppd's corners, the poles the HBTs'; on the first drawn core
-  these were 1.09 and 1.28 dB (design notes, C_Z and R_B).
-- bw at ss_rcbcs_hot is 11.9 GHz: the binding row's 8 GHz holds, the stretch row's 12 GHz (which
-  gates nothing and is judged at the locked corners, 12.5 GHz worst there) does not at this
-  crossing. It was 12.7 GHz with the first drawn core and the output stage's schematic; the
-  matched core wiring and the drawn stage's collector-node metal cost it (design notes).
-- zin_cm_ohm at ff_lovdd_hot is -87 Ohm a pin (-140 on the first drawn core), so +13 Ohm with
-  the source's 100 Ohm; the ring bench below settles there.
+Misses at a crossing, each recorded (no binding row):
+- flat_db at ss_rcbcs_hot: 1.23 dB, the response falls (slow HBTs, the zero moved up by low R_X
+  C_Z). At ff_rcwcs_cold: 1.23 dB, peaking (fast HBTs, the zero moved down by high R_X C_Z).
+  C_Z tracks the MIM's and rppd's corners, the poles the HBTs'. First drawn core: 1.09 and
+  1.28 dB (design notes, section 3).
+- bw at ss_rcbcs_hot: 11.9 GHz. The binding row's 8 GHz holds; the stretch row's 12 GHz (gates
+  nothing, judged at the locked corners, 12.5 GHz worst there) misses at this crossing. First
+  drawn core with the output stage's schematic: 12.7 GHz; the matched core wiring and the
+  drawn stage's collector-node metal cost it (design notes, sections 17 and 19).
+- zin_cm_ohm at ff_lovdd_hot: -87 Ohm a pin (-140 on the first drawn core), +13 Ohm with the
+  source's 100 Ohm; the ring bench settles there (section 8).
 
-## open-output bench (design review R4; 1 MOhm loads)
+## 6. open-output bench
+
+Design review R4; 1 MOhm loads. Figures at slow_cold and fast_cold:
 
 | corner | vce_max_v (every HBT) | vce_f_max_v (followers) | drop_min_v | vce_lowref_open_v (reference off or low as well) |
 |---|---|---|---|---|
 | slow_cold | 1.383 | 0.969 | 0.702 | **1.545** |
 | fast_cold | 1.310 | 0.841 | 0.604 | **1.531** |
 
-With the outputs open and the reference on, the followers' largest Vce is 0.97 V (1.57 V on the
-first circuit); the 1.38 V is the X pair's, as with the loads. With the outputs open and the
-reference off or at 5 uA (or the pin open) the quad reaches 1.545 V: no load current flows, so
-R_F carries none and nothing holds the load drop. The specification's rows hold the outputs
-loaded, and every loaded point meets 1.5 V; this state stands in signoff/pending
-(open-output-reference-off) with the figure, and the datasheet's operating conditions name it.
+- Outputs open, reference on: the followers' largest Vce 0.97 V (1.57 V on the first circuit);
+  the 1.38 V is the X pair's, as with the loads.
+- Outputs open, reference off or at 5 uA (or the pin open): the quad reaches 1.545 V. No load
+  current flows, so R_F carries none and nothing holds the load drop.
+- The specification's rows hold the outputs loaded; every loaded point meets 1.5 V. This state
+  stands in signoff/pending (open-output-reference-off) with the figure; the datasheet's
+  operating conditions name it.
 
-## supply ramp (design review "Review of the drawn core", C2; 0 to 3.465 V in 10 us, the reference from 15 us, X = Y = +1 FS, loads as in the fixture)
+## 7. supply ramp
+
+Design review, "Review of the drawn core", C2. Supply 0 to 3.465 V in 10 us, the reference from
+15 us, X = Y = +1 FS, loads as in the fixture. Figures at slow_cold and fast_cold:
 
 | corner | vce_max_v | vce_noref_max_v (before the reference) | vce_q_max_v (quad) | vce_end_v (reference on) |
 |---|---|---|---|---|
 | slow_cold | 1.408 | 1.408 | 1.408 | 1.321 |
 | fast_cold | 1.401 | 1.401 | 1.401 | 1.310 |
 
-## ring bench (design review R3; 1 nH a side, a 0.5 FS differential step with a 35 ps edge at 1 ns, a 50 mV common-mode step at 4 ns, Y = +1)
+## 8. ring bench
+
+Design review R3. 1 nH a side, a 0.5 FS differential step with a 35 ps edge at 1 ns, a 50 mV
+common-mode step at 4 ns, Y = +1. Figures at three corners:
 
 | corner | pin peak (V, final 0.175) | output step (V) | output p-p 1-2 ns after the edge | same, 2.5-3 ns after | common-mode p-p 1-2 ns after its step |
 |---|---|---|---|---|---|
@@ -102,5 +129,5 @@ loaded, and every loaded point meets 1.5 V; this state stands in signoff/pending
 | fast_cold | 0.190 | 0.0561 | 28.7 uV | 12.8 uV | 0 |
 | ff_lovdd_hot | 0.190 | 0.0507 | 3.5 uV | 1.6 uV | 0 |
 
-The port settles at every corner run, ff_lovdd_hot included (the crossing where its common-mode
-resistance is least): the ringing after the edge is microvolts and decays in both modes.
+The port settles at every corner run, ff_lovdd_hot included (the crossing of the least
+common-mode resistance): microvolts of ringing after the edge, decaying in both modes.

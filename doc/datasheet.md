@@ -1,22 +1,32 @@
 # PASQ datasheet: four-quadrant multiplier tap cell, IHP SG13G2
 
 PASQ multiplies a wideband differential signal X by a signed, slowly set weight Y: Z = X * Y,
-+-200 mV differential at Z = +-1. It is the tap-weight cell of an analog feed-forward
-equalizer in a linear optical receiver. The circuit is Gilbert's diode-linearized multiplier
-(B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosecond Response", IEEE JSSC 1968,
-sections II and VII) on npn13G2 HBTs, with sg13_hv NMOS cascode tails, rppd loads and emitter
-followers, on 3.3 V.
++-200 mV differential at Z = +-1. The tap-weight cell of an analog feed-forward equalizer in a
+linear optical receiver.
 
-Where a figure comes from: "extracted" is the whole circuit with the three drawn blocks'
-extractions (core, tails, output stage; capacitance only) joined by the top's ideal wires;
-"macro" is the whole drawn cell's extraction, the wiring between the blocks included; "model" is
-the Python model of Gilbert's error terms (model/), with parameters from block runs at the same
-corner; "estimate from .noise" is ngspice's small-signal noise analysis. Unless a line says
-otherwise, the figures are from one run, `bash .ci/run` on a clean clone of commit 746b79a
-(2026-12-24, empty HOME; 1885 s for test and sign-off on this 8-core machine), read from
-build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197 s) gave the same values.
+## 1. Description
 
-## The macro
+- Circuit: Gilbert's diode-linearized multiplier (B. Gilbert, "A Precise Four-Quadrant
+  Multiplier with Subnanosecond Response", IEEE JSSC 1968, sections II and VII) on npn13G2
+  HBTs.
+- Tails: sg13_hv NMOS cascode mirrors. Loads: rppd. Outputs: emitter followers. Supply: 3.3 V.
+
+Sources of the figures:
+
+- Extracted: the whole circuit with the three drawn blocks' extractions (core, tails, output
+  stage; capacitance only) joined by the top's ideal wires.
+- Macro: the whole drawn cell's extraction, the wiring between the blocks included.
+- Model: the Python model of Gilbert's error terms (model/), with parameters from block runs at
+  the same corner.
+- Estimate from .noise: ngspice's small-signal noise analysis.
+- Run: unless a line says otherwise, `bash .ci/run` on a clean clone of commit 746b79a
+  (2026-12-24, empty HOME; 1885 s for test and sign-off on this 8-core machine), read from
+  build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197 s) gave the
+  same values.
+
+## 2. The macro
+
+The drawn cell and its sign-off:
 
 | | |
 |---|---|
@@ -28,7 +38,9 @@ build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197
 | outside CI, tt, no mismatch | the whole drawn cell's extraction in the ft and fn benches (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn; 2026-12-24, commit 895b5ac's design): in-phase feedthrough 0.0044 % (0.0038 % on the three blocks with ideal wires between them), function error 0.11 % FS (0.08), power 33.1 mW (33.1) |
 | picture | doc/pasq-layout.png |
 
-## Pins
+## 3. Pins
+
+The cell's pins:
 
 | pin | direction | what |
 |---|---|---|
@@ -38,48 +50,57 @@ build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197
 | iref | in | 100 uA reference current into the pin (V(iref) about 1.33 V at tt) |
 | vcc, gnd | supply | 3.3 V +-5 % |
 
-## Operating conditions
+## 4. Operating conditions
+
+### 4.1 Ranges
+
+The ranges the rows hold over:
 
 | | min | typ | max | |
 |---|---|---|---|---|
 | supply VCC | 3.135 | 3.3 | 3.465 | V |
 | temperature | -40 | 27 | 85 | C |
-| reference current | | 100 | | uA, from a source of 1 MOhm or more; off or low is allowed with the outputs loaded (below) |
+| reference current | | 100 | | uA, from a source of 1 MOhm or more; off or low is allowed with the outputs loaded (section 4.3) |
 | X full scale Vx_FS | | 0.70 | | V differential (X = +-1) |
 | Y full scale Vy_FS | | 0.52 | | V differential (Y = +-1) |
 | X common mode | | VCC - 0.95 | | V |
 | Y common mode | | VCC - 1.49 | | V |
 | load, each output | | 1 kOhm and 150 fF to gnd | | |
 
-Sources it is specified with: X from a resistor-loaded stage on the same supply (Thevenin
-100 Ohm a side at VCC - 0.95 V); Y from a supply-referenced weight source (1 kOhm a side at
-VCC - 1.49 V). **What may not drive X:** an emitter follower. X = +1 FS needs the positive pin
-at about VCC - 0.60 V, which a follower from VCC cannot reach; X must come from a
-resistor-loaded stage (or any source that reaches VCC - 0.6 V with about 100 Ohm). The X port's
-common-mode input resistance is negative (least -42 Ohm a pin at tt, extracted), so the
-source's own 100 Ohm a side is part of the specification: a source of under 80 Ohm a side, or
-one with more than about 1 nH of series inductance, is outside it.
+### 4.2 Sources
 
-**The reference off or low.** With the outputs loaded (1 kOhm), the cell may sit with the
-reference current off, low or the pin open (a supply ramp ahead of the reference, a tap switched
-off): R_F keeps a load drop and no HBT passes 1.421 V (extracted, the dc bench's low-reference
-points; 1.408 V during a supply ramp with the reference late, outside CI). **With the outputs
-open as well** (no load current) the quad reaches 1.545 V at slow_cold (open bench, outside CI):
-keep the outputs loaded, or the reference on, whenever the supply is up (pending in
-signoff/pending as open-output-reference-off).
+- X: a resistor-loaded stage on the same supply (Thevenin 100 Ohm a side at VCC - 0.95 V).
+- Y: a supply-referenced weight source (1 kOhm a side at VCC - 1.49 V).
+- **What may not drive X:** an emitter follower. X = +1 FS needs the positive pin at about
+  VCC - 0.60 V, which a follower from VCC cannot reach. X must come from a resistor-loaded
+  stage (or any source that reaches VCC - 0.6 V with about 100 Ohm).
+- The X source's own 100 Ohm a side: part of the specification. The X port's common-mode input
+  resistance is negative (least -42 Ohm a pin at tt, extracted). Outside the specification: a
+  source of under 80 Ohm a side, or one with more than about 1 nH of series inductance.
 
-## Rows of the specification
+### 4.3 The reference off or low
 
-Every binding row, its limit, the worst figure over its corners, where, and its source. Corners:
-tt (3.3 V, 27 C), slow_hot (ss, 3.135 V, 85 C, passives and HBTs wcs), slow_cold (ss, 3.135 V,
--40 C, wcs), fast_cold (ff, 3.465 V, -40 C, bcs).
+- **Outputs loaded** (1 kOhm): the cell may sit with the reference current off, low or the pin
+  open (a supply ramp ahead of the reference, a tap switched off). R_F keeps a load drop; no
+  HBT passes 1.421 V (extracted, the dc bench's low-reference points; 1.408 V during a supply
+  ramp with the reference late, outside CI).
+- **Outputs open as well** (no load current): the quad reaches 1.545 V at slow_cold (open
+  bench, outside CI). Keep the outputs loaded, or the reference on, whenever the supply is up
+  (pending in signoff/pending as open-output-reference-off).
+
+## 5. Rows of the specification
+
+Corners: tt (3.3 V, 27 C), slow_hot (ss, 3.135 V, 85 C, passives and HBTs wcs), slow_cold (ss,
+3.135 V, -40 C, wcs), fast_cold (ff, 3.465 V, -40 C, bcs).
+
+Every binding row, its limit, the worst figure over its corners, where, and its source:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | nl, peak nonlinearity, X and Y over +-0.8 FS at seven values of the other | <= 2.0 % FS | 0.42 % FS (tt 0.29) | fast_cold | extracted |
 | nl_mismatch, mean + 3 sigma of 30 samples | <= 3.0 % FS | 1.46 % FS | tt | extracted |
 | offset_mismatch, untrimmed, mean -+ 3 sigma | +-3 % FS | -2.48 / +2.29 % FS | tt | extracted |
-| vce_max, every HBT, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (reference off; 1.405 V with it on) | ss process, -40 C, 3.135 V | extracted |
+| vce_max, every HBT, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (the 5 uA setting; 1.405 V with the reference on) | ss process, -40 C, 3.135 V | extracted |
 | feedthrough_mismatch, 1 GHz full-scale X at Y = 0, in phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.03 / +1.28 % | tt | extracted |
 | feedthrough_stretch (gates nothing) | +-1.0 % (-40 dB) | 1.28 %: missed | tt | extracted |
 | bw, X -3 dB at Y = +-1, first crossing | >= 8 GHz | 12.8 GHz (tt 16.3, slow_cold 17.0, fast_cold 21.3); macro 12.5 GHz (tt 15.9, fast_cold 20.7) | slow_hot | extracted; macro |
@@ -89,16 +110,17 @@ tt (3.3 V, 27 C), slow_hot (ss, 3.135 V, 85 C, passives and HBTs wcs), slow_cold
 | function, the same at every corner | <= 20 % FS | 4.5 % FS | fast_cold | extracted |
 | model_nl, model against transistors on nl | <= 0.3 points | 0.013 points (tt 0.007) | fast_cold | model against extracted |
 
-`signoff run` on each configuration, the same CI run, each SIGNOFF PASS: signoff/pasq.toml (the
-rows above and the two planted circuit faults); pasq_core.toml, pasq_tails.toml,
-pasq_out.toml and pasq_macro.toml (each drawn block and the macro: DRC zero errors, LVS match,
-its locked row on its extraction, its planted layout fault). The blocks' rows: core bw 18.41 /
-14.42 / 24.31 GHz, tails function 0.15 / 3.79 / 4.65 % FS, output stage bw 23.06 / 17.29 /
-32.13 GHz at tt / slow_hot / fast_cold (each block extracted, the other two their schematics).
+- `signoff run` on each configuration, the same CI run, each SIGNOFF PASS: signoff/pasq.toml
+  (the rows above and the two planted circuit faults); pasq_core.toml, pasq_tails.toml,
+  pasq_out.toml and pasq_macro.toml (each drawn block and the macro: DRC zero errors, LVS
+  match, its locked row on its extraction, its planted layout fault).
+- The blocks' rows (each block extracted, the other two their schematics), at tt / slow_hot /
+  fast_cold: core bw 18.41 / 14.42 / 24.31 GHz; tails function 0.15 / 3.79 / 4.65 % FS;
+  output stage bw 23.06 / 17.29 / 32.13 GHz.
 
-## Aims beyond the rows (printed, never at a row's cost)
+## 6. Aims beyond the rows (printed, never at a row's cost)
 
-From the same run, extracted.
+The aims and the benches' printed figures, from the same run, extracted:
 
 | figure | aim | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -113,39 +135,50 @@ From the same run, extracted.
 | the core's wiring: phi_E - phi_B (mV, layout/core.py's print, tt) | <= 0.5 | 0.317 | | | |
 | the core's wiring: systematic offset (% FS, layout/core.py's print, tt) | <= 0.05 | 0.0000 | | | |
 
-Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
-scale) and offset under mismatch (17.4 % at its worse side; design notes). At the crossings of
-the ranges (outside CI, doc/crossings.md) no binding row misses; flat response misses its aim
-at two crossings (1.23 dB at ss with bcs passives, hot, and at ff with wcs passives, cold), and
-bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
+- Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
+  scale) and offset under mismatch (17.4 % at its worse side; design notes, section 21).
+- At the crossings of the ranges (outside CI; corner crossings): no binding row misses. Flat
+  response misses its aim at two crossings (1.23 dB at ss with bcs passives, hot, and at ff
+  with wcs passives, cold); bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
 
-## Scale factor over the corners, and why
+## 7. Scale factor over the corners
 
-Z = k X Y with k (the dc bench's least-squares scale) 1.014 at tt, 0.888 at slow_hot, 0.991
-at slow_cold and 1.161 at fast_cold (extracted). The output at full scale is about
-2 I_E u_x u_y R_L, where u_x and u_y are the converters' current splits. The tails are set by
-the external 100 uA reference through sg13_hv mirrors and hardly move; the load R_L follows
-the kit's rppd sheet resistance (-10 % at bcs, +10 % at wcs), and the converters' degeneration,
-rppd too, moves u_x and u_y the other way, but less, since their splits are only partly set by
-R. The model gives the same spread (scale 1.021, 0.895, 0.996, 1.165). An equalizer that sets
-its weights in a loop takes k up; a fixed-weight user scales Y by 1/k.
+Z = k X Y, k the dc bench's least-squares scale (extracted): 1.014 at tt, 0.888 at slow_hot,
+0.991 at slow_cold, 1.161 at fast_cold.
 
-## The model of Gilbert's error terms
+- Output at full scale: about 2 I_E u_x u_y R_L, u_x and u_y the converters' current splits.
+- Tails: set by the external 100 uA reference through sg13_hv mirrors; they hardly move.
+- R_L: follows the kit's rppd sheet resistance (-10 % at bcs, +10 % at wcs). The converters'
+  degeneration, rppd too, moves u_x and u_y the other way, but less, since their splits are
+  only partly set by R.
+- Model: the same spread (scale 1.021, 0.895, 0.996, 1.165).
+- Use: an equalizer that sets its weights in a loop takes k up; a fixed-weight user scales Y by
+  1/k.
 
-The command bench `model` (model/run.py) simulates PASQ's blocks at each corner through the
-kit's models and the configuration's netlists: one npn13G2 unit (n kT/q, I_S, the
-emitter-referred ohmic resistance r_e + r_b/(beta + 1), beta, its capacitances), each resistor
-copied from the netlist by the nets it joins, the tails from the reference source, and the drawn
-core with ideal tails of those currents: its X and Y converters' transfer, and the balance point
-of each quad pair with the other input steered to one side, which gives the loops' area ratios
-gamma1 and gamma2 (section III). It fits V = p0 + p1 2 atanh(u) + p2 u to each converter
-(p1 = n kT/q, p2 = I_T (R + r_e + R_s/(beta + 1))), solves the loop equation with each device's
-own ohmic resistance (section IV, eq. 20), adds the loads and followers, and takes nl by the dc
-bench's definition. In the same command it runs the whole circuit on the same fourteen curves.
-It also reads the drawn core's wiring resistances (build/gds/pasq_core.wiring.json, from
-layout/core.py: each device's mean emitter and base wiring resistance, which the extraction
-leaves out) and prints the same figures with them added to each device's own (the *_wired_*
-figures); `--schematic` runs it on the schematic, before a layout.
+## 8. The model of Gilbert's error terms
+
+### 8.1 What it runs
+
+- Command bench `model` (model/run.py): PASQ's blocks at each corner through the kit's models
+  and the configuration's netlists.
+- Block runs: one npn13G2 unit (n kT/q, I_S, the emitter-referred ohmic resistance r_e +
+  r_b/(beta + 1), beta, its capacitances); each resistor copied from the netlist by the nets it
+  joins; the tails from the reference source; the drawn core with ideal tails of those
+  currents: its X and Y converters' transfer, and the balance point of each quad pair with the
+  other input steered to one side, which gives the loops' area ratios gamma1 and gamma2
+  (section III).
+- Fit and solve: V = p0 + p1 2 atanh(u) + p2 u to each converter (p1 = n kT/q, p2 = I_T (R +
+  r_e + R_s/(beta + 1))); the loop equation with each device's own ohmic resistance (section
+  IV, eq. 20); the loads and followers added; nl by the dc bench's definition.
+- Whole circuit: in the same command, on the same fourteen curves.
+- Wiring: the drawn core's wiring resistances (build/gds/pasq_core.wiring.json, from
+  layout/core.py: each device's mean emitter and base wiring resistance, which the extraction
+  leaves out), added to each device's own (the *_wired_* figures).
+- `--schematic`: on the schematic, before a layout.
+
+### 8.2 Model against transistors
+
+nl and scale by corner, the model against the extracted circuit:
 
 | corner | nl_model_pct (model) | nl_tran_pct (extracted) | nl_err_pts | scale, model | gamma1, gamma2 |
 |---|---|---|---|---|---|
@@ -154,6 +187,10 @@ figures); `--schematic` runs it on the schematic, before a layout.
 | slow_cold | 0.171 | 0.175 | 0.004 | 0.996 | 1.000, 1.000 |
 | fast_cold | 0.433 | 0.420 | 0.013 | 1.165 | 1.000, 1.000 |
 
+### 8.3 phi_E, phi_B and the ohmic term, with and without the drawn wiring
+
+The model's phi_E, phi_B, ohmic term and nl by corner:
+
 | corner | phi_E, phi_B (mV), devices alone | the same with the drawn wiring | ohmic term dr (% FS), alone / wired | nl with the wiring (% FS) |
 |---|---|---|---|---|
 | tt | 5.339, 5.372 | 6.645, 6.602 | 0.012 / 0.016 | 0.281 |
@@ -161,25 +198,34 @@ figures); `--schematic` runs it on the schematic, before a layout.
 | slow_cold | 7.197, 7.229 | 8.490, 8.447 | 0.016 / 0.021 | 0.171 |
 | fast_cold | 3.758, 3.783 | 5.047, 5.021 | 0.012 / 0.013 | 0.417 |
 
-Kq/Kd = I_E/I_B puts phi_E and phi_B equal, and the drawn wiring keeps them within 0.09 mV
-(Gilbert, section IV, eq. 28: no ohmic distortion when they are equal); the wiring's
-systematic offset in the model is zero at every corner. The converter fit holds to 0.003 % of
-its range; the X converter's residue is the largest part of nl, as the dc bench's cx_pct shows.
+- Kq/Kd = I_E/I_B puts phi_E and phi_B equal; the drawn wiring keeps them within 0.09 mV
+  (Gilbert, section IV, eq. 28: no ohmic distortion when they are equal).
+- The wiring's systematic offset in the model: zero at every corner.
+- The converter fit: within 0.003 % of its range. The X converter's residue is the largest part
+  of nl (the dc bench's cx_pct).
 
-The model's bandwidth estimate (poles of the diode and collector nodes, the X emitters' zero
-from C_Z against R_X and its pole, the input and the followers; section VII) is printed as
-bw_model_ghz beside the ac bench's bw_ghz: 22.5 / 17.3 / 24.3 / 31.4 GHz at tt / slow_hot /
-slow_cold / fast_cold against the ac bench's 16.3 / 12.8 / 17.0 / 21.3 GHz. Its collector-node
-pole, the one that limits, is 10.0 GHz at tt against the ac bench's cnode_ghz 10.3. The
-estimate runs high because it takes each node as one pole and leaves out the HBTs' excess
-phase; it is a guide to which node limits, not a figure of the specification.
+### 8.4 Bandwidth estimate
 
-Records too long for CI come from the model: `make model-records` (doc/model-records.md, a run
-on the first drawn core named there): at
-tt, nl over +-1.0 FS on a fine grid is 0.90 % FS and over +-1.25 FS 4.8 % FS (the converters
-saturating), and Z - k X Y stays within 0.53 % FS over |X|, |Y| <= 0.8 (model).
+- bw_model_ghz (poles of the diode and collector nodes, the X emitters' zero from C_Z against
+  R_X and its pole, the input and the followers; section VII), printed beside the ac bench's
+  bw_ghz: 22.5 / 17.3 / 24.3 / 31.4 GHz at tt / slow_hot / slow_cold / fast_cold, against the
+  ac bench's 16.3 / 12.8 / 17.0 / 21.3 GHz.
+- Its collector-node pole, the one that limits: 10.0 GHz at tt, against the ac bench's
+  cnode_ghz 10.3.
+- Runs high: each node taken as one pole; the HBTs' excess phase left out. A guide to which
+  node limits, not a figure of the specification.
 
-## Planted faults and what catches them
+### 8.5 Records too long for CI
+
+From `make model-records` (model records; its run named there), model, tt:
+
+- nl over +-1.0 FS on a fine grid: 0.90 % FS; over +-1.25 FS: 4.8 % FS (the converters
+  saturating).
+- Z - k X Y within 0.53 % FS over |X|, |Y| <= 0.8.
+
+## 9. Planted faults and what catches them
+
+Each planted fault, the slip it plants, and what catches it:
 
 | fault (tests/faults/) | the slip | row it fails (the CI run) | what the model sees (model bench at tt on a patched copy) |
 |---|---|---|---|
@@ -190,18 +236,24 @@ saturating), and Z - k X Y stays within 0.53 % FS over |X|, |Y| <= 0.8 (model).
 | out_crossover (pasq_out.toml) | the Via2 array of cp's crossover left out: four cp strips hang loose | lvs | |
 | macro_ex_via (pasq_macro.toml) | the Via2 stack of the macro's ex wire left out: the X tail no longer reaches R_X's centre | lvs | |
 
-## Noise (estimates from .noise)
+## 10. Noise (estimates from .noise)
 
-Every figure here is an estimate from ngspice .noise, small-signal at X = 0, with the
-fixture's source, load and reference resistors noisy: `signoff sim signoff/pasq.toml noise
---corner C --samples 0`, the three drawn blocks extracted, run on 2026-12-24 on commit
-746b79a's design with measure/noise.py as committed after it (which classes the extracted
-output stage's devices by their nets). First,
-the kit's rppd does make thermal noise in .noise: one R_L strip (597 Ohm at tt) gives
-3.146 nV/sqrt(Hz) against sqrt(4kTR) = 3.146 nV/sqrt(Hz) (ratio 1.000 at tt and at slow_hot;
-`signoff sim signoff/pasq.toml rnoise --corner tt --samples 0`). Both decks use Sparse 1.3:
-ngspice 45 refuses .noise under KLU (the rnoise figures are from a run on the first drawn core;
-the bench holds one strip in its own deck).
+### 10.1 Conditions
+
+- Every figure here: an estimate from ngspice .noise, small-signal at X = 0, with the
+  fixture's source, load and reference resistors noisy.
+- Run: `signoff sim signoff/pasq.toml noise --corner C --samples 0`, the three drawn blocks
+  extracted, on 2026-12-24 on commit 746b79a's design with measure/noise.py as committed after
+  it (which classes the extracted output stage's devices by their nets).
+- rppd's thermal noise in .noise, checked first: one R_L strip (597 Ohm at tt) gives
+  3.146 nV/sqrt(Hz) against sqrt(4kTR) = 3.146 nV/sqrt(Hz) (ratio 1.000 at tt and at
+  slow_hot; `signoff sim signoff/pasq.toml rnoise --corner tt --samples 0`).
+- Solver: Sparse 1.3 in both decks; ngspice 45 refuses .noise under KLU (the rnoise figures
+  are from a run on the first drawn core; the bench holds one strip in its own deck).
+
+### 10.2 Figures
+
+The noise estimates at tt and slow_hot:
 
 | estimate from .noise | tt | slow_hot |
 |---|---|---|
@@ -212,31 +264,36 @@ the bench holds one strip in its own deck).
 | X-referred at Y = 0, through the Y = +1 gain (nV/sqrt(Hz) at 1 GHz; mV rms) | 12.2; 1.00 | 15.4; 1.25 |
 | SNR of a full-scale output sine (141 mV rms) against the band's noise, Y = +1 (dB) | 50.5 | 50.4 |
 
-At Y = +-1 the diode pair (38.5 % of the output noise power at tt) and the quad (37.2 %) set the
-floor: the linearizing diodes divide X by u = I_B R_X / (kT/q), about 26, so their shot noise
-counts at X multiplied by u. The loads R_L give 8.8 %, the followers 4.3 %, R_B 4.0 %, R_X
-2.7 %, R_O 1.8 %, R_F and R_CM nothing (common mode). At Y = 0 the quad (68 %), R_L (19 %) and
-the followers (9 %) remain. Noise that enters through Y reaches the output only
-multiplied by an X signal and is not in these figures. ngspice 45's per-device totals for the
-kit's OSDI resistors are wrong (they sum past the total); the shares above split the OSDI
-devices' remainder by their input-referred totals, and were checked by making one resistor
-group noiseless at a time (design notes).
+### 10.3 Where it comes from
 
-## Thermal tail
+- At Y = +-1: the diode pair (38.5 % of the output noise power at tt) and the quad (37.2 %)
+  set the floor. The linearizing diodes divide X by u = I_B R_X / (kT/q), about 26, so their
+  shot noise counts at X multiplied by u.
+- The rest at Y = +-1: the loads R_L 8.8 %, the followers 4.3 %, R_B 4.0 %, R_X 2.7 %, R_O
+  1.8 %; R_F and R_CM nothing (common mode).
+- At Y = 0: the quad (68 %), R_L (19 %) and the followers (9 %).
+- Not in these figures: noise that enters through Y (it reaches the output only multiplied by
+  an X signal).
+- ngspice 45's per-device totals for the kit's OSDI resistors are wrong (they sum past the
+  total). The shares above split the OSDI devices' remainder by their input-referred totals,
+  checked by making one resistor group noiseless at a time (design notes, section 13).
 
-The npn13G2 model self-heats. At fast_cold the X gain at Y = +1 rises 0.018 dB from 10 MHz
-to 50 MHz (the ac bench's xgain.dat, extracted, the CI run): 0.019 dB at 100 MHz, 0.034 dB at
-1 GHz. The units' junction temperature follows
-the signal current below a few tens of MHz and the gain follows it, so the low-frequency gain
-sits on a small slow step. An equalizer adapting its taps sees it as a gain error of that size
-below ~50 MHz; Gilbert's section VI gives the cure that PASQ keeps: equal dissipation in the
-inner and outer pairs at balance.
+## 11. Thermal tail
 
-## What changed from Gilbert's 1968 design, and why
+- The npn13G2 model self-heats. At fast_cold the X gain at Y = +1 rises 0.018 dB from 10 MHz
+  to 50 MHz (the ac bench's xgain.dat, extracted, the CI run); 0.019 dB at 100 MHz, 0.034 dB
+  at 1 GHz.
+- Cause: the units' junction temperature follows the signal current below a few tens of MHz,
+  and the gain follows it: the low-frequency gain sits on a small slow step.
+- In use: an equalizer adapting its taps sees it as a gain error of that size below ~50 MHz.
+  Gilbert's section VI gives the cure that PASQ keeps: equal dissipation in the inner and outer
+  pairs at balance.
+
+## 12. What changed from Gilbert's 1968 design, and why
 
 - **Tails: sg13_hv NMOS wide-swing cascode mirrors** from one external 100 uA reference, in
-  place of lateral pnp and resistor current sources. The kit has no good pnp, resistor tails
-  would tie the currents to VCC and to the rppd's spread, and the cascode keeps the Y tails in
+  place of lateral pnp and resistor current sources. The kit has no good pnp; resistor tails
+  would tie the currents to VCC and to the rppd's spread; the cascode keeps the Y tails in
   saturation down to 0.55 V at the slow, cold corner; the bias has one operating point and
   needs no start-up.
 - **A stack sized by the npn13G2's 1.5 V collector-emitter limit**: diodes at VCC, the quad's
@@ -249,10 +306,10 @@ inner and outer pairs at balance.
 - **Degenerated converters**: X and Y are voltages here, turned into currents by emitter-
   degenerated pairs (R_X 2 x 281 Ohm with one tail at its centre; R_Y 2 x 145 Ohm between two
   tails), in place of the paper's current inputs; their own residue is the largest part of nl,
-  and the dc bench prints it apart (cx_pct).
+  printed apart by the dc bench (cx_pct).
 - **C_Z across the X emitters and base stoppers R_B**: a zero placed on the collector-node pole
-  for a flat response, and stoppers that keep the X port's differential resistance positive.
-- **The followers' level shift**: the followers' collectors sit one Vbe under VCC (a
+  for a flat response; stoppers that keep the X port's differential resistance positive.
+- **The followers' level shift**: the followers' collectors one Vbe under VCC (a
   diode-connected npn13G2, bypassed), so that a follower's Vce is about the load drop with or
   without a load; with its collector at VCC an open output reached 1.57 V.
 - **R_F, from the load node to the followers' level shift**: a load drop that the output loads'
@@ -265,9 +322,9 @@ inner and outer pairs at balance.
 - **rppd loads split into R_CM and R_L**: R_CM carries the whole quad current and sets the
   common drop, R_L only the signal, so the loads' mismatch gives only 0.13 V x dR/R of offset.
 - **Common-centroid units with equal emitter and base resistance ratios by geometry**: every
-  device is made of unit npn13G2 cells of one size, Kq/Kd = 18/12 = I_E/I_B, so the quad's and
-  the diodes' units run at one current density and phi_E = phi_B by construction (section IV,
-  eq. 28: no ohmic distortion when they are equal); the units are spread point-symmetrically in
+  device made of unit npn13G2 cells of one size, Kq/Kd = 18/12 = I_E/I_B, so the quad's and the
+  diodes' units run at one current density and phi_E = phi_B by construction (section IV,
+  eq. 28: no ohmic distortion when they are equal); the units spread point-symmetrically in
   one array with dummies (layout/core.py).
 - **Bleeds**: small rhigh resistors from dp, dn, qa and qb to gnd keep every unit conducting at
   overdrive, where Gilbert's design let the off side cut off; the HBT model's self-heating fails
@@ -279,14 +336,15 @@ inner and outer pairs at balance.
 - **Outputs**: emitter followers with 12 Ohm rsil series resistors drive 1 kOhm and 150 fF,
   where the paper drove its loads from the collectors.
 
-## Curves
+## 13. Curves
 
-Made by `make plots` from the sign-off run named in each plot's footnote (extracted; the
-footnote's "extracted core" is the three drawn blocks extracted): the CI run on commit 746b79a
-named above, on its clean clone; the layout pictures by `make layout-png` from the same commit.
-
+- Source: `make plots` from the sign-off run named in each plot's footnote (extracted; the
+  footnote's "extracted core" is the three drawn blocks extracted): the CI run on commit
+  746b79a named above, on its clean clone. Layout pictures: `make layout-png` from the same
+  commit.
 - Transfer curves at the seven Y values (tt): doc/plots/transfer.png
-- Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt): doc/plots/slope.png
+- Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt):
+  doc/plots/slope.png
 - X response at Y = +-1 at each corner: doc/plots/xresponse.png
 - Output offset of the 30 mismatch samples (tt): doc/plots/offset.png
 - The drawn core, 67.0 x 170.5 um: doc/core-layout.png
