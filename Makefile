@@ -33,12 +33,15 @@ tails: gds
 
 .PHONY: gds layout-png
 
-# three blocks, then the macro that places them
+# three blocks, then the macro that places them; then the two kit rules on each.
+# A private TMPDIR: the kit's PCell library writes a fixed-name file there, and two builds at
+# once (signoff's fault copies) tread on each other.
+GDS := pasq_core pasq_tails pasq_out pasq
 gds:
-	$(PYTHON_EXE) layout/core.py
-	$(PYTHON_EXE) layout/tails.py
-	$(PYTHON_EXE) layout/out.py
-	$(PYTHON_EXE) layout/pasq.py
+	@set -e; t=$$(mktemp -d); trap 'rm -rf $$t' EXIT; \
+	for s in core tails out pasq; do echo "== layout/$$s.py"; TMPDIR=$$t $(PYTHON_EXE) layout/$$s.py; done; \
+	s=0; for g in $(GDS); do echo "== layout/rules.py build/gds/$$g.gds"; \
+	  $(PYTHON_EXE) layout/rules.py build/gds/$$g.gds || s=1; done; exit $$s
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/pasq_core.gds doc/core-layout.png
