@@ -8,8 +8,10 @@ returns.
 Every output is built from the one unit finger of its kind, so every ratio is a finger count:
 mirror finger W 14 u L 1 u, cascode finger W 6 u L 0.5 u, 50 uA each. From the bottom:
 
+  tie strip B    under row B's b strap (LU.b), on its plate
   mirror row B   one nmosHV PCell of 71 fingers: 2 dummies, X 24, Y 18, 2 dummies, Y 18, O2 5, 2 dummies
   channel B      its drains on Metal2 tracks: nx | ny2 | no2, then ny1
+  tie strip A    under row A's b strap, as row B's
   mirror row A   the same, with the reference pair m0 in place of B's middle dummies, O1 for O2
   channel A      nx | ny2 | no1, then ny1, then c (m0's drain, to mc0)
   cascode row D  mc0 | Y1 Y2 | Y2 Y1 | O1 O2, a PCell island each (18 fingers a Y island)
@@ -29,11 +31,14 @@ Matching:
   middle of the mirror array, mc0 beside the cascodes at the start of row D, rb in the left column.
 - Source returns: each grounded source stripe has its own via stack (Via1 all along it, a Metal2
   plate over the row, Via2..TopVia1 at the row's centre line) into a TopMetal1 and a TopMetal2
-  strap over the row, so every finger returns alike; a TopMetal2 comb joins row A's strap to row
-  B's, and row B's is the gnd pin along the bottom edge. The script solves that network at full
+  strap over the row, so every finger returns alike; a TopMetal2 comb (three 20 um bars, the
+  middle one centred on m0) joins row A's strap to row B's, and row B's is the gnd pin along the
+  bottom edge. Every TopMetal2 gap is 5 um or more (TM2.bR, slots included). The script solves that network at full
   current and prints each device's mean source potential, its difference from m0's (a current
   error of -2 dV / Vov) and ty1 - ty2. m0 lies in row A only, so the comb's drop from row A to
   row B is most of what separates the outputs from it.
+- Substrate ties: a strip under each mirror row (both rows alike), one at each row end, and the
+  cascode rows' ties; every via to a tie carries no DC.
 - Bias lines: b (the mirror gates' straps) lies under the rows' grounded Metal2 plates and gnd
   straps and joins rb and mc0 in the left column; iref (the cascode gates' straps) runs under the
   cascode rows, a grounded Metal1 and Metal2 line lies between row C's strap and the out channel,
@@ -67,8 +72,8 @@ I['gnd'] = IU * sum(FING.values())  # 6.6 mA: every tail and the reference, at t
 VOV = 0.26                        # the mirrors' overdrive (V): dI/I = -2 dVs / Vov
 
 # ---- floorplan: rows (y of each active's bottom edge) and the cascode islands' columns (x) ----
-YB = 1.5                          # mirror row B; each row's channel starts 0.9 um above its active
-YA = YB + 18.9                    # mirror row A: over channel B, 0.6 um (M2.f) clear of its plate
+YB = 2.0                          # mirror row B, over its tie strip; each row's channel starts 0.9 um above its active
+YA = YB + 19.9                    # mirror row A: over channel B and its tie strip, 0.69 um (M2.f) clear of its plate
 YD = YA + 19.3                    # cascode row D: over channel A and row D's strap
 YC = YD + 10.6                    # cascode row C: over the out channel and the grounded line
 XL = -9.6                         # the left edge, where the iref line runs; rb's body at -7 .. -5
@@ -91,9 +96,9 @@ def tgo(x1, y1, x2, y2):
     top.shapes(TGO).insert(db.DBox(*map(kit.snap, (x1, y1, x2, y2))))
 
 
-def sized(what, i, layer, w):
+def sized(net, what, i, layer, w):
     """Record a wire's drawn width against kit.wid (its current with the 10 % allowance)."""
-    return widths.wire('', what, layer, i, w)
+    return widths.wire(net, what, layer, i, w)
 
 
 def ptap(x, y, h, up=None):
@@ -110,12 +115,13 @@ def v1col(x, y1, y2):
     return n
 
 
-def v2land(x, y, h, i):
-    """Via2 for i mA on Metal2 h tall about (x, y): the rows that fit, then the columns needed.
-    Returns the least Metal3 width over them."""
+def v2land(net, what, x, y, h, i):
+    """Via2 for i mA on Metal2 h tall about (x, y): the rows that fit, then the columns needed,
+    recorded. Returns the least Metal3 width over them."""
     rows = max(1, min(3, int((h - 0.29) / 0.41) + 1))
     cols = -(-ncuts(i, 'V2') // rows)
     d.cuts('V2', x, y, cols, rows)
+    widths.cuts(net, what, 'V2', i, cols * rows)
     return 0.41 * cols - 0.02
 
 
@@ -186,10 +192,12 @@ class Fingers:
             if n in land and x in self.drains(n):
                 d.box('M1', x - 0.125, y0, x + 0.125, land[n] + 0.35)
                 d.cuts('V1', x, land[n], 1, 2)
+                widths.cuts(n, 'a drain stripe onto its track (two fingers)', 'V1', 2 * IU, 2)
             else:
                 d.box('M1', x - 0.125, y0, x + 0.125, yt + 0.36 if j in tied else y0 + w)
                 if n == self.plate:
                     self.nv1 = v1col(x, y0 + 0.05, y0 + w - 0.05)
+                    widths.cuts(n, 'a source stripe onto its plate (two fingers)', 'V1', 2 * IU, self.nv1)
         d.box('M2', self.x0 - margin, y0 - below, self.x1 + margin, y0 + w)
         run = []
         for j, n in enumerate(self.g + [None]):    # the poly strap under each run of active gates
@@ -231,10 +239,10 @@ def mirror_nets(row):
 
 # a mirror row's channel: track levels (bottom, height) from 0.9 um above the active
 HX, HY, HS = wid(I['nx'], 'M2'), wid(I['ny1'], 'M2'), 0.7  # nx | ny2 | no; ny1; c (two Via1 cuts)
-sized('nx track', I['nx'], 'M2', HX)
-sized('ny1, ny2 tracks', I['ny1'], 'M2', HY)
-sized('no1, no2, c tracks', I['no1'], 'M2', HS)
-sized('a stripe, two fingers (Metal1)', 2 * IU, 'M1', 0.25)
+sized('nx', 'mirror channel track', I['nx'], 'M2', HX)
+sized('ny1', 'mirror channel track (ny2 alike)', I['ny1'], 'M2', HY)
+sized('no1', 'mirror channel track (no2, c alike)', I['no1'], 'M2', HS)
+sized('', 'a stripe, two fingers (Metal1)', 2 * IU, 'M1', 0.25)
 
 
 def levels(y0, n):
@@ -245,6 +253,16 @@ def levels(y0, n):
     return out
 
 
+def tie_strip(x1, x2, y):
+    """A substrate tie strip, Activ x1..x2 by 0.6 from y, with a Via1 every 5 um onto the plate
+    above it (no DC: a tie)."""
+    d.place(d.pcell('ptap1', {'w': '%gu' % (x2 - x1), 'l': '0.6u'}), x1, y)
+    n = int((x2 - x1 - 1.0) / 5.0) + 1
+    for k in range(n):
+        d.cuts('V1', x1 + 0.5 + (x2 - x1 - 1.0) * k / (n - 1), y + 0.3, 1, 1)
+
+
+HTA, HTB = 6.0, 8.0                                # TopMetal2 straps: row A's half height, row B's above its centre
 rows = {}
 for row, y0 in (('B', YB), ('A', YA)):
     s, g = mirror_nets(row)
@@ -254,31 +272,46 @@ for row, y0 in (('B', YB), ('A', YA)):
     land = {'nx': lv[0][0] + HX / 2, 'ny2': lv[0][0] + HX / 2, o: lv[0][0] + HX / 2, 'ny1': lv[1][0] + HY / 2}
     if row == 'A':
         land['c'] = lv[2][0] + HS / 2
-    m.draw(land, below=0.7, margin=1.2)            # the plate covers the b strap and the end ties
+    m.draw(land, below=1.7, margin=1.2)            # the plate covers the b strap, the tie strip and the end ties
     rows[row] = (m, lv)
     tgo(m.x0 - 0.27, y0 - 0.92, m.x1 + 0.27, y0 + WM + 0.94)
-    for x in (-1.14, m.x1 + 0.54):                 # substrate ties at both ends, on the plate
+    for x in (-1.14, m.x1 + 0.54):                 # substrate ties at both ends, on the plate (no DC)
         v1col(ptap(x, y0, WM), y0 + 0.1, y0 + WM - 0.1)
+    # a tie strip along the row under its b strap, 0.27 um (TGO.b) below the thick oxide: every
+    # N+ point of the row within 15.2 um of it (LU.b), both rows alike
+    tie_strip(-1.14, m.x1 + 1.14, y0 - 1.79)
     # each grounded stripe's stack up to the TopMetal1 strap on the row's centre line; TopVia2 on
     # every other stripe (2.76 um, TV2.b); the TopMetal2 strap over the row
     gx = [m.x(j) for j, n in enumerate(s) if n == 'gnd']
-    for x in gx:
-        d.stack(x, y0 + WM / 2, 'M2', 'TM1', 2, 2)
+    for j, n in enumerate(s):
+        if n == 'gnd':
+            widths.stack(d, 'gnd', 'a grounded stripe\'s stack (two fingers)', m.x(j), y0 + WM / 2, 'M2', 'TM1', 2 * IU, (2, 2))
     d.box('TM1', gx[0] - 1.0, y0 + WM / 2 - 2.0, gx[-1] + 1.0, y0 + WM / 2 + 2.0)
     for j, n in enumerate(s):
         if n == 'gnd' and j % 2 == 0:
             d.rect('TV2', m.x(j), y0 + WM / 2, 0.9, 0.9)
-    d.box('TM2', XL, 0.0 if row == 'B' else y0 - 1.0, m.x1 + 1.2, y0 + WM + 1.0)
+    if row == 'B':                                 # from the bottom edge, the gnd pin's
+        d.box('TM2', XL, 0.0, m.x1 + 1.2, y0 + WM / 2 + HTB)
+    else:
+        d.box('TM2', XL, y0 + WM / 2 - HTA, m.x1 + 1.2, y0 + WM / 2 + HTA)
 mB, lvB = rows['B']
 mA, lvA = rows['A']
 XR = mA.x1 + 1.2                                   # the mirror rows' right end (plates, straps)
-COMB = ((XL, XL + 10.0), (57.25, 67.25), (XR - 10.0, XR))  # TopMetal2 from row A's strap to row B's
+HT = {'B': YB + WM / 2 + HTB, 'A': 2 * HTA}        # the straps' heights
+YCB, YCA = YB + WM / 2 + HTB, YA + WM / 2 - HTA    # the comb's ends: 5.9 um between the straps (TM2.bR)
+XM0 = mA.x(45)                                     # m0's drain
+COMB = ((XL, XL + 20.0), (XM0 - 10.0, XM0 + 10.0), (XR - 20.0, XR))  # TopMetal2 from row A's strap to row B's
 for x1, x2 in COMB:
-    d.box('TM2', x1, YB + WM, x2, YA)
+    d.box('TM2', x1, YCB, x2, YCA)
 for m in (mB, mA):                                 # the b straps' lines, out to the b line
     strap_line(m.y0, XBL - 0.15, m.gx(NGM - 3) + 0.5)
-    d.rect('M1', XBL, m.y0 - 0.38, 0.29, 0.39)
-    d.cuts('V1', XBL, m.y0 - 0.38, 1, 1)
+# row B's reaches it with rb's 0.1 mA: two Via1; row A's carries no DC
+d.rect('M1', XBL, YB - 0.38, 0.8, 0.39)
+d.rect('M2', XBL, YB - 0.38, 0.8, 0.39)
+d.cuts('V1', XBL, YB - 0.38, 2, 1)
+widths.cuts('b', 'rb onto the b line', 'V1', I['b'], 2)
+d.rect('M1', XBL, YA - 0.38, 0.29, 0.39)
+d.cuts('V1', XBL, YA - 0.38, 1, 1)
 
 
 # ================================ cascode rows ================================
@@ -317,11 +350,11 @@ xi.draw({'tx': LT[0] + HX / 2})
 tgo(xi.x0 - 0.27, YC - 0.92, xi.x1 + 0.27, YC + WC + 0.94)
 for x in (xi.x0 - 1.14, xi.x1 + 0.54):             # its substrate ties, down to the grounded line on Metal2
     xt = ptap(x, YC, WC)
-    d.cuts('V1', xt, YC + 0.5, 1, 2)
+    d.cuts('V1', xt, YC + 0.5, 1, 2)               # no DC: a tie
     d.box('M2', xt - 0.2, YSH, xt + 0.2, YC + 1.0)
 YTOP = LT[0] + HX + 0.5                            # the top edge
 # the grounded line, Metal1 and Metal2 tied every 5 um, and a Metal3 line from it down to the
-# mirror rows' plates at the left, over their substrate ties
+# mirror rows' plates at the left, over their substrate ties: its Via1 and Via2 carry no DC
 XSH0, XSH1 = xi.x0 - 1.2, ties[-1] + 0.8
 d.box('M1', XSH0, YSH, XSH1, YSH + 0.4)
 d.box('M2', XSH0, YSH, XSH1, YSH + 0.4)
@@ -339,23 +372,24 @@ strap_line(YC, XL, xi.gx(len(xi.g) - 2) + 0.5)
 d.place(d.pcell('rppd', {'w': '2u', 'l': '34u', 'b': '0'}), -7.0, YB)  # heads at YB - 0.28, YB + 34.28
 d.box('M1', -6.98, YB - 0.48, XBL, YB - 0.13)      # bottom head: b, on row B's b line
 d.box('M1', XL, YB + 34.13, -5.02, YB + 34.43)     # top head: iref
-d.cuts('V1', XIR, YB + 34.28, 1, 1)
+d.cuts('V1', XIR, YB + 34.28, 2, 1)
+widths.cuts('iref', 'the iref line onto rb', 'V1', I['b'], 2)
 vert('M2', XIR, YB + 33.9, YC - 0.2, 1.0)          # the iref line, with its pin at the left edge
-for y in (YD, YC):
+for y in (YD, YC):                                 # the cascode gates' strap lines: no DC
     d.rect('M1', XIR, y - 0.38, 0.29, 0.39)
     d.cuts('V1', XIR, y - 0.38, 1, 1)
 d.pin('M2', 'iref', XIR, YD + 3.0, 1.0, 1.0)
 vert('M2', XBL, YB - 0.6, yo1 + 0.35, 0.4)         # the b line: rb, both mirror straps, mc0's drain
 track(yo1 - 0.35, 0.7, [XBL + 0.3] + mc0.drains('b'))
-sized('b and iref lines (rb, mc0)', I['b'], 'M2', 0.4)
+sized('b', 'the b line (the iref line alike)', I['b'], 'M2', 0.4)
 
 
 # ================================ channels and the lines between them ================================
-def feed(what, x, y1, h1, y2, h2, i):
+def feed(net, what, x, y1, h1, y2, h2, i):
     """A Metal3 line for i mA from a track about y1 (h1 tall) to a track or plate about y2 (h2)."""
-    w = max(v2land(x, y1, h1, i), v2land(x, y2, h2, i), wid(i, 'M3'))
+    w = max(v2land(net, what, x, y1, h1, i), v2land(net, what, x, y2, h2, i), wid(i, 'M3'))
     vert('M3', x, min(y1, y2) - 0.6, max(y1, y2) + 0.6, w)
-    sized(what, i, 'M3', w)
+    sized(net, what, i, 'M3', w)
 
 
 def mid(lv):
@@ -378,17 +412,17 @@ track(lvA[0][0], HX, mA.drains('ny2') + [VY2] + FY2)
 track(lvA[0][0] + nL, HS, mA.drains('no1') + [FO1])
 track(lvA[1][0], HY, mA.drains('ny1') + [VY1] + FY1)
 track(lvA[2][0], HS, mA.drains('c') + [FC])
-feed('nx, row B to row A (Metal3)', VX, mid(lvB[0]), HX, mid(lvA[0]), HX, I['nx'] / 2)
-feed('ny1, row B to row A', VY1, mid(lvB[1]), HY, mid(lvA[1]), HY, I['ny1'] / 2)
-feed('ny2, row B to row A', VY2, mid(lvB[0]), HX, mid(lvA[0]), HX, I['ny2'] / 2)
-feed('nx, to row C', FX, mid(lvA[0]), HX, YC + WC / 2, WC, I['nx'])
-feed('c, to mc0', FC, mid(lvA[2]), HS, yD, WC, I['c'])
+feed('nx', 'row B to row A', VX, mid(lvB[0]), HX, mid(lvA[0]), HX, I['nx'] / 2)
+feed('ny1', 'row B to row A', VY1, mid(lvB[1]), HY, mid(lvA[1]), HY, I['ny1'] / 2)
+feed('ny2', 'row B to row A', VY2, mid(lvB[0]), HX, mid(lvA[0]), HX, I['ny2'] / 2)
+feed('nx', 'to row C', FX, mid(lvA[0]), HX, YC + WC / 2, WC, I['nx'])
+feed('c', 'to mc0', FC, mid(lvA[2]), HS, yD, WC, I['c'])
 for x in FY1:
-    feed('ny1, to a Y1 island', x, mid(lvA[1]), HY, yD, WC, I['ny1'] / 2)
+    feed('ny1', 'to a Y1 island', x, mid(lvA[1]), HY, yD, WC, I['ny1'] / 2)
 for x in FY2:
-    feed('ny2, to a Y2 island', x, mid(lvA[0]), HX, yD, WC, I['ny2'] / 2)
-feed('no1, to O1', FO1, mid(lvA[0]), HS, yD, WC, I['no1'])
-feed('no2, row B to O2', FO2, mid(lvB[0]), HS, yD, WC, I['no2'])
+    feed('ny2', 'to a Y2 island', x, mid(lvA[0]), HX, yD, WC, I['ny2'] / 2)
+feed('no1', 'to O1', FO1, mid(lvA[0]), HS, yD, WC, I['no1'])
+feed('no2', 'row B to O2', FO2, mid(lvB[0]), HS, yD, WC, I['no2'])
 
 # ================================ outputs, pins, supplies ================================
 RISE = {'ty1': XCY - 2.0, 'ty2': XCY + 2.0,       # symmetric about the Y cascodes' axis
@@ -398,21 +432,22 @@ track(LO2[0], HY, isl['y2a'].drains('ty2') + isl['y2b'].drains('ty2') + [RISE['t
 track(LO1[0] + (HY - HS) / 2, HS, isl['o1'].drains('to1') + [RISE['to1']])
 track(LO1[0] + (HY - HS) / 2, HS, isl['o2'].drains('to2') + [RISE['to2']])
 track(LT[0], HX, xi.drains('tx'))
-sized('ty1, ty2 tracks', I['ty1'], 'M2', HY)
-sized('to1, to2 tracks', I['to1'], 'M2', HS)
-sized('tx track', I['tx'], 'M2', HX)
+sized('ty1', 'out channel track (ty2 alike)', I['ty1'], 'M2', HY)
+sized('to1', 'out channel track (to2 alike)', I['to1'], 'M2', HS)
+sized('tx', 'its track', I['tx'], 'M2', HX)
 for net, (y, h) in (('ty1', (yo1, HY)), ('ty2', (yo2, HY)), ('to1', (yo1, HS)), ('to2', (yo1, HS)),
                     ('tx', (LT[0] + HX / 2, HX))):
-    w = max(v2land(RISE[net], y, h, I[net]), wid(I[net], 'M3'))
-    sized(net + ' to its pin (Metal3)', I[net], 'M3', w)
+    w = max(v2land(net, 'to its pin', RISE[net], y, h, I[net]), wid(I[net], 'M3'))
+    sized(net, 'to its pin', I[net], 'M3', w)
     vert('M3', RISE[net], y - 0.6, YTOP, w)
     d.pin('M3', net, RISE[net], YTOP - 0.5, w, 1.0)
 XRT = XSH1 + 0.2
 d.pin('TM2', 'gnd', (XL + XR) / 2, 1.0, XR - XL, 2.0)
 d.box('TM2', XL, YD - 1.0, XRT, YTOP)
 d.pin('TM2', 'vcc', (XL + XRT) / 2, YTOP - 1.0, XRT - XL, 2.0)
-sized('gnd, the pin along the bottom edge (TopMetal2)', I['gnd'], 'TM2', XR - XL)
-sized('gnd comb, row A to row B (TopMetal2, a bar)', I['gnd'] / 2, 'TM2', COMB[0][1] - COMB[0][0])
+sized('gnd', 'the pin along the bottom edge', I['gnd'], 'TM2', XR - XL)
+sized('gnd', 'comb, row A to row B (a bar)', I['gnd'] / 2, 'TM2', COMB[0][1] - COMB[0][0])
+sized('gnd', "a row's TopMetal1 strap", IU * len(mA.fingers()), 'TM1', 4.0)
 
 
 # ================================ the mirrors' source returns ================================
@@ -442,9 +477,9 @@ def source_returns():
                 r((row, 'T', j), (row, 'U', j), RCUT['TV2'])
         for a, b in zip(gs, gs[1:]):
             dx = m.x(b) - m.x(a)
-            r((row, 'P', a), (row, 'P', b), RSQ['M2'] * dx / (WM + 0.7))
+            r((row, 'P', a), (row, 'P', b), RSQ['M2'] * dx / (WM + 1.7))
             r((row, 'T', a), (row, 'T', b), RSQ['TM1'] * dx / 4.0)
-            r((row, 'U', a), (row, 'U', b), RSQ['TM2'] * dx / (WM + 2.0))
+            r((row, 'U', a), (row, 'U', b), RSQ['TM2'] * dx / HT[row])
         if row == 'B':                             # row B's strap down to the pin, strip by strip
             xs = [m.x(j) for j in gs]
             for k, j in enumerate(gs):
@@ -453,7 +488,7 @@ def source_returns():
     for x1, x2 in COMB:                            # row A's strap to row B's through the comb
         j = min((j for j, s in enumerate(mA.s) if s == 'gnd'), key=lambda j: abs(mA.x(j) - (x1 + x2) / 2))
         far = abs(mA.x(j) - (x1 + x2) / 2)
-        r(('A', 'U', j), ('B', 'U', j), RSQ['TM2'] * ((YA - YB) / (x2 - x1) + 2 * far / (WM + 2.0)))
+        r(('A', 'U', j), ('B', 'U', j), RSQ['TM2'] * ((YA - YB) / (x2 - x1) + far / HT['A'] + far / HT['B']))
     g, i = np.zeros((len(node), len(node))), np.zeros(len(node))
     for a, b, ohm in res:
         g[a, a] += 1 / ohm
@@ -468,7 +503,9 @@ def source_returns():
     for row, m in (('B', mB), ('A', mA)):
         for net, j in m.fingers():
             out.setdefault(net, []).append(v[node[(row, 'S', j)]])
-    return out
+    itv2 = max(abs(v[node[(row, 'T', j)]] - v[node[(row, 'U', j)]]) / RCUT['TV2']
+               for row, m in (('B', mB), ('A', mA)) for j, s in enumerate(m.s) if s == 'gnd' and j % 2 == 0)
+    return out, 1e3 * itv2
 
 
 d.write('build/gds/pasq_tails.gds')
@@ -476,8 +513,9 @@ bb = top.dbbox()
 print('pasq_tails: %.2f x %.2f um = %.0f um2; gate area %.0f um2 (mirrors %.0f, cascodes %.0f)' % (
     bb.width(), bb.height(), bb.width() * bb.height(), sum(FING.values()) * (WM * LM + WC * LC),
     sum(FING.values()) * WM * LM, sum(FING.values()) * WC * LC))
+vs, itv2 = source_returns()
+widths.cuts('gnd', 'TopVia2, on every other grounded stripe', 'TV2', itv2, 1)
 widths.print('wires at full current (kit.wid, +10 %; drawn against needed, um):')
-vs = source_returns()
 ref = np.mean(vs['c'])
 print('source returns at full current (mean source potential of the fingers; current error '
       '-2 dV / %.2f V):' % VOV)
