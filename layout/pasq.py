@@ -1,42 +1,7 @@
 #!/usr/bin/env python3
-"""pasq: the macro. The three drawn blocks placed and wired, every port labelled on metal.
-
-Run with $PYTHON_EXE after layout/core.py, tails.py and out.py (make gds): reads their GDS from
-build/gds/, writes build/gds/pasq.gds (top cell pasq) and prints its size, each wire and via
-level against its current, and the wiring resistance in series with each pair of matched nets;
-then reads the written GDS back and counts each via stack's cuts a level (exits non-zero if short).
-
-Floorplan (um; the core's own coordinates are the macro's):
-
-      vcc strap (TopMetal2) along the top edge
-   +-- left margin --+---------- core ----------+ channel +-------- out (mirrored) --------+ right margin
-   | xp xn yp yn     | Y pair (top)             |  ey1    | cn half                        | vcc down to
-   | pins; vcc down  | quad and diodes: cp, cn  |  ey2    | axis: vcc TopMetal1 strap      | the axis; eo1,
-   | to the core;    | pins on the right edge   |  cp cn  | cp half                        | eo2 and gnd;
-   | gnd; iref pin   | X pair (bottom), ex      |         | (eo1, eo2 on its top edge)     | outp outn pins
-   +-----------------+--------------------------+---------+--------------------------------+
-   | gap: ex straight down; ey1, ey2 from the channel; eo1, eo2 from the right margin          |
-   +---------------------------- tails (tx under ex, ty1 ty2, to1 to2 on its top edge) -------+
-      gnd strap (TopMetal2) along the bottom edge: the tails' own, carried to the full width
-
-- The output stage sits right of the core, mirrored about its axis (cp below, cn above, as the
-  core's pins are), so that cp and cn run from the core's right edge to the stage's left edge
-  as mirror images on Metal3 (no crossover, no via): equal length, resistance and capacitance,
-  the shortest the channel allows. They are the collector nodes that set the X bandwidth.
-- The tails sit under the core, shifted so that tx lies under the core's ex: ex runs straight
-  down on Metal3. ey1 (TopMetal2) and ey2 (TopMetal1) come down the channel from the core's
-  right edge and along the gap to ty1 and ty2; on two layers, so that they cross without a via.
-  eo1 (Metal5) and eo2 (Metal4) leave the stage's top edge (its bottom edge, mirrored), run down
-  the right margin and along the gap to to1 and to2, on two layers for the same reason.
-- Supply: the vcc strap along the top, 3 um of TopMetal2; down the left margin to the core's
-  vcc pin (the diodes, ~2.5 mA) and to the tails' vcc plate (a shield over their bias lines),
-  down the right margin to the stage's TopMetal1 axis strap (~10 mA). gnd: the tails' TopMetal2
-  strap (their 6.6 mA), carried under the whole cell; thin returns from the core's gnd ring (its
-  bleeds) and both of the stage's outer dummy rings (substrate ties only).
-- Ports: xp xn yp yn and iref on the left edge, outp outn on the right edge, vcc the top strap,
-  gnd the bottom strap, each labelled on its metal in this top cell.
-Wires carry the largest DC current at full overdrive with kit.ALLOW (10 %) over it (kit.wid).
-"""
+# ----------------------------------------------------------------------------------------------
+# pasq.py: the macro, the three drawn blocks placed and wired
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
@@ -45,11 +10,11 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-GDS = 'build/gds'
+GDS = 'build/gds'          # the blocks' GDS, written first by make gds; pasq.gds too
 d = kit.Draw('pasq')
 ly, top = d.ly, d.top
 
-# ---- DC currents (mA) at full overdrive ----
+# ---- DC currents (mA) at full overdrive; wires drawn with kit.ALLOW over them ----
 I_C = 3.6      # cp, cn: the whole quad current on one side
 I_TX = 2.4     # ex: the X tail
 I_TY = 1.8     # ey1, ey2: a Y tail
@@ -61,18 +26,19 @@ I_GND = 6.7    # the tails' 6.6 mA and the bleeds
 I_SUB = 0.1    # gnd returns of the core's ring and the stage's rings: bleeds, substrate
 I_BASE = 0.05  # xp xn yp yn: base currents; iref 0.1 mA
 
-# ---- floorplan constants (um) ----
+# ---- floorplan (um): the core's own coordinates are the macro's; the stage right of it, mirrored
+# about its axis; the tails under both; a left and a right margin ----
 CH = 10.0                  # channel between the core's right edge and the stage's left edge
-GAP = 9.0                  # between the core's bottom edge and the tails' top edge
+GAP = 9.0                  # between the core's bottom edge and the tails' top edge: ey1 ey2 eo1 eo2
 XL, XR_PAD = -12.0, 10.0   # left boundary; right margin beyond the stage
 Y_TOP_GAP = 3.0            # between the highest block or route and the vcc strap
 W_STRAP = 3.0              # vcc and gnd straps, TopMetal2
-WIRES = kit.Sized()        # every wire, checked against its current
+WIRES = kit.Sized()        # every wire and via stack, checked against its current
 
 
 def read_block(name):
-    """A block's GDS as a cell of this layout, and its ports: {net: [(layer, DBox)]}, from the
-    pin shapes (datatype 2) under each label (datatype 25) of its top cell."""
+    """A block's GDS as a cell, its box, and its ports {net: [(layer, pin box)]}."""
+    # a port: a label (datatype 25) of the top cell over a pin shape (datatype 2)
     src = db.Layout()
     src.read(os.path.join(GDS, name + '.gds'))
     stop = src.top_cell()
@@ -106,7 +72,7 @@ def pin(ports, net, k=0):
 
 
 def seg(layer, x1, y1, x2, y2, w, net, what, i):
-    """A straight wire of width w from (x1, y1) to (x2, y2), run on w/2 past each end."""
+    """A straight wire w wide, run on w/2 past each end, recorded."""
     WIRES.wire(net, what, layer, i, w)
     if abs(x1 - x2) < 1e-9:
         d.box(layer, x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
@@ -128,7 +94,7 @@ STACKS = []   # (net, what, box, mA, {level: (nx, ny)}): every stack, for the re
 
 
 def drop(x, y, lo, hi, n, net, what, i, along='x'):
-    """A via stack from metal lo up to hi for i mA, n x n cuts a Via1..Via4 level, in the table."""
+    """A via stack lo to hi for i mA, n x n a Via1..Via4 level, recorded."""
     if lo != 'TM1':
         d.rect(lo, x, y, *kit.Draw.pad(n, n))       # the lowest metal's enclosure too
     arrays = WIRES.stack(d, net, what, x, y, lo, hi, i, (n, n), along)
@@ -150,7 +116,7 @@ t_core = db.DCplxTrans(1.0, 0, False, 0, 0)
 y_axis = (pin(core_p, 'cp')[1].center().y + pin(core_p, 'cn')[1].center().y) / 2
 x_out = core_bb.right + CH - out_bb.left
 t_out = db.DCplxTrans(1.0, 0, True, x_out, y_axis)          # mirrored: cp below the axis
-# the tails: tx under the core's ex, the top edge GAP under the core
+# the tails: tx under the core's ex (ex straight down), the top edge GAP under the core
 x_tails = pin(core_p, 'ex')[1].center().x - pin(tails_p, 'tx')[1].center().x
 y_tails = core_bb.bottom - GAP - tails_bb.top
 t_tails = db.DCplxTrans(1.0, 0, False, x_tails, y_tails)
@@ -165,6 +131,7 @@ y_t = tb.top                                   # the tails' top edge
 XR = ob.right + XR_PAD                          # right boundary
 
 # ---- cp, cn: mirror images about the axis on Metal3 ----
+# the collector nodes that set the X bandwidth: equal length, resistance and capacitance, no via
 wc = kit.wid(I_C, 'M3')
 xj = core_bb.right + CH / 2 - 1.0              # where they turn, in the channel
 res = {}
@@ -185,9 +152,10 @@ drop(a.center().x, a.center().y, 'M2', 'M3', 3, 'ex', 'stack at the core pin', I
 seg('M3', a.center().x, a.center().y, b.center().x, b.top - 0.5, wx, 'ex', 'core to tails', I_TX)
 
 # ---- ey1 (TopMetal2) and ey2 (TopMetal1): down the channel, along the gap ----
+# two layers, so that they cross without a via
 x_ey1 = ob.left - 2.65                         # TopMetal2, 2 um wide, 1.65 um clear of the stage
 x_ey2 = core_bb.right + 2.35                   # TopMetal1, 1.64 um wide
-y_ey1 = y_t + 4.0                              # TopMetal2 2 um above the tails' vcc plate
+y_ey1 = y_t + 4.0                              # 3 um over the tails' vcc plate, a run under 50 um (TM2.bR)
 y_ey2 = y_t + 7.0
 w2, w1 = kit.wid(I_TY, 'TM2'), kit.wid(I_TY, 'TM1')
 a = pin(C, 'ey1')[1]
@@ -209,6 +177,7 @@ seg('M3', b.center().x, y_ey2, b.center().x, b.top - 0.5, kit.wid(I_TY, 'M3'), '
 ey_len['ey2'] = length(pts) + (x0 - a.center().x)
 
 # ---- eo1 (Metal5) and eo2 (Metal4): up from the stage's top edge, down the right margin ----
+# two layers, so that they cross without a via
 x_eo = {'eo1': ob.right + 5.0, 'eo2': ob.right + 3.0}
 y_eo_top = {'eo1': ob.top + 3.0, 'eo2': ob.top + 1.5}
 y_eo_gap = {'eo1': y_t + 2.5, 'eo2': y_t + 4.5}
@@ -241,8 +210,8 @@ for net in ('outp', 'outn'):
     seg(layer, a.center().x, a.center().y, XR - 0.5, a.center().y, a.height(), net, 'pin to the edge', 3.0)
     label_pin(layer, net, db.DBox(XR - 1.0, a.bottom, XR, a.top))
 
-# ---- vcc: the top strap; down the left margin to the core and the tails' plate, down the right
-# margin to the stage's axis strap ----
+# ---- vcc: the top strap; down the left margin to the core's diodes and the tails' plate (a
+# shield over their bias lines), down the right margin to the stage's axis strap ----
 y_vcc = max(ob.top, core_bb.top, y_eo_top['eo1'] + 1.0) + Y_TOP_GAP + W_STRAP / 2
 seg('TM2', XL + W_STRAP / 2, y_vcc, XR - W_STRAP / 2, y_vcc, W_STRAP, 'vcc', 'top strap', I_VCC)
 label_pin('TM2', 'vcc', db.DBox(XL, y_vcc - W_STRAP / 2, XR, y_vcc + W_STRAP / 2))
@@ -252,14 +221,16 @@ plate = next(b for layer, b in T['vcc'] if layer == 'TM2')
 seg('TM2', xv, y_vcc, xv, plate.center().y, 2.0, 'vcc', 'left margin, to the core', I_VCC_CORE)
 seg('TM2', xv, plate.center().y, plate.left + 1.0, plate.center().y, plate.height(), 'vcc', 'to the tails plate', 0.01)
 drop(xv, vpin.center().y, 'M3', 'TM2', 3, 'vcc', 'stack to the core pin', I_VCC_CORE)
-seg('M3', xv, vpin.center().y, vpin.center().x, vpin.center().y, max(vpin.height(), kit.wid(I_VCC_CORE, 'M3')), 'vcc', 'to the core pin', I_VCC_CORE)
+seg('M3', xv, vpin.center().y, vpin.center().x, vpin.center().y, max(vpin.height(), kit.wid(I_VCC_CORE, 'M3')),
+    'vcc', 'to the core pin', I_VCC_CORE)
 xvr = ob.right + 1.5 + 1.0                           # right margin: TopMetal2, 2 um, over the axis
 vr = max((b for layer, b in O['vcc'] if layer == 'TM1'), key=lambda b: b.center().x)
 seg('TM2', xvr, y_vcc, xvr, vr.center().y, 2.0, 'vcc', 'right margin, to the stage', I_VCC_OUT)
 seg('TM1', vr.center().x, vr.center().y, xvr, vr.center().y, vr.height(), 'vcc', 'to the stage strap', I_VCC_OUT)
 drop(xvr, vr.center().y, 'TM1', 'TM2', 1, 'vcc', 'stack to the stage strap', I_VCC_OUT, 'y')
 
-# ---- gnd: the tails' strap under the whole width; thin returns from the other blocks ----
+# ---- gnd: the tails' strap (their 6.6 mA) under the whole width; thin returns from the core's
+# ring (its bleeds) and the stage's two outer dummy rings (substrate ties only) ----
 gs = next(b for layer, b in T['gnd'] if layer == 'TM2')
 seg('TM2', XL + W_STRAP / 2, gs.center().y, XR - W_STRAP / 2, gs.center().y, gs.height(), 'gnd', 'bottom strap', I_GND)
 label_pin('TM2', 'gnd', db.DBox(XL, gs.bottom, XR, gs.top))

@@ -1,54 +1,7 @@
 #!/usr/bin/env python3
-"""pasq_tails layout: the sg13_hv NMOS wide-swing cascode mirrors of circuit/pasq_tails.sp.
-
-Run with $PYTHON_EXE (the klayout module) from the project's root: writes build/gds/pasq_tails.gds
-and prints the block's size, each wire's width against its current, and the mirrors' source
-returns.
-
-Every output is built from the one unit finger of its kind, so every ratio is a finger count:
-mirror finger W 14 u L 1 u, cascode finger W 6 u L 0.5 u, 50 uA each. From the bottom:
-
-  tie strip B    under row B's b strap (LU.b), on its plate
-  mirror row B   one nmosHV PCell of 71 fingers: 2 dummies, X 24, Y 18, 2 dummies, Y 18, O2 5, 2 dummies
-  channel B      its drains on Metal2 tracks: nx | ny2 | no2, then ny1
-  tie strip A    under row A's b strap, as row B's
-  mirror row A   the same, with the reference pair m0 in place of B's middle dummies, O1 for O2
-  channel A      nx | ny2 | no1, then ny1, then c (m0's drain, to mc0)
-  cascode row D  mc0 | Y1 Y2 | Y2 Y1 | O1 O2, a PCell island each (18 fingers a Y island)
-  out channel    b (mc0's drain) | ty1 | to1 | to2, then ty2; a grounded line above them
-  cascode row C  X (48 fingers), tx above it; ty1 ty2 to1 to2 rise beside it to the top edge
-  left column    rb (rppd 2 u x 34 u) between the iref line and the b line
-
-Matching:
-- Y tails: every Y pair in the mirror rows (S D S: two fingers, mirror-symmetric) has a twin of
-  its device at the point reflected through the array's centre (m0's drain, between the rows),
-  so ny1 and ny2 share one centroid; they alternate pair by pair (row A 1 2 1 2 .., row B the
-  reverse). Their cascodes stand Y1 Y2 | Y2 Y1 about one axis, with a substrate tie on the axis
-  and one at each end. Each diffusion ends in dummies whose gate, source and drain are one net
-  (LVS drops them); the followers' odd fifth finger ends its row on a drain, closed by dummies
-  tied to that drain.
-- X tail, follower sinks and reference: the same mirror and cascode fingers as Y; m0 sits at the
-  middle of the mirror array, mc0 beside the cascodes at the start of row D, rb in the left column.
-- Source returns: each grounded source stripe has its own via stack (Via1 all along it, a Metal2
-  plate over the row, Via2..TopVia1 at the row's centre line) into a TopMetal1 and a TopMetal2
-  strap over the row, so every finger returns alike; a TopMetal2 comb (three 20 um bars, the
-  middle one centred on m0) joins row A's strap to row B's, and row B's is the gnd pin along the
-  bottom edge. Every TopMetal2 gap is 5 um or more (TM2.bR, slots included). The script solves that network at full
-  current and prints each device's mean source potential, its difference from m0's (a current
-  error of -2 dV / Vov) and ty1 - ty2. m0 lies in row A only, so the comb's drop from row A to
-  row B is most of what separates the outputs from it.
-- Substrate ties: a strip under each mirror row (both rows alike), one at each row end, and the
-  cascode rows' ties; every via to a tie carries no DC.
-- Bias lines: b (the mirror gates' straps) lies under the rows' grounded Metal2 plates and gnd
-  straps and joins rb and mc0 in the left column; iref (the cascode gates' straps) runs under the
-  cascode rows, a grounded Metal1 and Metal2 line lies between row C's strap and the out channel,
-  and the vcc TopMetal2 plate covers both. No output crosses b or iref.
-
-Ports: tx ty1 ty2 to1 to2 on Metal3 at the top edge (tx left, ty1 ty2 symmetric about the Y
-cascodes' axis, to1 to2 right); iref on Metal2 at the left edge; gnd the TopMetal2 strap along the
-bottom edge; vcc (unused inside) the TopMetal2 plate along the top edge, over the cascodes, where
-the macro's core and output stage can take it.
-"""
+# ----------------------------------------------------------------------------------------------
+# tails.py: pasq_tails, the sg13_hv NMOS cascode tail mirrors
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
@@ -59,8 +12,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 from kit import wid, ncuts, RSQ, RCUT  # noqa: E402
 
-# ---- the circuit's sizes (circuit/pasq_tails.sp) and the DC currents that the wires carry (mA) ----
-WM, LM, PM = 14.0, 1.0, 1.38      # mirror finger W, L, and its pitch in the kit's PCell (um)
+# ---- sizes, as netlisted; DC currents (mA) at full current ----
+# every output built from one unit finger of its kind: every ratio is a finger count
+WM, LM, PM = 14.0, 1.0, 1.38      # mirror finger W, L; its pitch in the kit's PCell (um)
 WC, LC, PC = 6.0, 0.5, 0.88       # cascode finger W, L, pitch
 IU = 0.05                         # one finger, 50 uA
 NGM = 71                          # mirror fingers a row, dummies included
@@ -71,12 +25,12 @@ I.update({DRAIN[n]: i for n, i in I.items()})
 I['gnd'] = IU * sum(FING.values())  # 6.6 mA: every tail and the reference, at their full currents
 VOV = 0.26                        # the mirrors' overdrive (V): dI/I = -2 dVs / Vov
 
-# ---- floorplan: rows (y of each active's bottom edge) and the cascode islands' columns (x) ----
-YB = 2.0                          # mirror row B, over its tie strip; each row's channel starts 0.9 um above its active
-YA = YB + 19.9                    # mirror row A: over channel B and its tie strip, 0.69 um (M2.f) clear of its plate
-YD = YA + 19.3                    # cascode row D: over channel A and row D's strap
-YC = YD + 10.6                    # cascode row C: over the out channel and the grounded line
-XL = -9.6                         # the left edge, where the iref line runs; rb's body at -7 .. -5
+# ---- floorplan (um): rows' active bottom edges, from the bottom; channels 0.9 above a row ----
+YB = 2.0                          # mirror row B, over its tie strip
+YA = YB + 19.9                    # mirror row A: over channel B and its tie strip, 0.69 (M2.f) clear
+YD = YA + 19.3                    # cascode row D, mc0 Y1 Y2 Y2 Y1 O1 O2: over channel A, its strap
+YC = YD + 10.6                    # cascode row C, X: over the out channel and the grounded line
+XL = -9.6                         # the left edge, the iref line; rb's body at -7 .. -5
 XBL, XIR, XG = -3.0, XL + 0.5, -0.8  # the b line, the iref line, the grounded line to the cascodes
 XMC0, XA, X0C = 1.2, 10.5, -1.5   # row D: mc0, then the Y islands from XA; row C's X island
 GAP, GAPT = 1.0, 1.68             # between two islands; with a substrate tie between them (TGO.b)
@@ -84,7 +38,7 @@ GAP, GAPT = 1.0, 1.68             # between two islands; with a substrate tie be
 d = kit.Draw('pasq_tails')
 ly, top = d.ly, d.top
 GP, TGO = ly.layer(5, 0), ly.layer(44, 0)
-widths = kit.Sized()              # every sized wire, printed at the end
+widths = kit.Sized()              # every sized wire and via, printed at the end
 
 
 def poly(x1, y1, x2, y2):
@@ -92,32 +46,31 @@ def poly(x1, y1, x2, y2):
 
 
 def tgo(x1, y1, x2, y2):
-    """Thick gate oxide over a group of HV fingers and their straps (TGO.a, TGO.c)."""
+    """Thick gate oxide over HV fingers and their straps (TGO.a, TGO.c)."""
     top.shapes(TGO).insert(db.DBox(*map(kit.snap, (x1, y1, x2, y2))))
 
 
 def sized(net, what, i, layer, w):
-    """Record a wire's drawn width against kit.wid (its current with the 10 % allowance)."""
+    """A wire's drawn width, recorded against kit.wid."""
     return widths.wire(net, what, layer, i, w)
 
 
 def ptap(x, y, h, up=None):
-    """A substrate tie, Activ 0.6 x h at (x, y), with Metal1 widened for Via1 (up to y = up)."""
+    """A substrate tie 0.6 x h, Metal1 widened for Via1 (up to y = up)."""
     d.place(d.pcell('ptap1', {'w': '0.6u', 'l': '%gu' % h}), x, y)
     d.box('M1', x + 0.175, y + 0.07, x + 0.425, up or y + h - 0.07)
     return x + 0.3
 
 
 def v1col(x, y1, y2):
-    """A column of Via1 cuts along a stripe from y1 to y2; returns their number."""
+    """Via1 all along a stripe; returns the cuts."""
     n = int((y2 - y1 - 0.19) / 0.41) + 1
     d.cuts('V1', x, (y1 + y2) / 2, 1, n)
     return n
 
 
 def v2land(net, what, x, y, h, i):
-    """Via2 for i mA on Metal2 h tall about (x, y): the rows that fit, then the columns needed,
-    recorded. Returns the least Metal3 width over them."""
+    """Via2 for i mA on a track h tall, recorded; returns the Metal3 width over them."""
     rows = max(1, min(3, int((h - 0.29) / 0.41) + 1))
     cols = -(-ncuts(i, 'V2') // rows)
     d.cuts('V2', x, y, cols, rows)
@@ -130,20 +83,19 @@ def vert(layer, x, y1, y2, w):
 
 
 def track(y, h, xs):
-    """A Metal2 channel track h tall from y, over every x that it joins."""
+    """A Metal2 channel track h tall from y, over every x it joins."""
     d.box('M2', min(xs) - 0.5, y, max(xs) + 0.5, y + h)
 
 
 def strap_line(y0, x1, x2):
-    """The Metal1 line over a row's gate straps: no DC current, the kit's least width and more."""
+    """The Metal1 line over a row's gate straps (no DC)."""
     d.box('M1', x1, y0 - 0.48, x2, y0 - 0.28)
 
 
 class Fingers:
-    """One PCell of fingers at pitch p from x0, the active from y0 to y0 + w. s[j] is stripe j's
-    net and g[j] gate j's (between stripes j and j + 1). plate: the sources' net, on a Metal2
-    plate over the active; strap: the active gates' net, on a poly strap under the row. A gate of
-    any other net is a dummy, and both its stripes are that net."""
+    """One PCell of fingers: stripe nets s, gate nets g, sources on plate, gates on strap."""
+    # gate j lies between stripes j and j + 1; a gate of any other net than strap is a dummy with
+    # both its stripes on that net (LVS drops it)
 
     def __init__(self, w, l, p, x0, y0, s, g, plate, strap):
         self.w, self.l, self.p, self.x0, self.y0 = w, l, p, x0, y0
@@ -165,7 +117,7 @@ class Fingers:
         return self.x0 + 0.3 + self.p * len(self.g)
 
     def fingers(self):
-        """(drain net, source stripe) of every active finger."""
+        """(drain net, source stripe) of each active finger."""
         return [(self.s[j + 1], j) if self.s[j] == self.plate else (self.s[j], j + 1)
                 for j, n in enumerate(self.g) if n == self.strap]
 
@@ -175,9 +127,7 @@ class Fingers:
                 any(0 <= k < len(self.g) and self.g[k] == self.strap for k in (j - 1, j))]
 
     def draw(self, land, below=0.0, margin=0.0):
-        """Stripes; the source plate (from y0 - below, margin beyond the ends) and its Via1; dummy
-        ties at the top; the gate strap's poly and contacts. land[net]: the y of each drain net's
-        track above the row, which its stripes reach on Metal1 and two Via1 cuts (0.1 mA a stripe)."""
+        """Stripes, source plate, dummies' ties, gate strap; drains up to their tracks at land."""
         y0, w = self.y0, self.w
         yt = y0 + w + 0.18                         # the gates' top ends
         tied = set()
@@ -198,7 +148,7 @@ class Fingers:
                 if n == self.plate:
                     self.nv1 = v1col(x, y0 + 0.05, y0 + w - 0.05)
                     widths.cuts(n, 'a source stripe onto its plate (two fingers)', 'V1', 2 * IU, self.nv1)
-        d.box('M2', self.x0 - margin, y0 - below, self.x1 + margin, y0 + w)
+        d.box('M2', self.x0 - margin, y0 - below, self.x1 + margin, y0 + w)  # the source plate
         run = []
         for j, n in enumerate(self.g + [None]):    # the poly strap under each run of active gates
             if n == self.strap:
@@ -210,16 +160,19 @@ class Fingers:
                 run = []
 
 
-# ================================ mirror rows ================================
+# ---- mirror rows: one nmosHV PCell of 71 fingers each ----
+# row B: 2 dummies, X 24, Y 18, 2 dummies, Y 18, O2 5, 2 dummies; row A: m0 in place of the middle
+# dummies, O1 for O2. Each Y pair (S D S) has a twin of its device at the point reflected through
+# the array's centre (m0's drain, between the rows): ny1 and ny2 share one centroid.
 def ycc(row, pos):
-    """The Y device of the pair at pos (-9..-1, 1..9 pairs from the centre) in row A or B: B holds
-    at -pos what A holds at pos, so each device is point-symmetric about the array's centre."""
+    """The Y device of the pair at pos (+-1..9 from the centre): 1 2 1 2 .., row B reversed."""
     if row == 'B':
         return ycc('A', -pos)
     return 'ny1' if (abs(pos) % 2 == 1) == (pos < 0) else 'ny2'
 
 
 def mirror_nets(row):
+    """Stripe and gate nets of mirror row A or B."""
     s, g = ['gnd'] * (NGM + 1), ['b'] * NGM
     g[0] = g[1] = 'gnd'                            # end dummies
     for j in range(3, 26, 2):
@@ -231,13 +184,13 @@ def mirror_nets(row):
     else:
         g[44] = g[45] = 'gnd'                      # its place in row B: two dummies
     o = 'no1' if row == 'A' else 'no2'
-    for j in (65, 67, 69, 70, 71):                 # O: 5 fingers, the last drain closed by dummies
+    for j in (65, 67, 69, 70, 71):                 # O: 5 fingers, the odd last drain closed by dummies
         s[j] = o
     g[69] = g[70] = o
     return s, g
 
 
-# a mirror row's channel: track levels (bottom, height) from 0.9 um above the active
+# ---- a mirror row's channel: track levels (bottom, height) ----
 HX, HY, HS = wid(I['nx'], 'M2'), wid(I['ny1'], 'M2'), 0.7  # nx | ny2 | no; ny1; c (two Via1 cuts)
 sized('nx', 'mirror channel track', I['nx'], 'M2', HX)
 sized('ny1', 'mirror channel track (ny2 alike)', I['ny1'], 'M2', HY)
@@ -254,15 +207,15 @@ def levels(y0, n):
 
 
 def tie_strip(x1, x2, y):
-    """A substrate tie strip, Activ x1..x2 by 0.6 from y, with a Via1 every 5 um onto the plate
-    above it (no DC: a tie)."""
+    """A substrate tie 0.6 tall from x1 to x2, a Via1 every 5 um (no DC)."""
     d.place(d.pcell('ptap1', {'w': '%gu' % (x2 - x1), 'l': '0.6u'}), x1, y)
     n = int((x2 - x1 - 1.0) / 5.0) + 1
     for k in range(n):
         d.cuts('V1', x1 + 0.5 + (x2 - x1 - 1.0) * k / (n - 1), y + 0.3, 1, 1)
 
 
-HTA, HTB = 6.0, 8.0                                # TopMetal2 straps: row A's half height, row B's above its centre
+HTA, HTB = 6.0, 8.0                                # TopMetal2 straps: row A's half height, row B's top
+                                                   # above its centre; 5.9 um apart, 5.3 from vcc (TM2.bR)
 rows = {}
 for row, y0 in (('B', YB), ('A', YA)):
     s, g = mirror_nets(row)
@@ -272,25 +225,26 @@ for row, y0 in (('B', YB), ('A', YA)):
     land = {'nx': lv[0][0] + HX / 2, 'ny2': lv[0][0] + HX / 2, o: lv[0][0] + HX / 2, 'ny1': lv[1][0] + HY / 2}
     if row == 'A':
         land['c'] = lv[2][0] + HS / 2
-    m.draw(land, below=1.7, margin=1.2)            # the plate covers the b strap, the tie strip and the end ties
+    m.draw(land, below=1.7, margin=1.2)            # plate over the b strap, tie strip and end ties
     rows[row] = (m, lv)
     tgo(m.x0 - 0.27, y0 - 0.92, m.x1 + 0.27, y0 + WM + 0.94)
     for x in (-1.14, m.x1 + 0.54):                 # substrate ties at both ends, on the plate (no DC)
         v1col(ptap(x, y0, WM), y0 + 0.1, y0 + WM - 0.1)
-    # a tie strip along the row under its b strap, 0.27 um (TGO.b) below the thick oxide: every
-    # N+ point of the row within 15.2 um of it (LU.b), both rows alike
+    # tie strip under the b strap, 0.27 (TGO.b) clear of the thick oxide: the row's N+ within
+    # 15.2 um of it (LU.b), both rows alike
     tie_strip(-1.14, m.x1 + 1.14, y0 - 1.79)
-    # each grounded stripe's stack up to the TopMetal1 strap on the row's centre line; TopVia2 on
-    # every other stripe (2.76 um, TV2.b); the TopMetal2 strap over the row
+    # source returns: each grounded stripe's own stack to the TopMetal1 strap on the row's centre
+    # line, so every finger returns alike; TopVia2 on every other stripe (2.76 um, TV2.b)
     gx = [m.x(j) for j, n in enumerate(s) if n == 'gnd']
     for j, n in enumerate(s):
         if n == 'gnd':
-            widths.stack(d, 'gnd', 'a grounded stripe\'s stack (two fingers)', m.x(j), y0 + WM / 2, 'M2', 'TM1', 2 * IU, (2, 2))
+            widths.stack(d, 'gnd', "a grounded stripe's stack (two fingers)", m.x(j), y0 + WM / 2, 'M2', 'TM1',
+                         2 * IU, (2, 2))
     d.box('TM1', gx[0] - 1.0, y0 + WM / 2 - 2.0, gx[-1] + 1.0, y0 + WM / 2 + 2.0)
     for j, n in enumerate(s):
         if n == 'gnd' and j % 2 == 0:
             d.rect('TV2', m.x(j), y0 + WM / 2, 0.9, 0.9)
-    if row == 'B':                                 # from the bottom edge, the gnd pin's
+    if row == 'B':                                 # TopMetal2 strap, from the gnd pin at the bottom
         d.box('TM2', XL, 0.0, m.x1 + 1.2, y0 + WM / 2 + HTB)
     else:
         d.box('TM2', XL, y0 + WM / 2 - HTA, m.x1 + 1.2, y0 + WM / 2 + HTA)
@@ -298,9 +252,11 @@ mB, lvB = rows['B']
 mA, lvA = rows['A']
 XR = mA.x1 + 1.2                                   # the mirror rows' right end (plates, straps)
 HT = {'B': YB + WM / 2 + HTB, 'A': 2 * HTA}        # the straps' heights
-YCB, YCA = YB + WM / 2 + HTB, YA + WM / 2 - HTA    # the comb's ends: 5.9 um between the straps (TM2.bR)
+YCB, YCA = YB + WM / 2 + HTB, YA + WM / 2 - HTA    # the comb's ends
 XM0 = mA.x(45)                                     # m0's drain
-COMB = ((XL, XL + 20.0), (XM0 - 10.0, XM0 + 10.0), (XR - 20.0, XR))  # TopMetal2 from row A's strap to row B's
+# TopMetal2 comb, row A's strap to row B's, 20 um bars: m0 lies in row A only, so the comb's drop
+# is most of what separates the outputs from it; bars under 35 um (no slits, Slt.i)
+COMB = ((XL, XL + 20.0), (XM0 - 10.0, XM0 + 10.0), (XR - 20.0, XR))
 for x1, x2 in COMB:
     d.box('TM2', x1, YCB, x2, YCA)
 for m in (mB, mA):                                 # the b straps' lines, out to the b line
@@ -314,10 +270,10 @@ d.rect('M1', XBL, YA - 0.38, 0.29, 0.39)
 d.cuts('V1', XBL, YA - 0.38, 1, 1)
 
 
-# ================================ cascode rows ================================
+# ---- cascode rows: a PCell island a device ----
 def island(x0, n, src, drn, y0=YD):
-    """A cascode island of n unit fingers from src to drn, with a dummy at each source end (none
-    at a drain end, which would load the output)."""
+    """A cascode island of n fingers, src to drn, a dummy at a source end only."""
+    # no dummy at a drain end: it would load the output
     s = [src] + [src if k % 2 == 0 else drn for k in range(n + 1)]
     g = [src] + ['iref'] * n
     if s[-1] == src:
@@ -329,9 +285,10 @@ LO1 = (YD + WC + 0.9, HY)                          # out channel: b | ty1 | to1 
 LO2 = (LO1[0] + HY + 0.3, HY)                      # ty2
 YSH = LO2[0] + HY + 0.3                            # the grounded line between them and row C's strap
 yo1, yo2 = LO1[0] + HY / 2, LO2[0] + HY / 2
+# mc0, the reference cascode, at the start of row D: two fingers at every cascode's density
 mc0 = Fingers(WC, LC, PC, XMC0, YD, ['c', 'c', 'b', 'c', 'c'], ['c', 'iref', 'iref', 'c'], 'c', 'iref')
 isl, x = {}, XA
-for name, src, drn, gap in (('y1a', 'ny1', 'ty1', GAP), ('y2a', 'ny2', 'ty2', GAPT),
+for name, src, drn, gap in (('y1a', 'ny1', 'ty1', GAP), ('y2a', 'ny2', 'ty2', GAPT),  # Y1 Y2 | Y2 Y1
                             ('y2b', 'ny2', 'ty2', GAP), ('y1b', 'ny1', 'ty1', GAPT),
                             ('o1', 'no1', 'to1', GAP), ('o2', 'no2', 'to2', 0)):
     isl[name] = island(x, 18 if name[0] == 'y' else 5, src, drn)
@@ -353,8 +310,8 @@ for x in (xi.x0 - 1.14, xi.x1 + 0.54):             # its substrate ties, down to
     d.cuts('V1', xt, YC + 0.5, 1, 2)               # no DC: a tie
     d.box('M2', xt - 0.2, YSH, xt + 0.2, YC + 1.0)
 YTOP = LT[0] + HX + 0.5                            # the top edge
-# the grounded line, Metal1 and Metal2 tied every 5 um, and a Metal3 line from it down to the
-# mirror rows' plates at the left, over their substrate ties: its Via1 and Via2 carry no DC
+# grounded line (shields iref from the out channel), Metal1 and Metal2 tied every 5 um; a Metal3
+# line from it down to the mirror plates at the left: its Via1 and Via2 carry no DC
 XSH0, XSH1 = xi.x0 - 1.2, ties[-1] + 0.8
 d.box('M1', XSH0, YSH, XSH1, YSH + 0.4)
 d.box('M2', XSH0, YSH, XSH1, YSH + 0.4)
@@ -368,25 +325,26 @@ d.cuts('V2', XG, YSH + 0.2, 1, 1)
 strap_line(YD, XL, isl['o2'].gx(len(isl['o2'].g) - 1) + 0.5)
 strap_line(YC, XL, xi.gx(len(xi.g) - 2) + 0.5)
 
-# ================================ the reference column ================================
+# ---- left column: rb between the iref line and the b line ----
 d.place(d.pcell('rppd', {'w': '2u', 'l': '34u', 'b': '0'}), -7.0, YB)  # heads at YB - 0.28, YB + 34.28
 d.box('M1', -6.98, YB - 0.48, XBL, YB - 0.13)      # bottom head: b, on row B's b line
 d.box('M1', XL, YB + 34.13, -5.02, YB + 34.43)     # top head: iref
-d.cuts('V1', XIR, YB + 34.28, 2, 1)
+d.cuts('V1', XIR, YB + 34.28, 2, 1)                # iref's 0.1 mA: two Via1
 widths.cuts('iref', 'the iref line onto rb', 'V1', I['b'], 2)
 vert('M2', XIR, YB + 33.9, YC - 0.2, 1.0)          # the iref line, with its pin at the left edge
 for y in (YD, YC):                                 # the cascode gates' strap lines: no DC
     d.rect('M1', XIR, y - 0.38, 0.29, 0.39)
     d.cuts('V1', XIR, y - 0.38, 1, 1)
 d.pin('M2', 'iref', XIR, YD + 3.0, 1.0, 1.0)
-vert('M2', XBL, YB - 0.6, yo1 + 0.35, 0.4)         # the b line: rb, both mirror straps, mc0's drain
+vert('M2', XBL, YB - 0.6, yo1 + 0.35, 0.4)         # the b line: rb, both mirror straps, mc0's drain;
+                                                   # under the grounded plates, crossed by no output
 track(yo1 - 0.35, 0.7, [XBL + 0.3] + mc0.drains('b'))
 sized('b', 'the b line (the iref line alike)', I['b'], 'M2', 0.4)
 
 
-# ================================ channels and the lines between them ================================
+# ---- channels and the Metal3 feeds between them ----
 def feed(net, what, x, y1, h1, y2, h2, i):
-    """A Metal3 line for i mA from a track about y1 (h1 tall) to a track or plate about y2 (h2)."""
+    """A Metal3 line for i mA, track (y1, h1) to track or plate (y2, h2)."""
     w = max(v2land(net, what, x, y1, h1, i), v2land(net, what, x, y2, h2, i), wid(i, 'M3'))
     vert('M3', x, min(y1, y2) - 0.6, max(y1, y2) + 0.6, w)
     sized(net, what, i, 'M3', w)
@@ -424,7 +382,10 @@ for x in FY2:
 feed('no1', 'to O1', FO1, mid(lvA[0]), HS, yD, WC, I['no1'])
 feed('no2', 'row B to O2', FO2, mid(lvB[0]), HS, yD, WC, I['no2'])
 
-# ================================ outputs, pins, supplies ================================
+# ---- outputs, pins, supplies ----
+# tx ty1 ty2 to1 to2 on Metal3 at the top edge; iref on Metal2 at the left edge; gnd the TopMetal2
+# strap along the bottom edge; vcc (unused inside) the TopMetal2 plate over the cascodes, a shield
+# over the iref lines, where the macro's core and output stage take it
 RISE = {'ty1': XCY - 2.0, 'ty2': XCY + 2.0,       # symmetric about the Y cascodes' axis
         'to1': isl['o1'].x(4), 'to2': isl['o2'].x(4), 'tx': (xi.x0 + xi.x1) / 2}
 track(LO1[0], HY, isl['y1a'].drains('ty1') + isl['y1b'].drains('ty1') + [RISE['ty1']])
@@ -443,20 +404,18 @@ for net, (y, h) in (('ty1', (yo1, HY)), ('ty2', (yo2, HY)), ('to1', (yo1, HS)), 
     d.pin('M3', net, RISE[net], YTOP - 0.5, w, 1.0)
 XRT = XSH1 + 0.2
 d.pin('TM2', 'gnd', (XL + XR) / 2, 1.0, XR - XL, 2.0)
-d.box('TM2', XL, YD - 1.0, XRT, YTOP)
+d.box('TM2', XL, YD - 1.0, XRT, YTOP)              # 35 x 111 um: no slits (Slt.i)
 d.pin('TM2', 'vcc', (XL + XRT) / 2, YTOP - 1.0, XRT - XL, 2.0)
 sized('gnd', 'the pin along the bottom edge', I['gnd'], 'TM2', XR - XL)
 sized('gnd', 'comb, row A to row B (a bar)', I['gnd'] / 2, 'TM2', COMB[0][1] - COMB[0][0])
 sized('gnd', "a row's TopMetal1 strap", IU * len(mA.fingers()), 'TM1', 4.0)
 
 
-# ================================ the mirrors' source returns ================================
+# ---- the mirrors' source returns, solved at full current ----
+# the stripe's contacts and Via1 (all along it), the plate to the stack and along the row, the
+# stack, the TopMetal1 and TopMetal2 straps, TopVia2, the comb, row B's strap to the pin
 def source_returns():
-    """Each mirror finger's source potential (V) at full current, on the drawn return: the
-    stripe's contacts and Via1 (both along the whole stripe, so its Metal1 carries little), the
-    plate's spread to the stack and along the row, the stack (Via2..Via4 2 x 2, one TopVia1), the
-    TopMetal1 and TopMetal2 straps, TopVia2, the comb to row B's strap and that strap to the pin
-    at the bottom edge. Returns {drain net: [each finger's source potential]}."""
+    """{drain net: each finger's source potential (V)}, and the largest TopVia2 current (mA)."""
     node, res, inj = {}, [], {}
 
     def n(k):
@@ -465,7 +424,7 @@ def source_returns():
     def r(a, b, ohm):
         res.append((n(a), None if b is None else n(b), ohm))
 
-    rstack = RCUT['V2'] / 4 + RCUT['V3'] / 4 + RCUT['V4'] / 4 + RCUT['TV1']
+    rstack = RCUT['V2'] / 4 + RCUT['V3'] / 4 + RCUT['V4'] / 4 + RCUT['TV1']  # 2 x 2 a level, one TopVia1
     for row, m in (('B', mB), ('A', mA)):
         gs = [j for j, s in enumerate(m.s) if s == 'gnd']
         for j in gs:
