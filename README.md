@@ -45,13 +45,30 @@ supply-referenced source at VCC - 1.49 V.
 | block | script | size (um) | matching drawn |
 |---|---|---|---|
 | pasq_core | layout/core.py | 67.0 x 170.5 | one 8 x 12 array at the kit cell's pitch holds the quad (columns Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1) and the diodes, each device point-symmetric, in a ring of dummies; X and Y pairs cross-coupled; resistors mirrored about the axis. Wiring matched as well as devices: one strap for every unit, the quad's emitters on TopMetal2 strips to bars tapped at their centre by the Y collectors, the quad's bases sensed (Kelvin) on tracks that carry base current only; the script prints each device's wiring resistance, phi_E and phi_B of the wiring and the wiring's offset, and writes them for the model |
-| pasq_tails | layout/tails.py | 110.8 x 59.0 | every output built from one unit finger (mirror W 14 u L 1 u, cascode W 6 u L 0.5 u); the two Y mirrors common-centroid about the reference, their cascodes Y1 Y2 Y2 Y1; every source returning alike (the script solves the return network and prints each mirror's source offset); bias lines shielded |
+| pasq_tails | layout/tails.py | 110.8 x 60.5 | every output built from one unit finger (mirror W 14 u L 1 u, cascode W 6 u L 0.5 u); the two Y mirrors common-centroid about the reference, their cascodes Y1 Y2 Y2 Y1; every source returning alike (the script solves the return network and prints each mirror's source offset); a substrate tie strip along each mirror row (LU.b); bias lines shielded |
 | pasq_out | layout/out.py | 68.6 x 74.9 | one side drawn once and mirrored about the axis; R_L strips interleaved O T T O T O O T so both sides share one centroid; followers and level shift in dummy-ringed arrays; collector-node metal kept short and apart (28.3 fF on cp, extracted) |
-| pasq (macro) | layout/pasq.py | 166.1 x 244.6 | the stage mirrored beside the core so that cp and cn run as mirror images on Metal3 (0.830 Ohm each, no via, no crossover); the tails under the core with tx under ex; every wire sized for its DC current with a 10 % allowance, and the script prints the table |
+| pasq (macro) | layout/pasq.py | 166.1 x 246.1 | the stage mirrored beside the core so that cp and cn run as mirror images on Metal3 (0.830 Ohm each, no via, no crossover); the tails under the core with tx under ex; every wire and every via level of every stack sized for its DC current with a 10 % allowance (Via1-Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a cut), the table printed and the stacks' cuts read back from the written GDS |
 
 The ports of the macro: xp xn yp yn and iref on the left edge, outp outn on the right edge, vcc
 the TopMetal2 strap along the top, gnd the TopMetal2 strap along the bottom, each labelled on
 its metal in the top cell pasq.
+
+### Two kit rules measured by the project (layout/rules.py, in every `make gds`)
+
+layout/rules.py measures on each GDS that make gds builds LU.b (the largest distance from any
+N+ Activ in the substrate to a substrate tie, the kit's own layer derivations, limit 20 um) and
+the least spacing beside wide lines (Metal1 0.22 um beside lines over 0.3 um wide over a run
+above 1 um; Metal2-Metal5 0.24 um beside lines over 0.39 um; 0.6 um where width and run pass
+10 um; TopMetal2 5 um beside lines over 5 um over a run above 50 um), each with its place, and
+fails the build past a rule. Does the kit's DRC deck that signoff runs hold these rules? Read
+from the deck and from the logs of `signoff run signoff/pasq_out.toml --only drc`: it executes
+LU.b in its front-end run and M1.e, M1.f, M2.e-M5.e, M2.f-M5.f and TM2.bR in its back-end
+run, but in weaker forms than the rules' words. Its LU.b marks only an N+ area no part of which
+lies within 20 um of a tie, so a long N+ area tied at its ends passes: it found nothing on the
+first drawn tails, where the mirror rows' N+ lay 39.67 um from a tie. Its wide-line checks
+measure a layer against its own wide part and miss facing wide lines: on small drawn cases it
+gave no M2.e for two 0.5 um Metal2 lines 0.22 um apart and no TM2.bR for two 10 um TopMetal2
+lines 3.3 um apart over 60 um. The script's figures stand beside the deck's, not in its place.
 
 ## Results
 
@@ -144,7 +161,9 @@ failed stands in signoff/pending.
 - Test command (what CI runs, after installing what it uses): `make test signoff`
   - `make test`: pytest on the measurement scripts (measure/transfer.py, measure/response.py,
     measure/phasor.py, measure/noise.py), the model's known answers (model/, the Cell path
-    included) and the plot script's derivative, statistics and failures (doc/plots.py).
+    included), the plot script's derivative, statistics and failures (doc/plots.py), the rules
+    script on small layouts the tests draw (layout/rules.py) and the core's planted wiring
+    fault (tests/test_layout.py, which needs PYTHON_EXE and PDK_ROOT as make gds does).
   - `make signoff`: `make gds`, then `signoff run` whole on each configuration in signoff/:
     pasq.toml (kind models: every locked row on the three drawn blocks' extractions, the two
     planted circuit faults), pasq_core.toml, pasq_tails.toml, pasq_out.toml and pasq_macro.toml
@@ -153,7 +172,9 @@ failed stands in signoff/pending.
   - Needs: ngspice and signoff on the PATH, PDK_ROOT (default /opt/pdk) and PYTHON_EXE, a
     Python with the klayout module (default /opt/eda/bin/python3), make and patch.
 - `make gds`: build/gds/ (never committed) from layout/core.py, tails.py, out.py and pasq.py,
-  each printing its size, its wires against their currents and its wiring figures;
+  each printing its size, its wires and via levels against their currents and its wiring
+  figures (core.py fails past its wiring aims, any script past a wire's current), then
+  layout/rules.py on each of the four GDS (fails past LU.b or a wide-line spacing);
   `make layout-png`: doc/core-layout.png and doc/pasq-layout.png.
 - `make plots`: the datasheet's plots in doc/plots/ (transfer curves, their derivatives, X
   response, offset under mismatch) from the last `make signoff` (build/signoff/pasq/spec/), and
@@ -175,10 +196,11 @@ failed stands in signoff/pending.
 - circuit/: one block a file, hand-written SPICE, each size's reason beside the device; pasq.sp
   the top, which includes the three blocks.
 - layout/: one short klayout.db script a drawn block: core.py (the core, its wiring figures in
-  build/gds/pasq_core.wiring.json), tails.py, out.py, and pasq.py (the macro, which reads the
-  three blocks' GDS); kit.py (the kit's layers, rules, current limits, sheet and via
-  resistances and the drawing primitives the four share: the table of wires checked against their current, via stacks,
-  pins); png.py (a picture of a GDS).
+  build/gds/pasq_core.wiring.json; it fails the build past its wiring aims), tails.py, out.py,
+  and pasq.py (the macro, which reads the three blocks' GDS); kit.py (the kit's layers, rules,
+  current limits, sheet and via resistances and the drawing primitives the four share: the
+  table of wires and via levels checked against their current, pins); rules.py (two kit rules
+  measured on a GDS: LU.b and the spacing beside wide lines); png.py (a picture of a GDS).
 - benches/: plain ngspice decks. fullscale.sp (the input full scales), fixture.sp (sources and
   loads of the specification, shared), dc.sp (rows nl, nl_mismatch, offset_mismatch, vce_max,
   with the low-reference points), ac.sp (bw), ft.sp (feedthrough_mismatch), fn.sp
@@ -197,10 +219,12 @@ failed stands in signoff/pending.
   pasq_macro.toml (kind analog), each including its locked limits (the *.limits.toml files,
   unchanged copies); pending (every item not yet met or built, with its reason).
 - crossings/: the crossings' configuration (outside CI).
-- tests/faults/: planted faults (patches, each a deliberate test bug): core_strap,
-  tails_ytrack, out_crossover and macro_ex_via (layouts, each fails LVS in its configuration),
-  diode_short and xtail_half (circuits, each fails the row nl in pasq.toml; the model sees
-  both).
+- tests/faults/: planted faults (patches, each a deliberate test bug): tails_ytrack,
+  out_crossover and macro_ex_via (layouts, each fails LVS in its configuration); core_strap
+  (a quad unit's emitter strap left out: make gds fails past the core's wiring aims, a command
+  fault in pasq_core.toml); core_vias (the quad straps' Via3/Via4 from 3 x 3 to 2 x 2:
+  tests/test_layout.py applies it to a copy and its build must fail); diode_short and
+  xtail_half (circuits, each fails the row nl in pasq.toml; the model sees both).
 - doc/: datasheet.md, design_review.rst (the review table: each finding's failing case,
   severity, fix and test or run), design-notes.md
   (each design failure, its cause and fix, and each trade), crossings.md, model-records.md

@@ -138,7 +138,7 @@ The aims and the benches' printed figures, from the same run, extracted:
 - Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
   scale) and offset under mismatch (17.4 % at its worse side; design notes, section 21).
 - At the crossings of the ranges (outside CI; corner crossings): no binding row misses. Flat
-  response misses its aim at two crossings (1.23 dB at ss with bcs passives, hot, and at ff
+  response misses its aim at two crossings (1.22 dB at ss with bcs passives, hot, 1.25 dB at ff
   with wcs passives, cold); bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
 
 ## 7. Scale factor over the corners

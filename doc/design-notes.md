@@ -131,6 +131,8 @@ Terms used in the notes:
 - Fix 2, none: without starting guesses the temperature ends converge faster, but 11 to 15 of
   the 30 mismatch samples of the dc and ft benches found no operating point (on copies). The
   guesses kept; the temperature ends pay a few minutes.
+- Later: the guesses were not the whole cause; ngspice's DC transfer-curve mode steps gmin
+  where a plain operating point does not, and the dc bench now walks its curves (section 24).
 
 ## 8. The extraction renumbers devices
 - Seen: with the drawn core in the dc bench (extracted), the X pair's current probes
@@ -180,7 +182,7 @@ Terms used in the notes:
   sweep's end state: it looked random.
 - Fix: starting guesses (`.nodeset`, which constrains no solution) in benches/fixture.sp, the
   tails' gate nodes first, then the stack from vcc down; the dc bench runs every curve in two
-  halves outward from 0. With them, all 30 seeds of the tt mismatch set converged from zero
+  halves outward from 0 (walked in one sweep a kind since section 24). With them, all 30 seeds of the tt mismatch set converged from zero
   with no gmin stepping (op runs of the dc deck, seeds 1-30); the whole dc bench at tt with its
   30 samples and 4 supply-temperature ends in 55 s instead of 11 minutes.
 - Not kept: a shunt from every node (`rshunt`): it helped some cases, treated a symptom and left
@@ -417,3 +419,87 @@ Terms used in the notes:
   their schematic names.
 - Fix: measure/noise.py classes them by model and nets, as it does the extracted core's, and
   fails on a device of the stage that fits no block (tests/test_noise.py).
+
+## 24. CI took 37 minutes: cold operating points at the temperature ends
+- Seen: `make signoff` on this design took 1670 s (2026-12-25, this machine, the run folders of
+  signoff/pasq.toml read for each run's start and end); signoff/pasq.toml took 1514 s of it, its
+  spec check 1111 s and its two faults 403 s. The dc runs at 27 C took 37-55 s; those at -40 or
+  85 C took 164-691 s (tt at -40 C, 3.465 V the longest), and each fault's longest corner
+  170-400 s. The CI run on commit 4f584af took 2197 s.
+- Cause: in ngspice's DC transfer-curve mode the first point of every sweep, and some later
+  points, failed Newton at the temperature ends and stepped gmin (dynamic stepping failing, then
+  true gmin stepping): 101 times in the 514 s run of tt at -40 C, 3.465 V, about 5 s each
+  (alone, on a copy). A plain `op` at the same bias converged directly in 0.1-0.2 s; raising
+  itl1 and itl2 to 1000 did not help. The dc bench ran 51 sweeps a run (every curve in two
+  halves outward from 0), so it paid 51 cold starts. The extracted tails' 288 single-finger
+  devices were not the cause: at 27 C the run took 37 s with them.
+- Fix: the dc bench walks all the curves of one kind in one dc sweep of a step source, the X and
+  Y drives functions of the step (out from 0 to +1.25 FS, back, out to -1.25 FS, back, then to
+  the next held value); the walked points carry kind -1, which measure/transfer.py skips (its
+  tests). Eight cold starts a run instead of 51, and at most the hardest corner steps gmin:
+  tt 26 s (was 37), fast_cold 53 s, slow_hot 63 s, tt at -40 C, 3.465 V 104 s (was 514), each
+  alone on a copy; `signoff sim signoff/pasq.toml dc --corner slow_cold --samples 0` (five runs)
+  59 s (was 268 s).
+- A first walk built its drives from a chain of sources (the step within a curve, the curve,
+  the swept value, each its own node, some dividing by another node): it stepped gmin at 27 C,
+  where the old bench had not (tt 78 s). Each source reads the step directly now, with
+  constants only; a point's first Newton step then meets at most one kink.
+- Figures unchanged within the runs' own noise: the same dc runs before and after agree to the
+  sixth digit (slow_cold: nl 0.175084 % FS both, nl_x 0.095416 / 0.095418, dr 0.074241 /
+  0.074240, vce_max 1.42066 V both; da at its numerical floor, 1-4e-6 % FS; offset 1e-11 to
+  1e-10 % FS, a numerical zero).
+
+## 25. The core's layout fault after the wiring check
+- Seen: with layout/core.py failing past its aims, the planted layout fault core_strap (a quad
+  unit's emitter strap left out) no longer built: the unit's 25 uA crosses a thin Metal5 tie,
+  the unit spread reads 2.28 % against the 2 % aim, and signoff counted the failed build as no
+  catch.
+- Fix: the fault is caught by the check that now sees it first: signoff/pasq_core.toml runs it
+  as a command fault (make gds must fail, printing "past its aims"). A base or collector strap
+  left out instead still builds, but LVS does not see it either (the abutting cells join it):
+  tried on copies, not kept.
+
+## 26. The X pair's emitter wiring gave an offset
+- Seen: counting the X pair in the wiring offset (design review D4), layout/core.py printed
+  0.0552 % FS against its 0.05 % aim: R_X's e1 feed ran 5.3 um longer on Metal4 than e2's,
+  x1 7.637 Ohm against x2 7.284 Ohm.
+- Fix: e1's feed widened in proportion (1.32 to 1.93 um): x1 = x2 = 7.284 Ohm; the wiring
+  offset 0.0054 % FS (quad 0.0000, X pair 0.0054 from the base wiring, 28.5 against 31.7 Ohm).
+  The offset at Y = +-1 is I_B dr / Vx_FS, 1.2 mA / 0.70 V, 0.17 % FS an Ohm.
+
+## 27. The followers against a gradient (estimate, not redrawn)
+- The two followers' centroids lie 46.0 um apart across the output stage's axis (mirrored, not
+  common-centroid). A process gradient of 1 %/mm in I_S gives 12 uV of output offset
+  (0.003 % FS), a pessimistic 10 %/mm 119 uV (0.030 % FS); the macro's own heat (about 15 mW
+  at the core and 7 mW at the tails, point sources in silicon, 148 W/mK) puts about 38 mK across
+  the pair, 70 uV at -1.8 mV/K (0.017 % FS). The gradients are assumptions, not kit data. The
+  worst sum, 0.047 % FS, is under a tenth of the offset row's smaller margin (0.52 % FS): the
+  followers stay mirrored.
+
+## 28. The tails broke LU.b and TM2.bR
+- Seen: layout/rules.py on the drawn tails (and the macro that holds them): LU.b 39.67 um at
+  (59.15, 1.50) against 20 um, and TopMetal2 3.3 um beside wide lines against 5 um (TM2.bR).
+  Each mirror row was one 71-finger PCell whose N+ ran 98 um between its two end ties; the gnd
+  and vcc TopMetal2 plates ran 3.3 um apart over 109 um, and the two rows' gnd straps 2.9 um
+  apart over runs of 57 and 22 um. The kit's DRC as signoff runs it passed both (README, its
+  forms of these rules).
+- Fix: a substrate tie strip under each mirror row's b strap (Activ 0.6 um, x -1.14 to 99.42,
+  a Via1 every 5 um onto the row's Metal2 plate; row B up 0.5 um, row A 1.0 um further): every
+  N+ point within 15.2 um of a strip, the worst point of the block now 18.44 um (a cascode
+  island's end, unchanged). Both rows get the same strip, so their surroundings stay
+  translations of each other; no finger or drain stripe moved in x. Row A's TopMetal2 strap
+  12 um tall about its TopVia2 line, row B's to 8 um above its line, the comb bars 20 um wide
+  (one centred on m0's drain): gaps 5.9 um between the straps, 5.3 um to the vcc plate; no
+  TopMetal2 piece over 35 x 35 um, so no slits (Slt.i_TM2). Tails 110.76 x 60.52 um (was
+  59.02 tall), macro 166.1 x 246.1 um.
+- The source returns improved with the wider comb: tx -62.1 uV from m0 (was -69.6), ty1 - ty2
+  -0.164 uV (was -0.172). The tails bench at tt: every current identical to the printed digit
+  (ity1 1.8027632 mA), cty1 +1.6e-4 and ctx +1.7e-4 (extracted, `signoff sim
+  signoff/pasq_tails.toml tails --corner tt --samples 0`, before and after).
+
+## 29. Two layout builds at once broke each other
+- Seen: a `make gds` stopped in layout/tails.py with FileNotFoundError on
+  /tmp/bondpad_code_pre.py, raised inside the kit's PCell library, while another build ran.
+- Cause: the kit's library writes and deletes a file of a fixed name in the temporary folder
+  each time it loads; signoff builds the planted faults' copies side by side.
+- Fix: make gds gives each build its own TMPDIR.
