@@ -60,8 +60,8 @@ while j < 8
   alter vkd dc = $&kb
   let top = last[j]
   dc vst 0 $&top 1
-  * kind -1: walked, not recorded
-  let kind = v(rc) * (kk + 1) - 1
+  * kind -1: walked, not recorded; rc rounded, its node carries ~1e-12 V of residue
+  let kind = floor(v(rc) + 0.5) * (kk + 1) - 1
   let iref = 0 * v(outp) + irv
   let xin = v(xd) / vxfs
   let yin = v(yd) / vyfs
