@@ -5,9 +5,10 @@ PASQ design review: the findings
 One row for each finding of the design review (plan review, ids B, O, L; review of the first
 circuit, R; review of the drawn core, C; review of the drawn whole, D): its failing case,
 severity, fix or the reason for none, and the test or run that covers it. Figures are from the
-CI run, ``bash .ci/run`` on a clean clone of commit 746b79a, 2026-12-24, empty HOME, all five
-configurations SIGNOFF PASS (read from ``build/signoff/*/spec/`` and the benches' logs; the CI
-runs on commits fced9a6 and 4f584af gave the same values), unless a row names its own run.
+CI run, ``bash .ci/run`` on a clean clone of commit 26b2176, 2026-12-25, empty HOME, 1162 s,
+all five configurations SIGNOFF PASS (read from ``build/signoff/*/spec/`` and the benches'
+logs), unless a row names its own run; rows B to C keep the figures of the earlier CI run on
+commit 746b79a where the later run gave the same to the digits shown.
 
 Terms used in the table:
 
@@ -161,7 +162,7 @@ Terms used in the table:
      - weakens sign-off
      - The Y collectors tap each pair's bar at its centre.
      - layout/core.py prints the wiring offset at X = Y = 0 (aim 0.05 % FS); the model prints
-       offset_wired_pct. The CI run: 0.0000 % FS printed (the quad; emitter drops alone
+       offset_wired_pct. The CI run: the quad 0.0000 % FS printed (emitter drops alone
        0.0000), model offset_wired_pct 0 at every corner.
    * - C4
      - Two of the five blocks, and the cell, not drawn: no macro that a chip can place.
@@ -171,7 +172,8 @@ Terms used in the table:
        locked row, a planted layout fault each); every row of signoff/pasq.toml on the three
        drawn blocks. The CI run: all SIGNOFF PASS; tails function 0.15 / 3.79 / 4.65 % FS,
        output stage bw 23.06 / 17.29 / 32.13 GHz, macro bw 15.87 / 12.50 / 20.73 GHz (tt /
-       slow_hot / fast_cold), 166.1 x 244.6 um.
+       slow_hot / fast_cold), 166.1 x 244.6 um (the CI run on 746b79a; 166.1 x 246.1 um since the
+       tails' tie strips).
    * - C5
      - Lesser: Cell untested; model without the wiring term; model not on the schematic; tails'
        ey pins at their buses' ends; ring bench not at ff_lovdd_hot; tracks at the current
@@ -199,7 +201,7 @@ Terms used in the table:
      - ``make gds``: the table, and layout/pasq.py's read-back from build/gds/pasq.gds
        (drawn/needed): vcc V3 9/8, V4 9/8, TopVia1 3/3, TopVia2 1/1 (2/2 at the right margin
        onto the stage strap); ey1 V3 9/5, V4 9/5, TopVia1 2/2, TopVia2 1/1; ey2 V3 9/5, V4 9/5,
-       TopVia1 2/2. DRC and LVS of pasq_macro.toml in CI: TBD-CI.
+       TopVia1 2/2. DRC and LVS of pasq_macro.toml in the CI run: zero errors, match.
    * - D2
      - CI took 37 minutes (2197 s, commit 4f584af's CI run) against the specification's
        30-minute aim.
@@ -212,7 +214,7 @@ Terms used in the table:
        directly. The extracted tails' device count was not the cause. Fix: the dc bench walks
        each kind's curves in one dc sweep of a step source, its drives functions of the step
        (every recorded point the same); transfer.py skips the walked points.
-     - CI's printed time: 2197 s before (commit 4f584af's CI run), TBD-CI after. Figures
+     - CI's printed time: 2197 s before (commit 4f584af's CI run), 1162 s after (the CI run). Figures
        unchanged to the sixth digit (a dc run at slow_cold through ``signoff sim``: nl
        0.175084 % FS both, dr 0.074240 / 0.074241).
    * - D3
@@ -241,5 +243,8 @@ Terms used in the table:
        offset 0.055 -> 0.005 % FS, printed with the quad's, 0.0054 % FS in all. The followers'
        offset from a gradient, estimated: 46 um between the two followers' centroids across
        the stage's axis, 0.003 % FS at 1 %/mm of I_S, 0.030 % FS at 10 %/mm; the macro's own
-       heat ~38 mK across the pair, 0.017 % FS. layout/rules.py's figures on every GDS:
-       TBD-CI.
+       heat ~38 mK across the pair, 0.017 % FS. layout/rules.py's figures (make gds in the CI
+       run): LU.b 2.10 / 18.44 / 2.10 / 18.44 um on core / tails / output stage / macro (the
+       tails first read 39.67 um, and TopMetal2 3.3 um beside wide lines: mended with tie strips
+       and narrower straps, design notes section 28); TopMetal2 beside wide lines 5.30 um on the
+       tails and the macro; Metal1-Metal5 beside wide lines 0.240 um least.

@@ -9,7 +9,7 @@ is free of kT/q (B. Gilbert, "A Precise Four-Quadrant Multiplier with Subnanosec
 IEEE JSSC 1968, sections II and VII). sg13_hv NMOS cascode mirrors make the tails from a
 100 uA reference; rppd loads and emitter followers drive the outputs. 3.3 V +-5 %, -40 to 85 C.
 The whole cell is drawn: the core, the tails and the output stage each by its own short
-klayout.db script, and the macro pasq (166.1 x 244.6 um, 40,610 um2) that places and wires
+klayout.db script, and the macro pasq (166.1 x 246.1 um, 40,859 um2) that places and wires
 them. Every row is judged on the three blocks' extracted netlists, and the macro signs off
 whole (DRC, LVS, the row bw on its extraction).
 
@@ -72,21 +72,24 @@ lines 3.3 um apart over 60 um. The script's figures stand beside the deck's, not
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` with an empty HOME on a clean clone of
-commit 746b79a, 2026-12-24, 1885 s for test and sign-off on this 8-core machine, read from
-build/signoff/*/spec/ and the benches' logs there. The same command on a clean clone of commit
-fced9a6 (later work: documents, the outside-CI benches, the noise post, a refactor of the
-model's file reading) took 2067 s, and on commit 4f584af (the layout scripts' shared wire table,
-GDS unchanged; the pending list) 2197 s; both gave the same value in every configuration's
-values.csv and the same fault figures. All five configurations end SIGNOFF PASS:
+Every figure below is from one run unless it names another: `bash .ci/run` with an empty HOME
+on a clean clone of commit 26b2176, 2026-12-25, 1162 s for test and sign-off on this 8-core
+machine (the CI run), read from build/signoff/*/spec/ and the benches' logs there. CI took
+2197 s before this change (the CI run on commit 4f584af). Where the time went, measured from
+the run folders of a `make signoff` on the design before it (1670 s): signoff/pasq.toml 1514 s,
+its dc runs at -40 and 85 C 164-691 s each and its two faults 403 s, because every dc sweep's
+first point, and some later points, stepped gmin in ngspice's DC transfer-curve mode at the
+temperature ends. The dc bench now walks each kind's curves in one sweep: signoff/pasq.toml
+541 s and 133 s in the CI run, every dc figure the same to the sixth digit (design notes,
+section 24). All five configurations end SIGNOFF PASS:
 
 | configuration | what it judges | result |
 |---|---|---|
 | signoff/pasq.toml (kind models) | every locked row at its corners and under mismatch, on the three drawn blocks' extractions (capacitance only) joined by circuit/pasq.sp; the planted circuit faults | every row met; diode_short caught by nl (2.38-4.11 % FS over the corners), xtail_half by nl (4.56-10.94 % FS): SIGNOFF PASS |
-| signoff/pasq_core.toml (analog) | DRC, LVS, extraction and bw of the core; fault core_strap | DRC zero, LVS match, bw 18.41 / 14.42 / 24.31 GHz (tt / slow_hot / fast_cold), 11,426 um2, fault caught by LVS: SIGNOFF PASS |
-| signoff/pasq_tails.toml (analog) | the same for the tails, with the row function; fault tails_ytrack | function 0.15 / 3.79 / 4.65 % FS, 6,537 um2, fault caught by LVS: SIGNOFF PASS |
+| signoff/pasq_core.toml (analog) | DRC, LVS, extraction and bw of the core; fault core_strap | DRC zero, LVS match, bw 18.45 / 14.45 / 24.36 GHz (tt / slow_hot / fast_cold), 11,426 um2, fault caught by make gds past the core's wiring aims: SIGNOFF PASS |
+| signoff/pasq_tails.toml (analog) | the same for the tails, with the row function; fault tails_ytrack | function 0.15 / 3.79 / 4.65 % FS, 6,703 um2, fault caught by LVS: SIGNOFF PASS |
 | signoff/pasq_out.toml (analog) | the same for the output stage, with the row bw; fault out_crossover | bw 23.06 / 17.29 / 32.13 GHz, 5,135 um2, fault caught by LVS: SIGNOFF PASS |
-| signoff/pasq_macro.toml (analog) | the whole macro: DRC, LVS against circuit/pasq.sp, its extraction (the wiring between the blocks included) in the fixture for the row bw; fault macro_ex_via | bw 15.87 / 12.50 / 20.73 GHz, flat_db 0.19 / 0.65 / 0.29 dB, 40,610 um2, fault caught by LVS: SIGNOFF PASS; outside CI, tt without mismatch: in-phase feedthrough 0.0044 %, function error 0.11 % FS on the macro (design notes) |
+| signoff/pasq_macro.toml (analog) | the whole macro: DRC, LVS against circuit/pasq.sp, its extraction (the wiring between the blocks included) in the fixture for the row bw; fault macro_ex_via | bw 15.91 / 12.53 / 20.78 GHz, flat_db 0.19 / 0.64 / 0.31 dB, 40,859 um2, fault caught by LVS: SIGNOFF PASS; outside CI, tt without mismatch, on commit 895b5ac's design: in-phase feedthrough 0.0044 %, function error 0.11 % FS on the macro (design notes) |
 
 The rows, from signoff/pasq.toml (the source column: "extracted" is the three drawn blocks'
 extractions):
@@ -94,11 +97,11 @@ extractions):
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | nl, peak nonlinearity over +-0.8 FS | <= 2.0 % FS | 0.42 % FS (tt 0.29) | fast_cold | extracted |
-| nl_mismatch, mean + 3 sigma | <= 3.0 % FS | 1.46 % FS | tt, 30 samples | extracted |
-| offset_mismatch, mean -+ 3 sigma | +-3 % FS | -2.48 / +2.29 % FS | tt, 30 samples | extracted |
+| nl_mismatch, mean + 3 sigma | <= 3.0 % FS | 1.48 % FS | tt, 30 samples | extracted |
+| offset_mismatch, mean -+ 3 sigma | +-3 % FS | -2.46 / +2.29 % FS | tt, 30 samples | extracted |
 | vce_max, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (the 5 uA setting) | ss process, -40 C, 3.135 V | extracted |
-| feedthrough_mismatch, in-phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.03 / +1.28 % | tt, 30 samples | extracted |
-| feedthrough_stretch | +-1.0 % (-40 dB) | 1.28 %: missed (stretch, gates nothing) | tt, 30 samples | extracted |
+| feedthrough_mismatch, in-phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -0.92 / +1.22 % | tt, 30 samples | extracted |
+| feedthrough_stretch | +-1.0 % (-40 dB) | 1.22 %: missed (stretch, gates nothing) | tt, 30 samples | extracted |
 | bw, X -3 dB at Y = +-1 (first crossing) | >= 8 GHz | 12.8 GHz (tt 16.3); the macro's own extraction 12.5 GHz | slow_hot | extracted |
 | bw_stretch | >= 12 GHz | 12.8 GHz: met (12.5 on the macro) | slow_hot | extracted |
 | power | <= 36 mW | 33.1 mW | tt | extracted |
@@ -110,12 +113,12 @@ The aims beyond the rows and the benches' other figures, from the same run (extr
 
 | figure | aim | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| flat_db, largest gain error 10 MHz-8 GHz at Y = +-1 | <= 1.0 dB | 0.22 | 0.56 | 0.50 | 0.34 |
-| flat_db on the macro's extraction (pasq_macro.toml) | <= 1.0 dB | 0.19 | 0.65 | | 0.29 |
-| peak_db (X response) | | 0.22 | 0.11 | 0.50 | 0.34 |
+| flat_db, largest gain error 10 MHz-8 GHz at Y = +-1 | <= 1.0 dB | 0.23 | 0.54 | 0.52 | 0.35 |
+| flat_db on the macro's extraction (pasq_macro.toml) | <= 1.0 dB | 0.19 | 0.64 | | 0.31 |
+| peak_db (X response) | | 0.23 | 0.12 | 0.52 | 0.35 |
 | nl_fs_pct, nonlinearity over +-1 FS | <= 2.0 % FS | 0.81 | 0.49 | 0.47 | 1.95 |
 | fs_mv, output at X = Y = +-1 (ideal 200) | | 192 | 171 | 192 | 210 |
-| zin_dm_ohm, least Re(Zin) differential, 10 MHz-100 GHz | > -200 (with the source) | +238 | +260 | +259 | +219 |
+| zin_dm_ohm, least Re(Zin) differential, 10 MHz-100 GHz | > -200 (with the source) | +238 | +260 | +259 | +218 |
 | zin_cm_ohm, least Re(Zin) a pin, common mode | > -100 (with the source) | -42 | -35 | -5 | -23 |
 | bw_small_ghz, bw at Y = +-0.27 | | 16.3 | 12.8 | 17.0 | 21.3 |
 | dnode_ghz (diode-node pole) | | 18.9 | 14.4 | 20.5 | 26.6 |
@@ -134,15 +137,15 @@ first drawn core:
 | figure | aim | first drawn core (the review's reading) | now |
 |---|---|---|---|
 | phi_E - phi_B of the wiring | <= 0.5 mV | ~7.5 mV (phi_E ~8, phi_B ~0.5) | 0.317 mV (1.526 / 1.209) |
-| the wiring's systematic offset at X = Y = 0 | <= 0.05 % FS | 0.32 % FS | 0.0000 % FS |
+| the wiring's systematic offset: the quad at X = Y = 0, the X pair at Y = +-1 | <= 0.05 % FS | 0.32 % FS (the quad) | 0.0054 % FS (quad 0.0000, X pair 0.0054; 0.055 before R_X's e1 feed was matched) |
 | ohmic error in the model's loop equation | | ~0.5 % FS (Y = 0.8) | dr_wired_model_pct 0.016 % FS at Y = 1 (model, tt, the CI run; 0.026 at slow_hot) |
 | largest unit-current spread of a device | <= 2 % | quad units 1.4-6.7 mV apart (~20 %) | 0.68 % (X pair; quad 0.09 %) |
 
 The margin aim (20 % of each limit) holds for every row but power (8.1 % left, the cost of
-linearity to full scale: design notes) and offset_mismatch (17.4 % left at its worse side,
--2.48 % FS; 25 % on the first drawn core with the other blocks as schematics: design notes).
+linearity to full scale: design notes) and offset_mismatch (18.0 % left at its worse side,
+-2.46 % FS; 25 % on the first drawn core with the other blocks as schematics: design notes).
 The bandwidth stretch row keeps 4 % on the macro. Where an aim misses at a crossing of the
-ranges (flat_db at two crossings, bw_stretch at one), doc/crossings.md says so with its figure.
+ranges (flat_db at two crossings, bw_stretch at one), the corner crossings (doc/crossings.md, rerun on this design) say so with their figures.
 The scale factor follows the rppd sheet resistance, since the reference current is external
 and fixed (0.89 at slow_hot, 1.16 at fast_cold).
 
@@ -233,16 +236,17 @@ failed stands in signoff/pending.
 
 ## Not done yet
 
-signoff/pending holds six items, none a binding row of the specification: core-wire-resistance
+signoff/pending holds seven items, none a binding row of the specification: core-wire-resistance
 (tool: the extraction gives the HBTs' nets no resistance, so the core's wiring resistance is
-simulated nowhere; layout/core.py's printed figures and the model's ohmic error with them stand
-in); ngspice-osdi-noise-summary (a find in ngspice 45's per-device noise summary, which
+simulated nowhere; layout/core.py's figures stand in, and make gds fails past their aims);
+ngspice-osdi-noise-summary (a find in ngspice 45's per-device noise summary, which
 measure/noise.py works round); open-output-reference-off (with the outputs open and the
 reference off the quad reaches 1.545 V at slow_cold, outside CI: R_F needs load current; a
 clamp that the tails' bias turns off is the mend not yet built); feedthrough-stretch (the
-stretch row, -40 dB, missed: 1.28 % against 1.0 %, it gates nothing); margin-aims (power keeps
-8.1 % of its limit and offset_mismatch 17.4 %, short of the 20 % margin aim); crossing-aims
-(flat_db at two crossings and bw_stretch at one, doc/crossings.md). Open beyond them: the
-model's bandwidth estimate runs above the ac bench's (datasheet); noise is an estimate from
-.noise, and noise entering through Y is not estimated. Later work is the four-tap equalizer
-built from this cell, with its weight-update loop.
+stretch row, -40 dB, missed: 1.22 % against 1.0 %, it gates nothing); margin-aims (power keeps
+8.1 % of its limit and offset_mismatch 18.0 %, short of the 20 % margin aim); crossing-aims
+(flat_db at two crossings and bw_stretch at one, doc/crossings.md); ffe (the four-tap
+equalizer of the specification's later work, not built yet; its locked limits are copied and
+no configuration includes them). Open beyond them: the model's bandwidth estimate runs above
+the ac bench's (datasheet); noise is an estimate from .noise, and noise entering through Y is
+not estimated.

@@ -19,10 +19,9 @@ Sources of the figures:
 - Model: the Python model of Gilbert's error terms (model/), with parameters from block runs at
   the same corner.
 - Estimate from .noise: ngspice's small-signal noise analysis.
-- Run: unless a line says otherwise, `bash .ci/run` on a clean clone of commit 746b79a
-  (2026-12-24, empty HOME; 1885 s for test and sign-off on this 8-core machine), read from
-  build/signoff/*/spec/; the CI runs on commits fced9a6 (2067 s) and 4f584af (2197 s) gave the
-  same values.
+- Run: unless a line says otherwise, `bash .ci/run` on a clean clone of commit 26b2176
+  (2026-12-25, empty HOME; 1162 s for test and sign-off on this 8-core machine), read from
+  build/signoff/*/spec/ and the benches' logs there (the CI run).
 
 ## 2. The macro
 
@@ -31,11 +30,12 @@ The drawn cell and its sign-off:
 | | |
 |---|---|
 | cell | pasq (one GDS top cell, built by `make gds` from layout/core.py, tails.py, out.py, pasq.py) |
-| size | 166.1 x 244.6 um, 40,610 um2 (core 67.0 x 170.5, tails 110.8 x 59.0, output stage 68.6 x 74.9) |
-| metals | Metal1 to TopMetal2; the vcc and gnd straps on TopMetal2 along the top and bottom edges |
+| size | 166.1 x 246.1 um, 40,859 um2 (core 67.0 x 170.5, tails 110.8 x 60.5, output stage 68.6 x 74.9) |
+| metals | Metal1 to TopMetal2; the vcc and gnd straps on TopMetal2 along the top and bottom edges; every wire and via level sized for its DC current with 10 % over it |
+| kit rules measured by layout/rules.py | LU.b 18.44 um (limit 20); TopMetal2 beside wide lines 5.30 um (5); Metal1-Metal5 beside wide lines 0.240 um or more (0.22, 0.24); make gds in the CI run |
 | pins | xp xn yp yn iref on the left edge, outp outn on the right edge (labelled on their metal), vcc and gnd the straps |
-| sign-off | DRC zero errors, LVS match against circuit/pasq.sp, row bw on its extraction: 15.87 / 12.50 / 20.73 GHz at tt / slow_hot / fast_cold, flat_db 0.19 / 0.65 / 0.29 dB; a planted layout fault caught (signoff/pasq_macro.toml, SIGNOFF PASS) |
-| outside CI, tt, no mismatch | the whole drawn cell's extraction in the ft and fn benches (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn; 2026-12-24, commit 895b5ac's design): in-phase feedthrough 0.0044 % (0.0038 % on the three blocks with ideal wires between them), function error 0.11 % FS (0.08), power 33.1 mW (33.1) |
+| sign-off | DRC zero errors, LVS match against circuit/pasq.sp, row bw on its extraction: 15.91 / 12.53 / 20.78 GHz at tt / slow_hot / fast_cold, flat_db 0.19 / 0.64 / 0.31 dB; a planted layout fault caught (signoff/pasq_macro.toml, SIGNOFF PASS) |
+| outside CI, tt, no mismatch | the whole drawn cell's extraction in the ft and fn benches (`signoff sim signoff/pasq_macro.toml ft --corner tt --samples 0`, and fn; 2026-12-24, commit 895b5ac's design, before the tails' tie strips and the core's matched e1 feed): in-phase feedthrough 0.0044 % (0.0038 % on the three blocks with ideal wires between them), function error 0.11 % FS (0.08), power 33.1 mW (33.1) |
 | picture | doc/pasq-layout.png |
 
 ## 3. Pins
@@ -98,12 +98,12 @@ Every binding row, its limit, the worst figure over its corners, where, and its 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | nl, peak nonlinearity, X and Y over +-0.8 FS at seven values of the other | <= 2.0 % FS | 0.42 % FS (tt 0.29) | fast_cold | extracted |
-| nl_mismatch, mean + 3 sigma of 30 samples | <= 3.0 % FS | 1.46 % FS | tt | extracted |
-| offset_mismatch, untrimmed, mean -+ 3 sigma | +-3 % FS | -2.48 / +2.29 % FS | tt | extracted |
+| nl_mismatch, mean + 3 sigma of 30 samples | <= 3.0 % FS | 1.48 % FS | tt | extracted |
+| offset_mismatch, untrimmed, mean -+ 3 sigma | +-3 % FS | -2.46 / +2.29 % FS | tt | extracted |
 | vce_max, every HBT, every DC point to 1.25 FS, the reference at 0, 5, 14, 50 uA and open included | <= 1.5 V | 1.421 V (the 5 uA setting; 1.405 V with the reference on) | ss process, -40 C, 3.135 V | extracted |
-| feedthrough_mismatch, 1 GHz full-scale X at Y = 0, in phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -1.03 / +1.28 % | tt | extracted |
-| feedthrough_stretch (gates nothing) | +-1.0 % (-40 dB) | 1.28 %: missed | tt | extracted |
-| bw, X -3 dB at Y = +-1, first crossing | >= 8 GHz | 12.8 GHz (tt 16.3, slow_cold 17.0, fast_cold 21.3); macro 12.5 GHz (tt 15.9, fast_cold 20.7) | slow_hot | extracted; macro |
+| feedthrough_mismatch, 1 GHz full-scale X at Y = 0, in phase, mean -+ 3 sigma | +-3.162 % (-30 dB) | -0.92 / +1.22 % | tt | extracted |
+| feedthrough_stretch (gates nothing) | +-1.0 % (-40 dB) | 1.22 %: missed | tt | extracted |
+| bw, X -3 dB at Y = +-1, first crossing | >= 8 GHz | 12.8 GHz (tt 16.3, slow_cold 17.0, fast_cold 21.3); macro 12.5 GHz (tt 15.9, fast_cold 20.8) | slow_hot | extracted; macro |
 | bw_stretch (gates nothing) | >= 12 GHz | 12.8 GHz: met (macro 12.5) | slow_hot | extracted; macro |
 | power, loads included | <= 36 mW | 33.1 mW | tt | extracted |
 | function_tt, 1 GHz X at 0.8 FS times Y = +-0.8 | <= 10 % FS | 0.08 % FS | tt | extracted |
@@ -115,7 +115,7 @@ Every binding row, its limit, the worst figure over its corners, where, and its 
   pasq_out.toml and pasq_macro.toml (each drawn block and the macro: DRC zero errors, LVS
   match, its locked row on its extraction, its planted layout fault).
 - The blocks' rows (each block extracted, the other two their schematics), at tt / slow_hot /
-  fast_cold: core bw 18.41 / 14.42 / 24.31 GHz; tails function 0.15 / 3.79 / 4.65 % FS;
+  fast_cold: core bw 18.45 / 14.45 / 24.36 GHz; tails function 0.15 / 3.79 / 4.65 % FS;
   output stage bw 23.06 / 17.29 / 32.13 GHz.
 
 ## 6. Aims beyond the rows (printed, never at a row's cost)
@@ -124,19 +124,19 @@ The aims and the benches' printed figures, from the same run, extracted:
 
 | figure | aim | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| flat response: largest gain error 10 MHz-8 GHz at Y = +-1 (dB) | <= 1.0 | 0.22 | 0.56 | 0.50 | 0.34 |
-| the same on the macro (dB) | <= 1.0 | 0.19 | 0.65 | | 0.29 |
+| flat response: largest gain error 10 MHz-8 GHz at Y = +-1 (dB) | <= 1.0 | 0.23 | 0.54 | 0.52 | 0.35 |
+| the same on the macro (dB) | <= 1.0 | 0.19 | 0.64 | | 0.31 |
 | full-scale linearity: nl over +-1 FS (% FS) | <= 2.0 | 0.81 | 0.49 | 0.47 | 1.95 |
 | output at X = Y = +-1 (mV, ideal 200) | | 192 | 171 | 192 | 210 |
-| X port, least Re(Zin) differential, 10 MHz-100 GHz (Ohm) | > -200 with the source | +238 | +260 | +259 | +219 |
+| X port, least Re(Zin) differential, 10 MHz-100 GHz (Ohm) | > -200 with the source | +238 | +260 | +259 | +218 |
 | X port, least Re(Zin) a pin, common mode (Ohm) | > -100 with the source | -42 | -35 | -5 | -23 |
 | bandwidth at small Y (Y = +-0.27) (GHz) | | 16.3 | 12.8 | 17.0 | 21.3 |
 | peaking at small Y (dB) | | 0.23 | 0.12 | 0.51 | 0.35 |
 | the core's wiring: phi_E - phi_B (mV, layout/core.py's print, tt) | <= 0.5 | 0.317 | | | |
-| the core's wiring: systematic offset (% FS, layout/core.py's print, tt) | <= 0.05 | 0.0000 | | | |
+| the core's wiring: systematic offset, the quad at X = Y = 0 and the X pair at Y = +-1 (% FS, layout/core.py's print, tt) | <= 0.05 | 0.0054 | | | |
 
 - Margins: every row keeps 20 % of its limit but power (8.1 %, the cost of linearity to full
-  scale) and offset under mismatch (17.4 % at its worse side; design notes, section 21).
+  scale) and offset under mismatch (18.0 % at its worse side; design notes, section 21).
 - At the crossings of the ranges (outside CI; corner crossings): no binding row misses. Flat
   response misses its aim at two crossings (1.22 dB at ss with bcs passives, hot, 1.25 dB at ff
   with wcs passives, cold); bw_stretch at one (11.9 GHz, ss with bcs passives, hot).
@@ -231,7 +231,8 @@ Each planted fault, the slip it plants, and what catches it:
 |---|---|---|---|
 | diode_short | the dn diode drawn and netlisted with 8 units, not 12 (LVS still matches) | nl: 2.38 to 4.11 % FS over the four corners (4.11 at fast_cold) | gamma1 = gamma2 = 1.50 (an earlier run, design notes) |
 | xtail_half | the X tail's mirror with 24 fingers, sized for one side's 1.2 mA | nl: 4.56 to 10.94 % FS over the four corners (10.94 at fast_cold) | I_tx 1.2 mA, phi_B 2.76 mV against phi_E 5.34 mV (an earlier run, design notes) |
-| core_strap (pasq_core.toml) | a quad unit loses its emitter strap | lvs | |
+| core_strap (pasq_core.toml) | a quad unit loses its emitter strap | make gds fails past the core's wiring aims (unit spread 2.28 % against 2 %), a command fault | |
+| core_vias (tests/test_layout.py) | the quad straps' Via3/Via4 arrays from 3 x 3 to 2 x 2 | the build fails: phi_E - phi_B of the wiring 0.817 mV against 0.5 | |
 | tails_ytrack (pasq_tails.toml) | a Y mirror finger's drain dropped on the other Y track (38 and 34 fingers) | lvs | |
 | out_crossover (pasq_out.toml) | the Via2 array of cp's crossover left out: four cp strips hang loose | lvs | |
 | macro_ex_via (pasq_macro.toml) | the Via2 stack of the macro's ex wire left out: the X tail no longer reaches R_X's centre | lvs | |
@@ -340,7 +341,7 @@ The noise estimates at tt and slow_hot:
 
 - Source: `make plots` from the sign-off run named in each plot's footnote (extracted; the
   footnote's "extracted core" is the three drawn blocks extracted): the CI run on commit
-  746b79a named above, on its clean clone. Layout pictures: `make layout-png` from the same
+  26b2176 named above, on its clean clone. Layout pictures: `make layout-png` from the same
   commit.
 - Transfer curves at the seven Y values (tt): doc/plots/transfer.png
 - Their derivatives dZ/dX, Gilbert's display of the area and ohmic errors (tt):
@@ -348,7 +349,7 @@ The noise estimates at tt and slow_hot:
 - X response at Y = +-1 at each corner: doc/plots/xresponse.png
 - Output offset of the 30 mismatch samples (tt): doc/plots/offset.png
 - The drawn core, 67.0 x 170.5 um: doc/core-layout.png
-- The macro, 166.1 x 244.6 um: doc/pasq-layout.png
+- The macro, 166.1 x 246.1 um: doc/pasq-layout.png
 
 ![transfer](plots/transfer.png)
 ![slope](plots/slope.png)

@@ -392,7 +392,8 @@ Terms used in the notes:
 - Cause, as far as the runs show: the samples' standard deviation 0.74 -> 0.80 % FS, their mean
   +0.03 -> -0.09 % FS. From 30 samples a standard deviation is known to about 13 % and a mean to
   about 0.15 % FS: the change is within what the run resolves. The wiring's own systematic
-  offset is 0.0000 % FS (layout/core.py's print).
+  offset is 0.0000 % FS (layout/core.py's print; the quad alone, 0.0054 % FS with the X pair
+  since section 26).
 - Fix: none. Kq went to 18 for this row once (section 4); the next step, larger quad units or
   more of them, costs the collector-node pole that bw_stretch now keeps with 4 % to spare.
 
@@ -448,6 +449,16 @@ Terms used in the notes:
   sixth digit (slow_cold: nl 0.175084 % FS both, nl_x 0.095416 / 0.095418, dr 0.074241 /
   0.074240, vce_max 1.42066 V both; da at its numerical floor, 1-4e-6 % FS; offset 1e-11 to
   1e-10 % FS, a numerical zero).
+- CI after: `bash .ci/run` on a clean clone of commit 26b2176, empty HOME: 1162 s for test and
+  sign-off (2197 s on 4f584af before); signoff/pasq.toml's spec 541 s and faults 133 s (1111 s
+  and 403 s in the measurement above). Against that measurement every dc-bench row (nl,
+  vce_max, model_nl) is equal to 2.4e-6 relative or better, power and the output stage's bw
+  equal. Moved by the layout work of the same change, not by the bench: bw +0.2 % (the core's
+  matched e1 feed, section 26), function_tt 0.082 to 0.079 % FS; and the three 30-sample rows
+  within their own sampling noise (nl_mismatch 1.46 to 1.48, offset -2.48 to -2.46, feedthrough
+  1.28 to 1.22 % FS; sigma from 30 samples carries ~13 % standard error): the redrawn tails'
+  extraction lists its 289 devices in another order (read from the two extracted netlists), the
+  likely reason a seed's draws now fall on other devices (not traced device by device).
 
 ## 25. The core's layout fault after the wiring check
 - Seen: with layout/core.py failing past its aims, the planted layout fault core_strap (a quad
