@@ -147,7 +147,7 @@ def main(path):
         print(f'lu_b_um = none (no N+ Activ in the substrate), rule LU.b <= {LU_B:g}')
     else:
         print(f'lu_b_um = {r[0]:.2f} at {at(r[1])}, rule LU.b <= {LU_B:g}')
-        if round(r[0], 2) > LU_B:
+        if r[0] > LU_B:  # an upper bound: a true 20 um may fail by TOL, never pass past it
             misses.append(f'LU.b {r[0]:.2f} um at {at(r[1])}')
     # ---- wide-line spacing ----
     for fig, rule, name, w, run, s, reach in WIDE:
