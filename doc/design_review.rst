@@ -248,3 +248,8 @@ Terms used in the table:
        tails first read 39.67 um, and TopMetal2 3.3 um beside wide lines: mended with tie strips
        and narrower straps, design notes section 28); TopMetal2 beside wide lines 5.30 um on the
        tails and the macro; Metal1-Metal5 beside wide lines 0.240 um least.
+   * - D5
+     - X common mode only typical; the X pair's Vce rises one for one as it falls.
+     - lesser
+     - Lower bound VCC - 1.04 V stated (datasheet, section 4.1).
+     - Row vce_max, the CI run: 1.405 V, reference on, slow_hot.

@@ -36,9 +36,9 @@ whole (DRC, LVS, the row bw on its extraction).
 | pasq.sp | top: `pasq xp xn yp yn outp outn iref vcc gnd`; includes the three blocks' files, so it is the whole cell's schematic (the macro's LVS reference); no wire estimates, the wiring between the blocks is drawn and extracted |
 
 Input full scales (datasheet constants, typed once in benches/fullscale.sp): Vx_FS = 0.70 V and
-Vy_FS = 0.52 V differential. X must come from a resistor-loaded stage (common mode VCC - 0.95 V):
-an emitter follower cannot reach VCC - 0.60 V, where X = +1 FS needs the pin. Y comes from a
-supply-referenced source at VCC - 1.49 V.
+Vy_FS = 0.52 V differential. X must come from a resistor-loaded stage (common mode VCC - 0.95 V
+typical; its range: the datasheet, section 4.1): an emitter follower cannot reach VCC - 0.60 V,
+where X = +1 FS needs the pin. Y comes from a supply-referenced source at VCC - 1.49 V.
 
 ### The drawn cell (`make gds`; doc/core-layout.png, doc/pasq-layout.png)
 
