@@ -252,4 +252,4 @@ Terms used in the table:
      - X common mode only typical; the X pair's Vce rises one for one as it falls.
      - lesser
      - Lower bound VCC - 1.04 V stated (datasheet, section 4.1).
-     - Row vce_max, the CI run: 1.405 V, reference on, slow_hot.
+     - Row vce_max, extracted, the CI run: 1.405 V, reference on, slow_hot.

@@ -63,7 +63,7 @@ The ranges the rows hold over:
 | reference current | | 100 | | uA, from a source of 1 MOhm or more; off or low is allowed with the outputs loaded (section 4.3) |
 | X full scale Vx_FS | | 0.70 | | V differential (X = +-1) |
 | Y full scale Vy_FS | | 0.52 | | V differential (Y = +-1) |
-| X common mode | VCC - 1.04 | VCC - 0.95 | | V; min: the X pair's Vce rises one for one as it falls, and vce_max leaves 95 mV (1.405 V, slow_hot, the reference on) |
+| X common mode | VCC - 1.04 | VCC - 0.95 | | V; min: the X pair's Vce rises one for one as it falls, and vce_max leaves 95 mV (1.405 V extracted, slow_hot, the reference on) |
 | Y common mode | | VCC - 1.49 | | V |
 | load, each output | | 1 kOhm and 150 fF to gnd | | |
 
